@@ -1,0 +1,28 @@
+lufbalun ac bench
+.include $ROOT/benches/harness.sp
+
+vdd VDD 0 {vdd}
+vsrc EMF 0 dc 0 ac 1
+
+.control
+* report gate capacitances and the replica's tracking
+let cgg1 = @n.xdut.xcore.xcg.xm1.nsg13_lv_nmos[cgg]+@n.xdut.xcore.xcg.xm1.nsg13_lv_nmos[cgsol]+@n.xdut.xcore.xcg.xm1.nsg13_lv_nmos[cgdol]
+let cgg2 = @n.xdut.xcore.xcs.xm2.nsg13_lv_nmos[cgg]+@n.xdut.xcore.xcs.xm2.nsg13_lv_nmos[cgsol]+@n.xdut.xcore.xcs.xm2.nsg13_lv_nmos[cgdol]
+let i2_replica = 50*@n.xdut.xrep.xm2r.nsg13_lv_nmos[ids]
+echo "op: Cgg M1 $&cgg1 F, Cgg M2 $&cgg2 F, I2 $&i2 A, 50 x replica $&i2_replica A"
+
+ac lin 291 0.1e9 3e9
+set wr_singlescale
+set wr_vecnames
+let zin = v(RFIN)/i(v.xport.vprobe)
+let re_p = real(v(OUTP))
+let im_p = imag(v(OUTP))
+let re_n = real(v(OUTN))
+let im_n = imag(v(OUTN))
+let re_in = real(v(RFIN))
+let im_in = imag(v(RFIN))
+let re_zin = real(zin)
+let im_zin = imag(zin)
+wrdata ac.dat re_p im_p re_n im_n re_in im_in re_zin im_zin
+.endc
+.end

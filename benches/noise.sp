@@ -1,0 +1,21 @@
+lufbalun noise bench
+.include $ROOT/benches/harness.sp
+
+vdd VDD 0 {vdd}
+vsrc EMF 0 dc 0 ac 1
+
+.control
+* write every contribution as a density in V^2/Hz
+set sqrnoise
+set wr_singlescale
+set wr_vecnames
+noise v(OUTP,OUTN) vsrc lin 23 0.3e9 2.5e9 1
+setplot noise1
+wrdata noise.dat all
+
+* CG noise at OUTP alone, for its suppression
+noise v(OUTP) vsrc lin 3 0.5e9 1.5e9 1
+setplot noise3
+wrdata noise_p.dat all
+.endc
+.end

@@ -1,0 +1,22 @@
+* lufbalun bench port and mixer load
+
+* 50 ohm port
+* The source resistor is held at 290 K, so NF is referred to T0 at every
+* corner. The 1 nF DC block is off-chip and ideal. VPROBE reads the pin current.
+.subckt bench_port EMF PIN
+rport EMF SRC 50 temp=16.85
+cblock SRC PROBE 1n
+vprobe PROBE PIN 0
+.ends bench_port
+
+* passive-mixer input
+* 0.5 pF into two 8 um switches held on, each ending in 2 kohm to VCM
+.subckt mixer_load OUT VCM VDD VSS
+xcin OUT SW cap_cmim w=18.26u l=18.26u
+xsw1 SW VDD LEG1 VSS sg13_lv_nmos w=8u l=0.13u ng=4
++ as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xsw2 SW VDD LEG2 VSS sg13_lv_nmos w=8u l=0.13u ng=4
++ as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xrload1 LEG1 VCM VSS rppd w=1u l=7.5u b=0
+xrload2 LEG2 VCM VSS rppd w=1u l=7.5u b=0
+.ends mixer_load

@@ -1,0 +1,570 @@
+# Measurement library
+
+namespace eval measure {
+    variable figures {}
+}
+
+# Failures and output
+
+proc measure::fail {message} {
+    error $message {} MEASURE
+}
+
+proc measure::note {text} {
+    puts [string map {= :} $text]
+}
+
+proc measure::figure {name value} {
+    variable figures
+    if {![regexp {^[a-z0-9_]+$} $name]} {
+        fail "figure name '$name' must be made of a-z, 0-9 and _"
+    }
+    lappend figures $name [finite $value "figure $name"]
+}
+
+# Run a post script body, then print its figures only if every step passed
+proc measure::run {body} {
+    variable figures
+    set figures {}
+    if {[catch {uplevel 1 $body} message]} {
+        puts stderr "error: $message"
+        exit 1
+    }
+    foreach {name value} $figures {
+        puts "$name = [format %.6g $value]"
+    }
+}
+
+# Numbers
+
+proc measure::number {text {what value}} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
+        fail "$what is not a number: '$text'"
+    }
+    return [finite [expr {double($text)}] $what]
+}
+
+proc measure::finite {value what} {
+    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+        fail "$what is not finite: $value"
+    }
+    return $value
+}
+
+proc measure::db10 {ratio} {
+    if {$ratio <= 0} {
+        fail "cannot take dB of $ratio"
+    }
+    return [expr {10.0 * log10($ratio)}]
+}
+
+proc measure::db20 {ratio} {
+    return [expr {2.0 * [db10 $ratio]}]
+}
+
+proc measure::ratio {numerator denominator {what ratio}} {
+    if {$denominator == 0} {
+        fail "$what has a zero denominator"
+    }
+    return [expr {double($numerator) / $denominator}]
+}
+
+# Complex values as {re im}
+
+proc measure::magnitude {z} {
+    lassign $z re im
+    return [expr {hypot($re, $im)}]
+}
+
+proc measure::difference {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar - $br}] [expr {$ai - $bi}]]
+}
+
+proc measure::quotient {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set scale [expr {$br * $br + $bi * $bi}]
+    if {$scale == 0} {
+        fail "complex division by zero"
+    }
+    return [list [expr {($ar * $br + $ai * $bi) / $scale}] [expr {($ai * $br - $ar * $bi) / $scale}]]
+}
+
+proc measure::angle {z} {
+    lassign $z re im
+    return [expr {atan2($im, $re) * 180.0 / acos(-1)}]
+}
+
+proc measure::wrap_phase {degrees} {
+    set wrapped [expr {fmod($degrees, 360.0)}]
+    if {$wrapped < 0} {
+        set wrapped [expr {$wrapped + 360.0}]
+    }
+    # Adding 360 to a tiny negative angle rounds to 360 itself
+    if {$wrapped >= 360.0} {
+        set wrapped 0.0
+    }
+    return $wrapped
+}
+
+# Tables
+
+proc measure::input {name} {
+    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+        fail "SIGNOFF_DIR is not set"
+    }
+    return [file join $::env(SIGNOFF_DIR) $name]
+}
+
+proc measure::read_table {path} {
+    if {![file isfile $path]} {
+        fail "missing file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    # Split into header and rows
+    set header {}
+    set rows {}
+    set lines {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words]} {
+            continue
+        }
+        if {![llength $header]} {
+            set header $words
+        } else {
+            lappend rows $words
+            lappend lines $number
+        }
+    }
+    if {![llength $header]} {
+        fail "$path is empty"
+    }
+    if {![llength $rows]} {
+        fail "$path has no data rows"
+    }
+
+    # Check the shape
+    set count [llength [lindex $rows 0]]
+    set names [header_names $header $count]
+    if {[llength $names] != $count} {
+        fail "$path has [llength $names] column names but $count fields in its first row"
+    }
+    foreach row $rows line $lines {
+        if {[llength $row] != $count} {
+            fail "$path line $line has [llength $row] fields, expected $count"
+        }
+    }
+    return [dict create path $path names $names rows $rows lines $lines]
+}
+
+# The kit's OSDI resistor names its noise sources with spaces (body thermal
+# noise) and wrdata writes names unquoted. Words that cannot start a noise
+# column are joined back onto the name before them.
+proc measure::header_names {words count} {
+    if {[llength $words] <= $count} {
+        return $words
+    }
+    set scale [lindex $words 0]
+    set names [list $scale]
+    foreach word [lrange $words 1 end] {
+        if {$word eq $scale || [regexp {^[io]noise_} $word]} {
+            lappend names $word
+        } else {
+            lset names end "[lindex $names end] $word"
+        }
+    }
+    return $names
+}
+
+# Read a wrdata table whose every field is a number
+proc measure::read_data {path} {
+    set table [read_table $path]
+    set rows {}
+    foreach row [dict get $table rows] line [dict get $table lines] {
+        lappend rows [lmap field $row {number $field "$path line $line field"}]
+    }
+    dict set table rows $rows
+    return $table
+}
+
+proc measure::column_index {table name} {
+    set index [lsearch -exact [dict get $table names] $name]
+    if {$index < 0} {
+        fail "[dict get $table path] has no column $name"
+    }
+    return $index
+}
+
+proc measure::text_column {table name} {
+    set index [column_index $table $name]
+    return [lmap row [dict get $table rows] {lindex $row $index}]
+}
+
+proc measure::column {table name} {
+    set index [column_index $table $name]
+    set path [dict get $table path]
+    return [lmap row [dict get $table rows] line [dict get $table lines] {
+        number [lindex $row $index] "$path line $line column $name"
+    }]
+}
+
+proc measure::scale {table name} {
+    set first [lindex [dict get $table names] 0]
+    if {$first ne $name} {
+        fail "[dict get $table path] starts with column '$first', expected $name"
+    }
+    return [column $table $name]
+}
+
+proc measure::phasors {table name} {
+    return [lmap re [column $table re_$name] im [column $table im_$name] {list $re $im}]
+}
+
+# Rows by frequency
+
+proc measure::spot {frequencies frequency} {
+    set best -1
+    set best_error Inf
+    set index 0
+    foreach value $frequencies {
+        set error [expr {abs($value - $frequency)}]
+        if {$error < $best_error} {
+            set best $index
+            set best_error $error
+        }
+        incr index
+    }
+    if {$best < 0 || $best_error > 0.001 * abs($frequency)} {
+        fail "frequency [format %g $frequency] Hz is not in the table"
+    }
+    return $best
+}
+
+# Edges are widened by 1 ppm to absorb the rounding of printed frequencies
+proc measure::band {frequencies low high} {
+    set rows {}
+    set index 0
+    foreach value $frequencies {
+        if {$value >= $low * (1 - 1e-6) && $value <= $high * (1 + 1e-6)} {
+            lappend rows $index
+        }
+        incr index
+    }
+    if {[llength $rows] < 2} {
+        fail "band $low to $high Hz holds [llength $rows] rows, at least 2 are needed"
+    }
+    return $rows
+}
+
+# Worst values, returned as {value index}
+
+proc measure::least {values {rows {}}} {
+    return [extreme $values $rows <]
+}
+
+proc measure::greatest {values {rows {}}} {
+    return [extreme $values $rows >]
+}
+
+proc measure::extreme {values rows order} {
+    if {![llength $rows]} {
+        for {set row 0} {$row < [llength $values]} {incr row} {
+            lappend rows $row
+        }
+    }
+    if {![llength $rows]} {
+        fail "no values to pick from"
+    }
+    set best [lindex $rows 0]
+    foreach row $rows {
+        set value [lindex $values $row]
+        set worst [lindex $values $best]
+        if {$order eq "<" ? $value < $worst : $value > $worst} {
+            set best $row
+        }
+    }
+    return [list [lindex $values $best] $best]
+}
+
+# Bias window
+
+proc measure::check_bias {} {
+    set table [read_table [input bias.dat]]
+    foreach name [text_column $table name] measured [column $table measured] design [column $table design] {
+        check_window $name $measured $design
+    }
+}
+
+proc measure::check_window {name measured design} {
+    if {$measured <= 0 || $design <= 0 || $measured < 0.5 * $design || $measured > 2.0 * $design} {
+        fail "bias $name is outside 0.5 to 2 times its design value: measured $measured, design $design"
+    }
+    note "bias $name measured $measured design $design"
+}
+
+# Options
+
+proc measure::options {arguments defaults {repeatable {}}} {
+    foreach name $repeatable {
+        dict set defaults $name {}
+    }
+    if {[llength $arguments] % 2} {
+        fail "options must come as name and value pairs: $arguments"
+    }
+    foreach {name value} $arguments {
+        if {![dict exists $defaults $name]} {
+            fail "unknown option $name"
+        }
+        if {$name in $repeatable} {
+            dict lappend defaults $name $value
+        } else {
+            dict set defaults $name $value
+        }
+    }
+    return $defaults
+}
+
+proc measure::option_number {options name} {
+    set value [dict get $options $name]
+    if {$value eq ""} {
+        fail "option $name is required"
+    }
+    return [number $value "option $name"]
+}
+
+# AC figures
+
+proc measure::gain_db {p n in} {
+    return [db20 [ratio [magnitude [difference $p $n]] [magnitude $in] "gain"]]
+}
+
+proc measure::reflection_db {zin z0} {
+    set reference [list $z0 0.0]
+    set gamma [quotient [difference $zin $reference] [list [expr {[lindex $zin 0] + $z0}] [lindex $zin 1]]]
+    return [db20 [magnitude $gamma]]
+}
+
+proc measure::imbalance_db {p n} {
+    return [db20 [ratio [magnitude $p] [magnitude $n] "imbalance"]]
+}
+
+proc measure::phase_deg {p n} {
+    return [wrap_phase [expr {[angle $p] - [angle $n]}]]
+}
+
+# Noise columns
+#
+# ngspice names a noise column onoise_<device> for the device total and
+# onoise_<device>_<source> for each of its sources. A device inside a
+# subcircuit is written as <letter>.<path>, for example:
+#   kit MOS    onoise_n.xdut.xcore.xcg.nsg13_lv_nmos_idid (inner OSDI device nsg13_lv_nmos)
+#   rppd       onoise_n.xdut.xcore.xrl.nr1_body thermal noise (inner OSDI r3_cmc device nr1)
+#   kit HBT    onoise_q.xdut.xq1.qnpn13g2_ic (inner VBIC device qnpn13g2)
+#   resistor   onoise_r.xdut.xcore.rbias_thermal, or onoise_rport_thermal at top level
+# The MOS also has two sources both named flicker. Only device totals are
+# summed, so no source is counted twice.
+
+# Find the device total that a noise column belongs to
+proc measure::noise_owner {names column} {
+    foreach name $names {
+        if {[string first ${column}_ $name] == 0} {
+            return $column
+        }
+    }
+    set owner $column
+    foreach name $names {
+        if {[string first ${name}_ $column] == 0
+                && ($owner eq $column || [string length $name] > [string length $owner])} {
+            set owner $name
+        }
+    }
+    return $owner
+}
+
+# Name the device of a total column, with the kit's inner device dropped
+proc measure::noise_device {column} {
+    set name [string range $column [string length onoise_] end]
+    if {[regexp {^[nq]\.(.+)\.[^.]+$} $name -> path]} {
+        return $path
+    }
+    regexp {^[a-z]\.(.+)$} $name -> name
+    return $name
+}
+
+proc measure::noise_column {name} {
+    return [expr {[string match onoise_* $name] && $name ne "onoise_spectrum"}]
+}
+
+# Map the index of every device total column to its device
+proc measure::noise_totals {names} {
+    set totals {}
+    set index 0
+    foreach name $names {
+        if {[noise_column $name] && [noise_owner $names $name] eq $name} {
+            dict set totals $index [noise_device $name]
+        }
+        incr index
+    }
+    if {![dict size $totals]} {
+        fail "no noise source columns"
+    }
+    return $totals
+}
+
+proc measure::noise_densities {totals row} {
+    set densities {}
+    dict for {index device} $totals {
+        if {![dict exists $densities $device]} {
+            dict set densities $device 0.0
+        }
+        dict set densities $device [expr {[dict get $densities $device] + [lindex $row $index]}]
+    }
+    return $densities
+}
+
+# List the devices that own a column matching one of the patterns. A match
+# on any source column selects the whole device.
+proc measure::noise_matches {names patterns} {
+    set devices {}
+    foreach pattern $patterns {
+        set found 0
+        foreach name $names {
+            if {[noise_column $name] && [string match $pattern $name]} {
+                lappend devices [noise_device [noise_owner $names $name]]
+                set found 1
+            }
+        }
+        if {!$found} {
+            fail "pattern '$pattern' matches no noise column"
+        }
+    }
+    return [lsort -unique $devices]
+}
+
+proc measure::density {densities devices} {
+    set sum 0.0
+    foreach device $devices {
+        set sum [expr {$sum + [dict get $densities $device]}]
+    }
+    return $sum
+}
+
+proc measure::noise_factor {total excluded source} {
+    return [ratio [expr {$total - $excluded}] $source "noise factor"]
+}
+
+proc measure::clean_name {name} {
+    return [regsub -all {[^a-z0-9_.]} [string tolower $name] _]
+}
+
+# List the devices at or below a path
+proc measure::devices_under {devices prefix} {
+    set found [lmap device $devices {
+        if {$device ne $prefix && [string first $prefix. $device] != 0} {
+            continue
+        }
+        set device
+    }]
+    if {![llength $found]} {
+        fail "no noise device at or below $prefix"
+    }
+    return $found
+}
+
+# Sum the device densities of a noise table at one frequency
+proc measure::noise_at {table frequency} {
+    set row [spot [scale $table frequency] $frequency]
+    set totals [noise_totals [dict get $table names]]
+    return [noise_densities $totals [lindex [dict get $table rows] $row]]
+}
+
+# Transient figures
+
+# Pick the samples of a window, which must hold whole periods
+proc measure::window {times from to frequency} {
+    set count [llength $times]
+    if {$count < 2} {
+        fail "transient has $count samples"
+    }
+    set first [lindex $times 0]
+    set step [expr {([lindex $times end] - $first) / ($count - 1)}]
+    if {$step <= 0} {
+        fail "transient time does not increase"
+    }
+
+    # Check uniform sampling
+    set previous $first
+    foreach time [lrange $times 1 end] {
+        if {abs($time - $previous - $step) > 0.01 * $step} {
+            fail "transient is not sampled uniformly near $time s"
+        }
+        set previous $time
+    }
+
+    # Check the window
+    if {$from < $first - 0.01 * $step || $to > [lindex $times end] + 0.01 * $step || $to <= $from} {
+        fail "window $from to $to s is not inside the transient ($first to [lindex $times end] s)"
+    }
+    if {1.0 / ($frequency * $step) < 8} {
+        fail "fewer than 8 samples per period at $frequency Hz"
+    }
+
+    # Take samples from the start up to, but not including, the end
+    set rows {}
+    set index 0
+    foreach time $times {
+        if {$time >= $from - 0.01 * $step && $time < $to - 0.5 * $step} {
+            lappend rows $index
+        }
+        incr index
+    }
+    set periods [expr {round(($to - $from) * $frequency)}]
+    set span [expr {[llength $rows] * $step}]
+    if {$periods < 1 || abs($span - $periods / double($frequency)) > 0.01 * $step} {
+        fail "window $from to $to s does not hold a whole number of periods at $frequency Hz"
+    }
+    return $rows
+}
+
+# Single-bin DFT scaled to the amplitude of a sine
+proc measure::dft {times values frequency} {
+    set omega [expr {2.0 * acos(-1) * $frequency}]
+    set re 0.0
+    set im 0.0
+    foreach time $times value $values {
+        set re [expr {$re + $value * cos($omega * $time)}]
+        set im [expr {$im - $value * sin($omega * $time)}]
+    }
+    set count [llength $values]
+    return [list [expr {2.0 * $re / $count}] [expr {2.0 * $im / $count}]]
+}
+
+proc measure::pick {values rows} {
+    return [lmap row $rows {lindex $values $row}]
+}
+
+# Give the time after t0 of the last sample outside the band
+proc measure::settle_time {name times values target band t0} {
+    set limit [expr {$band * abs($target)}]
+    if {abs([lindex $values end] - $target) > $limit} {
+        fail "$name never settles: last sample [lindex $values end], target $target"
+    }
+    set last {}
+    foreach time $times value $values {
+        if {abs($value - $target) > $limit} {
+            set last $time
+        }
+    }
+    if {$last eq ""} {
+        return 0.0
+    }
+    return [expr {max(0.0, $last - $t0)}]
+}

@@ -1,0 +1,16 @@
+* lufbalun top
+
+.subckt lna VDD VSS RFIN OUTP OUTN VCM
+
+xbias VDD VSS IT IS IC IF lna_bias
+xrep VDD VSS IT IS IC VBT VBCG VBCS VBCC lna_replica
+xcore VDD VSS RFIN OUTP OUTN VBCG VBT VBCS VBCC lna_core
+xcm VDD VSS IF VCM lna_cm
+
+* bias routing
+xwit IT VSS cparasitic c=10f
+xwis IS VSS cparasitic c=10f
+xwic IC VSS cparasitic c=10f
+xwif IF VSS cparasitic c=10f
+
+.ends lna

@@ -1,0 +1,68 @@
+* lna_bias constant-gm bias generator
+
+.subckt lna_bias VDD VSS IT IS IC IF
+
+* PMOS mirror
+* 10 fingers of 7.5/1.5 um at 5 uA each: Vdsat 0.17 V at tt, so 0.8 V outputs keep 70 mV at 1.08 V and 85 C
+Xmp1 ngate pgate VDD VDD sg13_lv_pmos w=75u l=1.5u ng=10 as=16.5p ad=14.25p ps=94.4u pd=78.8u
+* diode, same as mp1
+Xmp2 pgate pgate VDD VDD sg13_lv_pmos w=75u l=1.5u ng=10 as=16.5p ad=14.25p ps=94.4u pd=78.8u
+
+* NMOS beta multiplier
+* 4 fingers of 2/1 um: gm/Id about 9 at 50 uA, long L for matching
+Xmn1 ngate ngate VSS VSS sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+* copy 1 of 4 of the mn1 unit, K = 4
+Xmn2a pgate ngate nsource VSS sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+* copy 2 of 4 of the mn1 unit, K = 4
+Xmn2b pgate ngate nsource VSS sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+* copy 3 of 4 of the mn1 unit, K = 4
+Xmn2c pgate ngate nsource VSS sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+* copy 4 of 4 of the mn1 unit, K = 4
+Xmn2d pgate ngate nsource VSS sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+* 8.1/1 um rppd, about 2.1 kohm: sets 50 uA in the core at tt
+Xrb nsource VSS VSS rppd w=1u l=8.1u b=0
+
+* Mirror outputs
+* 17 fingers of the mp1 unit: 85 uA, L = 1.5 um holds the change under 3% over the node range
+Xmoit IT pgate VDD VDD sg13_lv_pmos w=127.5u l=1.5u ng=17 as=25.35p ad=25.35p ps=141.8u pd=141.8u
+* 25 fingers of the mp1 unit: 125 uA, 1/50 of I2
+Xmois IS pgate VDD VDD sg13_lv_pmos w=187.5u l=1.5u ng=25 as=36.75p ad=36.75p ps=204.8u pd=204.8u
+* 20 fingers of the mp1 unit: 100 uA
+Xmoif IF pgate VDD VDD sg13_lv_pmos w=150u l=1.5u ng=20 as=30.75p ad=28.5p ps=173.2u pd=157.6u
+
+* Cascode-bias output
+* IC runs from its own gate line because its 0.95 V node leaves only 0.13 V across moic
+* at 1.08 V. The wide devices keep Vdsat close to its floor of about 4 kT/q.
+* copy of the mn1 unit: 50 uA into the IC gate line
+Xmnc cgate ngate VSS VSS sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+* 20 fingers of 24/2 um: Vdsat 0.125 V at tt, near its weak-inversion floor, L = 2 um for low DIBL
+Xmpc cgate cgate VDD VDD sg13_lv_pmos w=480u l=2u ng=20 as=98.4p ad=91.2p ps=536.2u pd=487.6u
+* 18 fingers of the mpc unit: 50 uA, trims the higher Vds of mnc
+Xmoic IC cgate VDD VDD sg13_lv_pmos w=432u l=2u ng=18 as=89.28p ad=82.08p ps=487.4u pd=438.8u
+
+* Start-up
+* msu, mss and msi are off or in triode in operation and are left out of the headroom check.
+* 0.5/10 um pull-up, always on: 1.3 to 2.1 uA, holds sense high while ngate is low
+Xmsu sense VSS VDD VDD sg13_lv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 2/0.5 um: pulls sense to VSS once ngate passes the threshold
+Xmss sense ngate VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 1/0.5 um injector from pgate into mn1: Vgs of about -0.43 V in operation
+Xmsi pgate sense ngate VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Decoupling
+* Start-up time grows with these values. At 60x60 um on pgate and cgate and 30x30 um on ngate
+* the 1 us ramp settles in 1.8 us at slow.
+Xdpg VDD pgate cap_cmim w=60u l=60u
+Xdpc VDD cgate cap_cmim w=60u l=60u
+Xdng ngate VSS cap_cmim w=30u l=30u
+
+* Wire loads
+Xcpgate pgate VSS cparasitic c=10f
+Xcngate ngate VSS cparasitic c=6f
+Xccgate cgate VSS cparasitic c=6f
+Xcit IT VSS cparasitic c=5f
+Xcis IS VSS cparasitic c=5f
+Xcic IC VSS cparasitic c=5f
+Xcif IF VSS cparasitic c=5f
+
+.ends lna_bias

@@ -1,0 +1,42 @@
+* lufbalun CS cancelling stage
+
+.subckt lna_cs VDD VSS RFIN OUTN VBCS VBCC
+
+* gate coupling
+* 3 pF, about 8 times the CS gate; bottom plate on RFIN
+xcc G2 RFIN cap_cmim w=45u l=45u
+xwcc RFIN VSS cparasitic c=30f
+* 10 kohm gate feed, its noise divided down by CC at RF
+xrb2 VBCS G2 VSS rppd w=0.5u l=18u b=0
+
+* CS device
+* 100 fingers of 3 um at 7 mA: gm/Id about 10, fT near 25 GHz
+xm2 CASC G2 VSS VSS sg13_lv_nmos w=300u l=0.13u ng=100
++ as=57.9p ad=57p ps=344.6u pd=338u
+
+* cascode
+* same size as M2, its source node kept small for phase
+xmc2 OUTN VBCC CASC VSS sg13_lv_nmos w=300u l=0.13u ng=100
++ as=57.9p ad=57p ps=344.6u pd=338u
+* 4 pF holds the cascode gate against the bias line's supply ripple
+xccc VBCC VSS cap_cmim w=51.6u l=51.6u
+
+* CS load
+* three R1 units in parallel, R2 = R1/3
+xr2a VDD OUTN VSS rppd w=4u l=3.12u b=0
+xr2b VDD OUTN VSS rppd w=4u l=3.12u b=0
+xr2c VDD OUTN VSS rppd w=4u l=3.12u b=0
+
+* dummy mixer loads
+* two copies of 0.5 pF and 1.07 kohm, returned to VSS
+xcd1 OUTN DUM1 cap_cmim w=18.26u l=18.26u
+xrd1 DUM1 VSS VSS rppd w=1u l=3.85u b=0
+xcd2 OUTN DUM2 cap_cmim w=18.26u l=18.26u
+xrd2 DUM2 VSS VSS rppd w=1u l=3.85u b=0
+
+* wire loads
+xwg2 G2 VSS cparasitic c=10f
+xwcs CASC VSS cparasitic c=10f
+xwon OUTN VSS cparasitic c=25f
+
+.ends lna_cs
