@@ -4,6 +4,8 @@ CONFIG := signoff/lna.toml
 MAIN_BENCHES := ac noise psrr power function startup wideband headroom
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+SHELL := /bin/bash
+
 .PHONY: all sim test test-scripts signoff pending clean
 
 all: sim
@@ -16,12 +18,23 @@ sim:
 	done
 	@echo "== table"; cat build/signoff/lna.sim.*/spec/table.md 2>/dev/null || true
 
-test: test-scripts signoff pending
+# the script tests, every configuration, the pending list, then the test count again
+test:
+	@mkdir -p build
+	@tclsh tests/test_measure.tcl | tee build/test_measure.log; \
+	  test $${PIPESTATUS[0]} -eq 0 || exit 1
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	echo "measurement: $$(tail -n 1 build/test_measure.log)"; \
+	exit $$status
 
 test-scripts:
 	tclsh tests/test_measure.tcl
 
-# every configuration, whole; SIGNOFF FAIL exits non-zero
 signoff:
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
