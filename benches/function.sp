@@ -10,19 +10,10 @@ save v(OUTP) v(OUTN) v(RFIN) v(VCM) @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] @n.xdu
 * start the transient from a dead supply, not from the operating point
 alter vdd dc = 0
 tran 5p 2.1u 2.04u
+.endc
+.include $ROOT/benches/bias_end.sp
 
-let core = @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids]
-let i1 = @n.xdut.xcore.xcg.xm1.nsg13_lv_nmos[ids]
-let i2 = @n.xdut.xcore.xcs.xm2.nsg13_lv_nmos[ids]
-let last = length(core) - 1
-let core_end = core[last]
-let i1_end = i1[last]
-let i2_end = i2[last]
-echo "name measured design" > bias.dat
-echo "core $&core_end 50e-6" >> bias.dat
-echo "i1 $&i1_end 1.64e-3" >> bias.dat
-echo "i2 $&i2_end 6.3e-3" >> bias.dat
-
+.control
 * resample the window for the DFT
 linearize v(OUTP) v(OUTN) v(RFIN) v(VCM)
 let v_p = v(OUTP)

@@ -9,19 +9,10 @@ save v(VCM) @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] @n.xdut.xcore.xcg.xm1.nsg13_lv
 * start the transient from a dead supply, not from the operating point
 alter vdd dc = 0
 tran 10n 8u
+.endc
+.include $ROOT/benches/bias_end.sp
 
-let core = @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids]
-let i1 = @n.xdut.xcore.xcg.xm1.nsg13_lv_nmos[ids]
-let i2 = @n.xdut.xcore.xcs.xm2.nsg13_lv_nmos[ids]
-let last = length(core) - 1
-let core_end = core[last]
-let i1_end = i1[last]
-let i2_end = i2[last]
-echo "name measured design" > bias.dat
-echo "core $&core_end 50e-6" >> bias.dat
-echo "i1 $&i1_end 1.64e-3" >> bias.dat
-echo "i2 $&i2_end 6.3e-3" >> bias.dat
-
+.control
 * list the bias devices by name, start-up devices left out
 echo "device vds vdsat" > headroom.dat
 foreach device xbias.xmp1.nsg13_lv_pmos xbias.xmp2.nsg13_lv_pmos xbias.xmn1.nsg13_lv_nmos xbias.xmn2a.nsg13_lv_nmos xbias.xmn2b.nsg13_lv_nmos xbias.xmn2c.nsg13_lv_nmos xbias.xmn2d.nsg13_lv_nmos xbias.xmoit.nsg13_lv_pmos xbias.xmois.nsg13_lv_pmos xbias.xmoif.nsg13_lv_pmos xbias.xmnc.nsg13_lv_nmos xbias.xmpc.nsg13_lv_pmos xbias.xmoic.nsg13_lv_pmos xrep.xmtr.nsg13_lv_nmos xrep.xm1r.nsg13_lv_nmos xrep.xmtr2.nsg13_lv_nmos xrep.xmc2r.nsg13_lv_nmos xrep.xm2r.nsg13_lv_nmos xrep.xmccr.nsg13_lv_nmos xcm.xmd.nsg13_lv_nmos xcm.xmf.nsg13_lv_nmos

@@ -2,10 +2,12 @@
 
 * 50 ohm port
 * The source resistor is held at 290 K, so NF is referred to T0 at every
-* corner. The 1 nF DC block is off-chip and ideal. VPROBE reads the pin current.
+* corner. The 1 nF DC block is off-chip and ideal, and dc_block can be set
+* for a recorded run. VPROBE reads the pin current.
+.param dc_block=1n
 .subckt bench_port EMF PIN
 rport EMF SRC 50 temp=16.85
-cblock SRC PROBE 1n
+cblock SRC PROBE {dc_block}
 vprobe PROBE PIN 0
 .ends bench_port
 

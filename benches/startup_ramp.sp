@@ -7,34 +7,9 @@ vdd VDD 0 dc {vdd} pwl(0 0 10m {vdd})
 vsrc EMF 0 dc 0
 
 .control
-* keep the operating point as the settling targets
-let core_op = @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids]
-let i1_op = @n.xdut.xcore.xcg.xm1.nsg13_lv_nmos[ids]
-let vcm_op = v(VCM)
-set core_op = "$&core_op"
-set i1_op = "$&i1_op"
-set vcm_op = "$&vcm_op"
-
-save v(VCM) @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] @n.xdut.xcore.xcg.xm1.nsg13_lv_nmos[ids]
-* start the transient from a dead supply, not from the operating point
-alter vdd dc = 0
-tran 1u 10.02m 0 2u
-
-let core = @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids]
-let i1 = @n.xdut.xcore.xcg.xm1.nsg13_lv_nmos[ids]
-let vcm = v(VCM)
-let last = length(core) - 1
-let core_end = core[last]
-let i1_end = i1[last]
-let vcm_end = vcm[last]
-echo "name measured design" > bias.dat
-echo "core_op $core_op 50e-6" >> bias.dat
-echo "i1_op $i1_op 1.64e-3" >> bias.dat
-echo "core $&core_end $core_op" >> bias.dat
-echo "i1 $&i1_end $i1_op" >> bias.dat
-echo "vcm $&vcm_end $vcm_op" >> bias.dat
-set wr_singlescale
-set wr_vecnames
-wrdata startup.dat core i1 vcm
+set step = 1u
+set stop = 10.02m
+set max_step = 2u
 .endc
+.include $ROOT/benches/startup_run.sp
 .end

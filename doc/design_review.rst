@@ -149,3 +149,29 @@ Benches are named as in ``signoff/lna.toml``; a row named there is judged by
      - The start-up senses the core's DC state and needs no supply edge.
      - ``startup`` row startup, and the project's row startup_slow_ramp
        (10 ms ramp) at every corner.
+
+Recorded runs
+-------------
+
+Two findings ask for a run outside the locked rows. Both were run on the
+schematic with ``signoff sim``, and their figures are kept here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 42 50
+
+   * - Id
+     - Command
+     - Result
+   * - R5
+     - ``signoff sim signoff/lna.toml psrr --corner tt --at dc_block=100p``
+       (and ``--samples 0`` for the nominal run)
+     - With a 100 pF DC block the rejection is 28.4 dB nominal and 26.7 to
+       29.4 dB over the 10 samples, against 37.9 dB nominal and 31.6 to
+       48.9 dB with the 1 nF block.
+   * - R9
+     - ``signoff sim signoff/lna.toml headroom --corner slow --at vdd=1.0``
+     - margin_mv falls from 33.1 mV at 1.08 V to 16.5 mV at 1.00 V, in the
+       M2 copy of the replica. It does not go negative there, so the
+       triode case is shown by the fast corner instead (-77.0 mV, the MC2
+       copy) and by the headroom tests of ``tests/test_measure.tcl``.

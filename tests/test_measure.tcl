@@ -181,6 +181,9 @@ section "complex values" {
     near angle_180 {measure::angle {-1 0}} 180 1e-9
     fails quotient_zero {measure::quotient {1 0} {0 0}} "*zero*"
     near wrap_phase_-181 {measure::wrap_phase -181} 179 1e-9
+    near wrap_phase_+179 {measure::wrap_phase 179} 179 1e-9
+    near wrap_phase_-179 {measure::wrap_phase -179} 181 1e-9
+    near wrap_phase_+181 {measure::wrap_phase 181} 181 1e-9
     near wrap_phase_361 {measure::wrap_phase 361} 1 1e-9
     near wrap_phase_-90 {measure::wrap_phase -90} 270 1e-9
     near wrap_phase_720 {measure::wrap_phase 720} 0 1e-9

@@ -1,0 +1,15 @@
+* lufbalun bias check at the end of a transient
+
+.control
+let core = @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids]
+let i1 = @n.xdut.xcore.xcg.xm1.nsg13_lv_nmos[ids]
+let i2 = @n.xdut.xcore.xcs.xm2.nsg13_lv_nmos[ids]
+let last = length(core) - 1
+let core_end = core[last]
+let i1_end = i1[last]
+let i2_end = i2[last]
+echo "name measured design" > bias.dat
+echo "core $&core_end 50e-6" >> bias.dat
+echo "i1 $&i1_end 1.64e-3" >> bias.dat
+echo "i2 $&i2_end 6.3e-3" >> bias.dat
+.endc
