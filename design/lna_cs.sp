@@ -10,7 +10,7 @@ xwcc RFIN VSS cparasitic c=30f
 xrb2 VBCS G2 VSS rppd w=0.5u l=18u b=0
 
 * CS device
-* 100 fingers of 3 um at 7 mA: gm/Id about 10, fT near 25 GHz
+* 100 fingers of 3 um at 6.4 mA: gm/Id about 10, fT near 25 GHz
 xm2 CASC G2 VSS VSS sg13_lv_nmos w=300u l=0.13u ng=100
 + as=57.9p ad=57p ps=344.6u pd=338u
 

@@ -12,6 +12,7 @@ xrtr TRS VSS VSS rppd w=0.5u l=1u b=0
 * VBCG hangs 0.1 V under VDD on rppd, because a PMOS source there has
 * no headroom at the slow corner. A second tail copy sets the current, so
 * the M1 copy and the tail copy see the core's terminal voltages.
+* 1.2 kohm carries the tail copy's 85 uA
 xrg VDD CGR VSS rppd w=0.5u l=2.06u b=0
 xm1r CGR CGR RFR VSS sg13_lv_nmos w=6u l=0.13u ng=2
 + as=2.04p ad=1.14p ps=13.36u pd=6.76u
@@ -26,6 +27,7 @@ xmc2r IS IC CSR VSS sg13_lv_nmos w=6u l=0.13u ng=2
 + as=2.04p ad=1.14p ps=13.36u pd=6.76u
 xm2r CSR IS VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2
 + as=2.04p ad=1.14p ps=13.36u pd=6.76u
+* 2 pF on the diode node against the IS line's ripple
 xcbcs IS VSS cap_cmim w=36.5u l=36.5u
 
 * cascode bias
