@@ -14,8 +14,13 @@ tran 10n 8u
 
 .control
 * list the bias devices by name, start-up devices left out
+* Each pass drops the last values first, so a device that is not found
+* leaves a short row that the post script refuses rather than a stale figure.
+let vds = 0
+let vdsat = 0
 echo "device vds vdsat" > headroom.dat
 foreach device xbias.xmp1.nsg13_lv_pmos xbias.xmp2.nsg13_lv_pmos xbias.xmn1.nsg13_lv_nmos xbias.xmn2a.nsg13_lv_nmos xbias.xmn2b.nsg13_lv_nmos xbias.xmn2c.nsg13_lv_nmos xbias.xmn2d.nsg13_lv_nmos xbias.xmoit.nsg13_lv_pmos xbias.xmois.nsg13_lv_pmos xbias.xmoif.nsg13_lv_pmos xbias.xmnc.nsg13_lv_nmos xbias.xmpc.nsg13_lv_pmos xbias.xmoic.nsg13_lv_pmos xrep.xmtr.nsg13_lv_nmos xrep.xm1r.nsg13_lv_nmos xrep.xmtr2.nsg13_lv_nmos xrep.xmc2r.nsg13_lv_nmos xrep.xm2r.nsg13_lv_nmos xrep.xmccr.nsg13_lv_nmos xcm.xmd.nsg13_lv_nmos xcm.xmf.nsg13_lv_nmos
+  unlet vds vdsat
   let vds = abs(@n.xdut.{$device}[vds])
   let vdsat = abs(@n.xdut.{$device}[vdss])
   echo "$device $&vds $&vdsat" >> headroom.dat
@@ -24,6 +29,7 @@ end
 * list the signal stacks
 echo "device vds vdsat" > core_headroom.dat
 foreach device xcore.xcg.xm1.nsg13_lv_nmos xcore.xcg.xmt.nsg13_lv_nmos xcore.xcs.xm2.nsg13_lv_nmos xcore.xcs.xmc2.nsg13_lv_nmos
+  unlet vds vdsat
   let vds = abs(@n.xdut.{$device}[vds])
   let vdsat = abs(@n.xdut.{$device}[vdss])
   echo "$device $&vds $&vdsat" >> core_headroom.dat
