@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 SHELL := /bin/bash
 
-.PHONY: all sim test test-scripts signoff pending clean
+.PHONY: all sim test test-scripts signoff pending clean layout
 
 all: sim
 
@@ -31,6 +31,14 @@ test:
 	echo "== signoff/pending"; cat signoff/pending; \
 	echo "measurement: $$(tail -n 1 build/test_measure.log)"; \
 	exit $$status
+
+# draw the core with the kit's device generators
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/lna_core.gds
+
+build/layout/lna_core.gds: layout/lna_core.tcl
+	@mkdir -p build/layout
+	PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/lna_core.tcl </dev/null
 
 test-scripts:
 	tclsh tests/test_measure.tcl

@@ -10,6 +10,6 @@ let i1_end = i1[last]
 let i2_end = i2[last]
 echo "name measured design" > bias.dat
 echo "core $&core_end 50e-6" >> bias.dat
-echo "i1 $&i1_end 1.64e-3" >> bias.dat
-echo "i2 $&i2_end 6.3e-3" >> bias.dat
+echo "i1 $&i1_end 1.5e-3" >> bias.dat
+echo "i2 $&i2_end 6.4e-3" >> bias.dat
 .endc

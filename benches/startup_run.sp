@@ -25,8 +25,8 @@ let i1_end = i1[last]
 let vcm_end = vcm[last]
 echo "name measured design" > bias.dat
 echo "core_op $core_op 50e-6" >> bias.dat
-echo "i1_op $i1_op 1.64e-3" >> bias.dat
-echo "i2_op $i2_op 6.3e-3" >> bias.dat
+echo "i1_op $i1_op 1.5e-3" >> bias.dat
+echo "i2_op $i2_op 6.4e-3" >> bias.dat
 echo "core $&core_end $core_op" >> bias.dat
 echo "i1 $&i1_end $i1_op" >> bias.dat
 echo "vcm $&vcm_end $vcm_op" >> bias.dat

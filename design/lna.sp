@@ -2,9 +2,9 @@
 
 .subckt lna VDD VSS RFIN OUTP OUTN VCM
 
-xbias VDD VSS IT IS IC IF lna_bias
-xrep VDD VSS IT IS IC VBT VBCG VBCS VBCC lna_replica
-xcore VDD VSS RFIN OUTP OUTN VBCG VBT VBCS VBCC lna_core
+xbias VDD VSS IT IS IC IF IP IL lna_bias
+xrep VDD VSS IT IS IC IP IL VBT VBCG VBCS VBCC VBP lna_replica
+xcore VDD VSS RFIN OUTP OUTN VBCG VBT VBCS VBCC VBP lna_core
 xcm VDD VSS IF VCM lna_cm
 
 * bias routing

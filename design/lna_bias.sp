@@ -1,6 +1,6 @@
 * lna_bias constant-gm bias generator
 
-.subckt lna_bias VDD VSS IT IS IC IF
+.subckt lna_bias VDD VSS IT IS IC IF IP IL
 
 * PMOS mirror
 * 10 fingers of 7.5/1.5 um at 5 uA each: Vdsat 0.17 V at tt, so 0.8 V outputs keep 70 mV at 1.08 V and 85 C
@@ -24,21 +24,31 @@ Xrb nsource VSS VSS rppd w=1u l=8.1u b=0
 
 * Mirror outputs
 * 17 fingers of the mp1 unit: 85 uA, L = 1.5 um holds the change under 3% over the node range
-Xmoit IT pgate VDD VDD sg13_lv_pmos w=127.5u l=1.5u ng=17 as=25.35p ad=25.35p ps=141.8u pd=141.8u
-* 25 fingers of the mp1 unit: 125 uA, 1/50 of I2
-Xmois IS pgate VDD VDD sg13_lv_pmos w=187.5u l=1.5u ng=25 as=36.75p ad=36.75p ps=204.8u pd=204.8u
+Xmoit IT pgate VDD VDD sg13_lv_pmos w=112.5u l=1.5u ng=15 as=22.5p ad=22.5p ps=126u pd=126u
+* 138 fingers of the mp1 unit: 690 uA, of which 640 uA (1/10 of I2) reach
+* the CS copy and 50 uA return through IL. The 1:10 copy holds the balance
+* sigma over mismatch near 0.2 dB.
+Xmois IS pgate VDD VDD sg13_lv_pmos w=1035u l=1.5u ng=138 as=198.9p ad=196.65p ps=1103.04u pd=1087.44u
 * 20 fingers of the mp1 unit: 100 uA
 Xmoif IF pgate VDD VDD sg13_lv_pmos w=150u l=1.5u ng=20 as=30.75p ad=28.5p ps=173.2u pd=157.6u
 
 * Cascode-bias output
-* IC runs from its own gate line because its 0.95 V node leaves only 0.13 V across moic
-* at 1.08 V. The wide devices keep Vdsat close to its floor of about 4 kT/q.
+* IC runs from its own gate line because the cascode-bias diode sits near
+* 0.85 V at fast_low, and the main mirror's Vdsat of 0.21 V there leaves no
+* margin. The wide devices keep Vdsat close to its floor of about 4 kT/q.
 * copy of the mn1 unit: 50 uA into the IC gate line
 Xmnc cgate ngate VSS VSS sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-* 20 fingers of 24/2 um: Vdsat 0.125 V at tt, near its weak-inversion floor, L = 2 um for low DIBL
-Xmpc cgate cgate VDD VDD sg13_lv_pmos w=480u l=2u ng=20 as=98.4p ad=91.2p ps=536.2u pd=487.6u
-* 18 fingers of the mpc unit: 50 uA, trims the higher Vds of mnc
-Xmoic IC cgate VDD VDD sg13_lv_pmos w=432u l=2u ng=18 as=89.28p ad=82.08p ps=487.4u pd=438.8u
+* 40 fingers of 24/2 um: deep in weak inversion, Vdsat 0.14 V at fast_low,
+* L = 2 um for low DIBL
+Xmpc cgate cgate VDD VDD sg13_lv_pmos w=960u l=2u ng=40 as=189.6p ad=182.4p ps=1023.8u pd=975.2u
+* 36 fingers of the mpc unit: 50 uA, trims the higher Vds of mnc
+Xmoic IC cgate VDD VDD sg13_lv_pmos w=864u l=2u ng=36 as=171.36p ad=164.16p ps=926.28u pd=877.68u
+
+* Sink outputs
+* copies of the mn1 unit, 50 uA each: IP feeds the bleed-source copy and IL
+* the level shift of the CS copy
+Xmoip IP ngate VSS VSS sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+Xmoil IL ngate VSS VSS sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 
 * Start-up
 * msu, mss and msi are off or in triode in operation and are left out of the headroom check.
@@ -64,5 +74,7 @@ Xcit IT VSS cparasitic c=5f
 Xcis IS VSS cparasitic c=5f
 Xcic IC VSS cparasitic c=5f
 Xcif IF VSS cparasitic c=5f
+Xcip IP VSS cparasitic c=5f
+Xcil IL VSS cparasitic c=5f
 
 .ends lna_bias

@@ -3,18 +3,20 @@
 .subckt lna_cg VDD VSS RFIN OUTP VBCG VBT
 
 * CG device
-* 40 fingers of 3 um at 1.7 mA: gm/Id about 11, gm + gmb near 21 mS
-xm1 OUTP VBCG RFIN VSS sg13_lv_nmos w=120u l=0.13u ng=40
-+ as=23.7p ad=22.8p ps=141.8u pd=135.2u
+* 40 fingers of 4 um at 1.5 mA: gm/Id about 13 for a low I1 R1 drop, gm + gmb
+* near 21 mS
+xm1 OUTP VBCG RFIN VSS sg13_lv_nmos w=160u l=0.13u ng=40
++ as=31.6p ad=30.4p ps=183.8u pd=175.2u
 
 * CG load
 * 220 ohm, one rppd unit of 4 x 3.12 um shared with R2
 xr1 VDD OUTP VSS rppd w=4u l=3.12u b=0
 
 * tail source
-* L = 0.5 um for output resistance, Vdsat about 0.26 V at 1.7 mA
-xmt RFIN VBTF TAILS VSS sg13_lv_nmos w=60u l=0.5u ng=20
-+ as=12.3p ad=11.4p ps=74.2u pd=67.6u
+* L = 0.5 um for output resistance. 40 fingers of 3 um hold Vdsat near
+* 0.26 V at fast_low, where the current is 1.35 times typical.
+xmt RFIN VBTF TAILS VSS sg13_lv_nmos w=120u l=0.5u ng=40
++ as=23.7p ad=22.8p ps=141.8u pd=135.2u
 * 33 ohm degeneration, 56 mV at 1.7 mA
 xrt TAILS VSS VSS rppd w=10u l=1u b=0
 
@@ -26,10 +28,5 @@ xctf VBTF VSS cap_cmim w=36.5u l=36.5u
 * CG gate decoupling
 * 4 pF to VSS holds the gate quiet against the 50 ohm input
 xcg VBCG VSS cap_cmim w=51.6u l=51.6u
-
-* wire loads
-xwrf RFIN VSS cparasitic c=20f
-xwop OUTP VSS cparasitic c=15f
-xwtl TAILS VSS cparasitic c=5f
 
 .ends lna_cg

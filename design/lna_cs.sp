@@ -1,11 +1,11 @@
 * lufbalun CS cancelling stage
 
-.subckt lna_cs VDD VSS RFIN OUTN VBCS VBCC
+.subckt lna_cs VDD VSS RFIN OUTN VBCS VBCC VBP
 
 * gate coupling
-* 3 pF, about 8 times the CS gate; bottom plate on RFIN
+* 3 pF, about 8 times the CS gate. The bottom plate sits on RFIN, where its
+* capacitance to the substrate comes from the extracted layout.
 xcc G2 RFIN cap_cmim w=45u l=45u
-xwcc RFIN VSS cparasitic c=30f
 * 10 kohm gate feed, its noise divided down by CC at RF
 xrb2 VBCS G2 VSS rppd w=0.5u l=18u b=0
 
@@ -27,16 +27,24 @@ xr2a VDD OUTN VSS rppd w=4u l=3.12u b=0
 xr2b VDD OUTN VSS rppd w=4u l=3.12u b=0
 xr2c VDD OUTN VSS rppd w=4u l=3.12u b=0
 
+* bleed sources
+* Three units carry 1.2 mA of I2 beside R2, so the I2 R2 drop leaves M2 and
+* MC2 their Vdsat at fast_low, where the constant-gm current is 1.4 times
+* typical. Their noise reaches the output through R2 = R1/3, a third of
+* what the same relief on OUTP would cost. L = 0.5 um for output resistance.
+* 16 fingers of 4/0.5 um at 0.4 mA each
+xmbna OUTN VBP VDD VDD sg13_lv_pmos w=64u l=0.5u ng=16
++ as=13.36p ad=12.16p ps=78.68u pd=70.08u
+xmbnb OUTN VBP VDD VDD sg13_lv_pmos w=64u l=0.5u ng=16
++ as=13.36p ad=12.16p ps=78.68u pd=70.08u
+xmbnc OUTN VBP VDD VDD sg13_lv_pmos w=64u l=0.5u ng=16
++ as=13.36p ad=12.16p ps=78.68u pd=70.08u
+
 * dummy mixer loads
 * two copies of 0.5 pF and 1.07 kohm, returned to VSS
 xcd1 OUTN DUM1 cap_cmim w=18.26u l=18.26u
 xrd1 DUM1 VSS VSS rppd w=1u l=3.85u b=0
 xcd2 OUTN DUM2 cap_cmim w=18.26u l=18.26u
 xrd2 DUM2 VSS VSS rppd w=1u l=3.85u b=0
-
-* wire loads
-xwg2 G2 VSS cparasitic c=10f
-xwcs CASC VSS cparasitic c=10f
-xwon OUTN VSS cparasitic c=25f
 
 .ends lna_cs

@@ -1,50 +1,61 @@
 * lufbalun replica bias
 
-.subckt lna_replica VDD VSS IT IS IC VBT VBCG VBCS VBCC
+.subckt lna_replica VDD VSS IT IS IC IP IL VBT VBCG VBCS VBCC VBP
 
 * tail copy
-* one twentieth of MT and twenty times RT, diode fed by IT
-xmtr IT IT TRS VSS sg13_lv_nmos w=3u l=0.5u ng=1
-+ as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* two of MT's 40 fingers and twenty times RT, diode fed by IT
+xmtr IT IT TRS VSS sg13_lv_nmos w=6u l=0.5u ng=2
++ as=2.04p ad=1.14p ps=13.36u pd=6.76u
 xrtr TRS VSS VSS rppd w=0.5u l=1u b=0
 
 * CG gate
-* VBCG hangs 0.1 V under VDD on rppd, because a PMOS source there has
+* VBCG hangs just under VDD on rppd, because a PMOS source there has
 * no headroom at the slow corner. A second tail copy sets the current, so
 * the M1 copy and the tail copy see the core's terminal voltages.
-* 1.2 kohm carries the tail copy's 85 uA
-xrg VDD CGR VSS rppd w=0.5u l=2.06u b=0
-xm1r CGR CGR RFR VSS sg13_lv_nmos w=6u l=0.13u ng=2
+* 0.5 kohm carries the tail copy's 85 uA: 43 mV under VDD leaves MT its
+* Vdsat at fast_low, and the bleed source gives M1 back what it loses
+xrg VDD CGR VSS rppd w=0.5u l=2.9u b=0
+xm1r CGR CGR RFR VSS sg13_lv_nmos w=8u l=0.13u ng=2
++ as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmtr2 RFR IT TRS2 VSS sg13_lv_nmos w=6u l=0.5u ng=2
 + as=2.04p ad=1.14p ps=13.36u pd=6.76u
-xmtr2 RFR IT TRS2 VSS sg13_lv_nmos w=3u l=0.5u ng=1
-+ as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xrtr2 TRS2 VSS VSS rppd w=0.5u l=1u b=0
 
 * CS copy
-* two fingers of M2 and MC2 (1/50) in a cascode diode fed by IS, so the
-* M2 copy sits at the cascode node's voltage
-xmc2r IS IC CSR VSS sg13_lv_nmos w=6u l=0.13u ng=2
-+ as=2.04p ad=1.14p ps=13.36u pd=6.76u
-xm2r CSR IS VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2
-+ as=2.04p ad=1.14p ps=13.36u pd=6.76u
+* ten fingers of M2 and MC2 (1/10) in a cascode diode fed by IS, so the
+* M2 copy sits at the cascode node's voltage. IL draws 50 uA through RSH,
+* which lifts the MC2 copy's drain 0.1 V above VBCS to give it its Vdsat.
+xmc2r IS VBCC CSR VSS sg13_lv_nmos w=30u l=0.13u ng=10
++ as=6.6p ad=5.7p ps=40.4u pd=33.8u
+xm2r CSR IL VSS VSS sg13_lv_nmos w=30u l=0.13u ng=10
++ as=6.6p ad=5.7p ps=40.4u pd=33.8u
+xrsh IS IL VSS rppd w=0.5u l=3.62u b=0
 * 2 pF on the diode node against the IS line's ripple
-xcbcs IS VSS cap_cmim w=36.5u l=36.5u
+xcbcs IL VSS cap_cmim w=36.5u l=36.5u
 
 * cascode bias
-* MC2's density at IC, lifted by IC times RQ: M2 gets Vds about 0.3 V
-xmccr IC IC CCS VSS sg13_lv_nmos w=2.14u l=0.13u ng=1
-+ as=0.7276p ad=0.7276p ps=4.96u pd=4.96u
-xrq CCS VSS VSS rppd w=0.5u l=11.4u b=0
+* A narrow MC2 copy at 2.4 times MC2's density: its Vgs exceeds MC2's by
+* about one Vdsat plus a margin, so M2's Vds tracks its Vdsat over corners.
+xmccr IC IC VSS VSS sg13_lv_nmos w=0.37u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* bleed-source copy
+* two fingers of the 16-finger bleed unit (1/8) at IP's 50 uA
+xmbr IP IP VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2
++ as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * bias line feeds
 * 2 kohm on VBT and VBCS, 10 kohm on VBCC, so the diode nodes stay apart
 * from the lines they bias and the IC line's ripple is filtered
 xrbt IT VBT VSS rppd w=0.5u l=3.62u b=0
-xrbs IS VBCS VSS rppd w=0.5u l=3.62u b=0
+xrbs IL VBCS VSS rppd w=0.5u l=3.62u b=0
 xrbc IC VBCC VSS rppd w=0.5u l=19.2u b=0
 * 20 kohm into the 4 pF gate decoupling: a 2 MHz pole, because supply
 * ripple on the CG gate is only partly cancelled
 xrbg CGR VBCG VSS rppd w=0.5u l=38.4u b=0
+* 10 kohm into 2 pF to VDD holds the bleed gates still against VDD
+xrbp IP VBP VSS rppd w=0.5u l=19.2u b=0
+xcbp VDD VBP cap_cmim w=36.5u l=36.5u
 
 * wire loads
 xwit IT VSS cparasitic c=5f
@@ -55,5 +66,8 @@ xwis IS VSS cparasitic c=5f
 xwbs VBCS VSS cparasitic c=10f
 xwic IC VSS cparasitic c=5f
 xwbc VBCC VSS cparasitic c=5f
+xwip IP VSS cparasitic c=5f
+xwbp VBP VSS cparasitic c=10f
+xwil IL VSS cparasitic c=5f
 
 .ends lna_replica
