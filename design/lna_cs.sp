@@ -15,9 +15,10 @@ xm2 CASC G2 VSS VSS sg13_lv_nmos w=300u l=0.13u ng=100
 + as=57.9p ad=57p ps=344.6u pd=338u
 
 * cascode
-* same size as M2, its source node kept small for phase
-xmc2 OUTN VBCC CASC VSS sg13_lv_nmos w=300u l=0.13u ng=100
-+ as=57.9p ad=57p ps=344.6u pd=338u
+* 100 fingers of 4.4 um beside M2's 100 of 3 um: the lower density cuts its Vgs,
+* which sets how high VBCC must sit under VDD at ss and 85 C
+xmc2 OUTN VBCC CASC VSS sg13_lv_nmos w=440u l=0.13u ng=100
++ as=84.92p ad=83.6p ps=487.4u pd=478u
 * 4 pF holds the cascode gate against the bias line's supply ripple
 xccc VBCC VSS cap_cmim w=51.6u l=51.6u
 

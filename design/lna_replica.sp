@@ -25,8 +25,8 @@ xrtr2 TRS2 VSS VSS rppd w=0.5u l=1u b=0
 * ten fingers of M2 and MC2 (1/10) in a cascode diode fed by IS, so the
 * M2 copy sits at the cascode node's voltage. IL draws 50 uA through RSH,
 * which lifts the MC2 copy's drain 0.1 V above VBCS to give it its Vdsat.
-xmc2r IS VBCC CSR VSS sg13_lv_nmos w=30u l=0.13u ng=10
-+ as=6.6p ad=5.7p ps=40.4u pd=33.8u
+xmc2r IS VBCC CSR VSS sg13_lv_nmos w=44u l=0.13u ng=10
++ as=9.68p ad=8.36p ps=57.2u pd=47.8u
 xm2r CSR IL VSS VSS sg13_lv_nmos w=30u l=0.13u ng=10
 + as=6.6p ad=5.7p ps=40.4u pd=33.8u
 xrsh IS IL VSS rppd w=0.5u l=3.62u b=0
@@ -34,9 +34,12 @@ xrsh IS IL VSS rppd w=0.5u l=3.62u b=0
 xcbcs IL VSS cap_cmim w=36.5u l=36.5u
 
 * cascode bias
-* A narrow MC2 copy at 2.4 times MC2's density: its Vgs exceeds MC2's by
-* about one Vdsat plus a margin, so M2's Vds tracks its Vdsat over corners.
-xmccr IC IC VSS VSS sg13_lv_nmos w=0.37u l=0.13u ng=1
+* One MC2 finger at about MC2's density sits on a triode device that shares
+* its gate. The finger repeats MC2's Vgs and body effect, and the triode
+* device sets its source, and with it M2's Vds, near Vdsat plus 60 mV.
+xmcct IC IC CCX VSS sg13_lv_nmos w=4.4u l=0.13u ng=1
++ as=1.496p ad=1.496p ps=9.48u pd=9.48u
+xmccb CCX IC VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * bleed-source copy

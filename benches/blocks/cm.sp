@@ -1,0 +1,27 @@
+lufbalun output common-mode block bench
+.include $ROOT/design/lna_bias.sp
+.include $ROOT/design/lna_cm.sp
+
+* feed the network from its own bias generator, other outputs held
+vdd VDD 0 dc {vdd} pwl(0 0 1u {vdd})
+xbias VDD 0 IT IS IC IF IP IL lna_bias
+vit IT 0 dc 0.65
+vis IS 0 dc 0.7
+vic IC 0 dc 0.8
+vip IP 0 dc {vdd-0.5}
+vil IL 0 dc 0.6
+xdut VDD 0 IF VCM lna_cm
+
+.control
+* start from a dead supply, because a failed operating point lands on zero
+alter vdd dc = 0
+tran 10n 8u
+let last = length(v(VCM)) - 1
+let vcm = v(VCM)[last]
+echo "vcm = $&vcm"
+foreach device xmd xmf
+  let margin = 1000*(abs(@n.xdut.{$device}.nsg13_lv_nmos[vds]) - abs(@n.xdut.{$device}.nsg13_lv_nmos[vdss]))
+  echo "margin_$device = $&margin"
+end
+.endc
+.end
