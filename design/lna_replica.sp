@@ -22,13 +22,50 @@ xmtr2 RFR IT TRS2 VSS sg13_lv_nmos w=6u l=0.5u ng=2
 xrtr2 TRS2 VSS VSS rppd w=0.5u l=1u b=0
 
 * CS copy
-* ten fingers of M2 and MC2 (1/10) in a cascode diode fed by IS, so the
+* ten single-finger copies of M2 and MC2 (1/10) in a cascode diode fed by
+* IS. Separate instances average the kit's per-device length mismatch. The
 * M2 copy sits at the cascode node's voltage. IL draws 50 uA through RSH,
 * which lifts the MC2 copy's drain 0.1 V above VBCS to give it its Vdsat.
-xmc2r IS VBCC CSR VSS sg13_lv_nmos w=44u l=0.13u ng=10
-+ as=9.68p ad=8.36p ps=57.2u pd=47.8u
-xm2r CSR IL VSS VSS sg13_lv_nmos w=30u l=0.13u ng=10
-+ as=6.6p ad=5.7p ps=40.4u pd=33.8u
+xmc2r0 IS VBCC CSR VSS sg13_lv_nmos w=4.4u l=0.13u ng=1
++ as=1.496p ad=1.496p ps=9.48u pd=9.48u
+xmc2r1 IS VBCC CSR VSS sg13_lv_nmos w=4.4u l=0.13u ng=1
++ as=1.496p ad=1.496p ps=9.48u pd=9.48u
+xmc2r2 IS VBCC CSR VSS sg13_lv_nmos w=4.4u l=0.13u ng=1
++ as=1.496p ad=1.496p ps=9.48u pd=9.48u
+xmc2r3 IS VBCC CSR VSS sg13_lv_nmos w=4.4u l=0.13u ng=1
++ as=1.496p ad=1.496p ps=9.48u pd=9.48u
+xmc2r4 IS VBCC CSR VSS sg13_lv_nmos w=4.4u l=0.13u ng=1
++ as=1.496p ad=1.496p ps=9.48u pd=9.48u
+xmc2r5 IS VBCC CSR VSS sg13_lv_nmos w=4.4u l=0.13u ng=1
++ as=1.496p ad=1.496p ps=9.48u pd=9.48u
+xmc2r6 IS VBCC CSR VSS sg13_lv_nmos w=4.4u l=0.13u ng=1
++ as=1.496p ad=1.496p ps=9.48u pd=9.48u
+xmc2r7 IS VBCC CSR VSS sg13_lv_nmos w=4.4u l=0.13u ng=1
++ as=1.496p ad=1.496p ps=9.48u pd=9.48u
+xmc2r8 IS VBCC CSR VSS sg13_lv_nmos w=4.4u l=0.13u ng=1
++ as=1.496p ad=1.496p ps=9.48u pd=9.48u
+xmc2r9 IS VBCC CSR VSS sg13_lv_nmos w=4.4u l=0.13u ng=1
++ as=1.496p ad=1.496p ps=9.48u pd=9.48u
+xm2r0 CSR IL VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
++ as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xm2r1 CSR IL VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
++ as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xm2r2 CSR IL VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
++ as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xm2r3 CSR IL VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
++ as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xm2r4 CSR IL VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
++ as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xm2r5 CSR IL VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
++ as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xm2r6 CSR IL VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
++ as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xm2r7 CSR IL VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
++ as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xm2r8 CSR IL VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
++ as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xm2r9 CSR IL VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
++ as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xrsh IS IL VSS rppd w=0.5u l=3.62u b=0
 * 2 pF on the diode node against the IS line's ripple
 xcbcs IL VSS cap_cmim w=36.5u l=36.5u

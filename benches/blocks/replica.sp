@@ -20,7 +20,7 @@ foreach node VBT VBCG VBCS VBCC VBP IS
 end
 
 * print Vds - Vdsat of the copies
-foreach device xmtr xm1r xmtr2 xmc2r xm2r xmcct
+foreach device xmtr xm1r xmtr2 xmc2r0 xmc2r9 xm2r0 xm2r9 xmcct
   let margin = 1000*(abs(@n.xdut.{$device}.nsg13_lv_nmos[vds]) - abs(@n.xdut.{$device}.nsg13_lv_nmos[vdss]))
   echo "margin_$device = $&margin"
 end
