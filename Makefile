@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 SHELL := /bin/bash
 
-.PHONY: all sim test test-scripts signoff pending clean layout
+.PHONY: all sim test test-scripts signoff pending clean layout rules
 
 all: sim
 
@@ -18,11 +18,16 @@ sim:
 	done
 	@echo "== table"; cat build/signoff/lna.sim.*/spec/table.md 2>/dev/null || true
 
-# the script tests, every configuration, the pending list, then the test count again
+# the script tests, the layout and its own rule checks, every configuration,
+# the pending list, then the test counts again
 test:
 	@mkdir -p build
 	@tclsh tests/test_measure.tcl | tee build/test_measure.log; \
 	  test $${PIPESTATUS[0]} -eq 0 || exit 1
+	@tclsh tests/test_rules.tcl | tee build/test_rules.log; \
+	  test $${PIPESTATUS[0]} -eq 0 || exit 1
+	@$(MAKE) --no-print-directory layout
+	@$(MAKE) --no-print-directory rules
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -30,6 +35,9 @@ test:
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	echo "measurement: $$(tail -n 1 build/test_measure.log)"; \
+	echo "layout rules: $$(tail -n 1 build/test_rules.log)"; \
+	tail -q -n 1 build/test_measure.log build/test_rules.log | \
+	  awk '{passed += $$1; failed += $$3} END {print passed " passed, " failed " failed"}'; \
 	exit $$status
 
 # draw the core with the kit's device generators
@@ -40,8 +48,13 @@ build/layout/lna_core.gds: layout/lna_core.tcl
 	@mkdir -p build/layout
 	PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/lna_core.tcl </dev/null
 
+# measure LU.b and the wide-line spacing on the drawn core
+rules: build/layout/lna_core.gds
+	tclsh layout/rules.tcl build/layout/lna_core.gds
+
 test-scripts:
 	tclsh tests/test_measure.tcl
+	tclsh tests/test_rules.tcl
 
 signoff:
 	@for config in $(CONFIGS); do \
