@@ -281,6 +281,16 @@ section "ac figures" {
     near reflection_db {measure::reflection_db {75 0} 50} -13.979400 1e-6
     near reflection_db_reactive {measure::reflection_db {50 50} 50} [expr {20 * log10(50 / hypot(100, 50))}] 1e-9
     near reflection_db_z0 {measure::reflection_db {50 0} 100} [expr {20 * log10(1 / 3.0)}] 1e-9
+    # 55.4 ohm in parallel with 0.75 pF at 2.5 GHz, written as an impedance
+    set omega [expr {2 * acos(-1) * 2.5e9}]
+    set admittance [list [expr {1 / 55.4}] [expr {$omega * 0.75e-12}]]
+    set impedance [measure::quotient {1 0} $admittance]
+    near parallel_r {lindex [measure::parallel_rc $impedance 2.5e9] 0} 55.4 1e-9
+    near parallel_c {lindex [measure::parallel_rc $impedance 2.5e9] 1} 0.75e-12 1e-21
+    near parallel_c_inductive {lindex [measure::parallel_rc [list [lindex $impedance 0] [expr {-[lindex $impedance 1]}]] 2.5e9] 1} -0.75e-12 1e-21
+    near parallel_r_real {lindex [measure::parallel_rc {30 0} 1e9] 0} 30 1e-12
+    fails parallel_no_conductance {measure::parallel_rc {0 50} 1e9} "*no real admittance*"
+    fails parallel_zero_frequency {measure::parallel_rc {50 0} 0} "*positive frequency*"
     near imbalance_db {measure::imbalance_db {2 0} {1 0}} 6.020600 1e-6
     near imbalance_db_reverse {measure::imbalance_db {0 1} {0 -2}} -6.020600 1e-6
     near phase_deg_175 {measure::phase_deg [polar 1 95] [polar 1 -80]} 175 1e-9
@@ -381,7 +391,8 @@ section "ac post script" {
     set directory [case ac]
     write_table [file join $directory ac.dat] $ac_header [ac_rows]
     post_figures ac ac $directory {} [dict create gain_db 9.542425 s11_db -12.041200 imbalance_db 3.521825 \
-        phase_deg 175 imbalance_db_0g3 6.020600 imbalance_db_1g 0 phase_deg_1g 180 rein_ohm_0g3 75 gain_db_1g 12.041200]
+        phase_deg 175 imbalance_db_0g3 6.020600 imbalance_db_1g 0 phase_deg_1g 180 rein_ohm_0g3 75 gain_db_1g 12.041200 \
+        rin_par_ohm_2g5 30 cin_par_pf_2g5 0]
     post_figures ac_z0 ac $directory {--z0 100} [dict create s11_db [expr {20 * log10(70 / 130.0)}]]
 
     set directory [case ac_missing]

@@ -36,5 +36,10 @@ measure::run {
         measure::figure $figure [measure::phase_deg [lindex $phasor(p) $row] [lindex $phasor(n) $row]]
     }
     measure::figure rein_ohm_0g3 [lindex $phasor(zin) $spot(0g3) 0]
+
+    # Split the input into parallel R and C at the band edge
+    lassign [measure::parallel_rc [lindex $phasor(zin) $spot(2g5)] [lindex $frequencies $spot(2g5)]] resistance capacitance
+    measure::figure rin_par_ohm_2g5 $resistance
+    measure::figure cin_par_pf_2g5 [expr {1e12 * $capacitance}]
     measure::figure gain_db_1g [lindex $gains $spot(1g)]
 }

@@ -352,6 +352,18 @@ proc measure::reflection_db {zin z0} {
     return [db20 [magnitude $gamma]]
 }
 
+# Parallel R and C of an impedance, as {ohm farad}
+proc measure::parallel_rc {z frequency} {
+    if {$frequency <= 0} {
+        fail "parallel R and C need a positive frequency, not $frequency"
+    }
+    lassign [quotient {1.0 0.0} $z] conductance susceptance
+    if {$conductance == 0} {
+        fail "impedance [join $z {, }] has no real admittance, so no parallel resistance"
+    }
+    return [list [expr {1.0 / $conductance}] [expr {$susceptance / (2.0 * acos(-1) * $frequency)}]]
+}
+
 proc measure::imbalance_db {p n} {
     return [db20 [ratio [magnitude $p] [magnitude $n] "imbalance"]]
 }
