@@ -23,7 +23,7 @@ Xmn2d pgate ngate nsource VSS sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=1
 Xrb nsource VSS VSS rppd w=1u l=8.1u b=0
 
 * Mirror outputs
-* 17 fingers of the mp1 unit: 85 uA, L = 1.5 um holds the change under 3% over the node range
+* 15 fingers of the mp1 unit: 75 uA, L = 1.5 um holds the change under 3% over the node range
 Xmoit IT pgate VDD VDD sg13_lv_pmos w=112.5u l=1.5u ng=15 as=22.5p ad=22.5p ps=126u pd=126u
 * 138 fingers of the mp1 unit: 690 uA, of which 640 uA (1/10 of I2) reach
 * the CS copy and 50 uA return through IL. The 1:10 copy holds the balance
@@ -33,9 +33,10 @@ Xmois IS pgate VDD VDD sg13_lv_pmos w=1035u l=1.5u ng=138 as=198.9p ad=196.65p p
 Xmoif IF pgate VDD VDD sg13_lv_pmos w=150u l=1.5u ng=20 as=30.75p ad=28.5p ps=173.2u pd=157.6u
 
 * Cascode-bias output
-* IC runs from its own gate line because the cascode-bias diode sits near
-* 0.85 V at fast_low, and the main mirror's Vdsat of 0.21 V there leaves no
-* margin. The wide devices keep Vdsat close to its floor of about 4 kT/q.
+* IC runs from its own gate line because the cascode-bias stack sits 0.2 V
+* under VDD at ss, 1.08 V and 85 C, and the main mirror's Vdsat of 0.21 V at
+* fast_low leaves no margin there. The wide devices keep Vdsat close to its
+* floor of about 4 kT/q.
 * copy of the mn1 unit: 50 uA into the IC gate line
 Xmnc cgate ngate VSS VSS sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 * 40 fingers of 24/2 um: deep in weak inversion, Vdsat 0.14 V at fast_low,

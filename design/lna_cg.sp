@@ -17,7 +17,7 @@ xr1 VDD OUTP VSS rppd w=4u l=3.12u b=0
 * 0.26 V at fast_low, where the current is 1.35 times typical.
 xmt RFIN VBTF TAILS VSS sg13_lv_nmos w=120u l=0.5u ng=40
 + as=23.7p ad=22.8p ps=141.8u pd=135.2u
-* 33 ohm degeneration, 56 mV at 1.7 mA
+* 33 ohm degeneration, 50 mV at 1.5 mA
 xrt TAILS VSS VSS rppd w=10u l=1u b=0
 
 * tail gate filter

@@ -12,8 +12,8 @@ xrtr TRS VSS VSS rppd w=0.5u l=1u b=0
 * VBCG hangs just under VDD on rppd, because a PMOS source there has
 * no headroom at the slow corner. A second tail copy sets the current, so
 * the M1 copy and the tail copy see the core's terminal voltages.
-* 0.5 kohm carries the tail copy's 85 uA: 43 mV under VDD leaves MT its
-* Vdsat at fast_low, and the bleed source gives M1 back what it loses
+* 1.6 kohm carries the tail copy's 75 uA: 0.12 V under VDD at tt splits the
+* stack between M1 at fast (high I1 R1) and MT at fast_low (low VDD)
 xrg VDD CGR VSS rppd w=0.5u l=2.9u b=0
 xm1r CGR CGR RFR VSS sg13_lv_nmos w=8u l=0.13u ng=2
 + as=2.72p ad=1.52p ps=17.36u pd=8.76u
