@@ -519,7 +519,7 @@ section "function post script" {
     set window {--freq 1e9 --from 2e-9 --to 7e-9}
     set directory [case function]
     write_table [file join $directory tran.dat] $tran_header [tran_rows 1e-11]
-    post_figures function function $directory $window [dict create gain_db 20 vcm_ac_mv 2]
+    post_figures function function $directory $window [dict create gain_db 20 vcm_ac_mv 2 vcm_v 0.5] 1e-4
     post_fails function_fraction function $directory {--freq 1e9 --from 2e-9 --to 7.3e-9} "*whole number of periods*"
     post_fails function_sparse function $directory {--freq 20e9 --from 2e-9 --to 7e-9} "*8 samples*"
     post_fails function_no_window function $directory {--freq 1e9} "*--from is required*"

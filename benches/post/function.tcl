@@ -29,6 +29,7 @@ measure::run {
     if {"v_cm" in [dict get $table names]} {
         set common [measure::pick [measure::column $table v_cm] $rows]
         measure::figure vcm_ac_mv [expr {1000.0 * [measure::magnitude [measure::dft $times $common $frequency]]}]
+        measure::figure vcm_v [expr {[tcl::mathop::+ {*}$common] / double([llength $common])}]
     } else {
         measure::note "no v_cm column, common-mode tone not measured"
     }
