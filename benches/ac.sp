@@ -5,11 +5,9 @@ vdd VDD 0 {vdd}
 vsrc EMF 0 dc 0 ac 1
 
 .control
-* report gate capacitances and the replica's tracking
-let cgg1 = @n.xdut.xcore.xcg.xm1.nsg13_lv_nmos[cgg]+@n.xdut.xcore.xcg.xm1.nsg13_lv_nmos[cgsol]+@n.xdut.xcore.xcg.xm1.nsg13_lv_nmos[cgdol]
-let cgg2 = @n.xdut.xcore.xcs.xm2.nsg13_lv_nmos[cgg]+@n.xdut.xcore.xcs.xm2.nsg13_lv_nmos[cgsol]+@n.xdut.xcore.xcs.xm2.nsg13_lv_nmos[cgdol]
+* report the replica's tracking of I2
 let i2_replica = 10*(@n.xdut.xrep.xm2r0.nsg13_lv_nmos[ids]+@n.xdut.xrep.xm2r1.nsg13_lv_nmos[ids]+@n.xdut.xrep.xm2r2.nsg13_lv_nmos[ids]+@n.xdut.xrep.xm2r3.nsg13_lv_nmos[ids]+@n.xdut.xrep.xm2r4.nsg13_lv_nmos[ids]+@n.xdut.xrep.xm2r5.nsg13_lv_nmos[ids]+@n.xdut.xrep.xm2r6.nsg13_lv_nmos[ids]+@n.xdut.xrep.xm2r7.nsg13_lv_nmos[ids]+@n.xdut.xrep.xm2r8.nsg13_lv_nmos[ids]+@n.xdut.xrep.xm2r9.nsg13_lv_nmos[ids])
-echo "op: Cgg M1 $&cgg1 F, Cgg M2 $&cgg2 F, I2 $&i2 A, 10 x replica $&i2_replica A"
+echo "op: I2 $&i2 A from the drops across R2 and the bleed copy, 10 x replica $&i2_replica A"
 
 ac lin 291 0.1e9 3e9
 set wr_singlescale

@@ -2,8 +2,9 @@
 
 .control
 let core = @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids]
-let i1 = @n.xdut.xcore.xcg.xm1.nsg13_lv_nmos[ids]
-let i2 = @n.xdut.xcore.xcs.xm2.nsg13_lv_nmos[ids]
+let r_unit = v(RULER)/1e-3
+let i1 = (v(VDD) - v(OUTP))/r_unit
+let i2 = 3*(v(VDD) - v(OUTN))/r_unit + 24*abs(@n.xdut.xrep.xmbr.nsg13_lv_pmos[ids])
 let last = length(core) - 1
 let core_end = core[last]
 let i1_end = i1[last]

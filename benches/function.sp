@@ -6,10 +6,14 @@ vdd VDD 0 dc {vdd} pwl(0 0 0.2u {vdd})
 vsrc EMF 0 dc 0 sin(0 20m 1g 2u)
 
 .control
-save v(OUTP) v(OUTN) v(RFIN) v(VCM) @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] @n.xdut.xcore.xcg.xm1.nsg13_lv_nmos[ids] @n.xdut.xcore.xcs.xm2.nsg13_lv_nmos[ids]
+save v(OUTP) v(OUTN) v(RFIN) v(VCM) @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] v(VDD) v(RULER) @n.xdut.xrep.xmbr.nsg13_lv_pmos[ids]
 * start the transient from a dead supply, not from the operating point
 alter vdd dc = 0
-tran 5p 2.1u 2.04u
+* Let the time step grow during the quiet power-up, and hold the tone's
+* accuracy with a tight truncation-error tolerance instead of a small
+* maximum step, which would make the extracted core's run take minutes.
+option trtol=1
+tran 5p 2.1u 2.04u 1n
 .endc
 .include $ROOT/benches/bias_end.sp
 

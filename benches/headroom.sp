@@ -5,7 +5,7 @@ vdd VDD 0 dc {vdd} pwl(0 0 1u {vdd})
 vsrc EMF 0 dc 0
 
 .control
-save v(VCM) @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] @n.xdut.xcore.xcg.xm1.nsg13_lv_nmos[ids] @n.xdut.xcore.xcs.xm2.nsg13_lv_nmos[ids]
+save v(VCM) @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] v(VDD) v(OUTP) v(OUTN) v(RULER) v(RFIN) v(xdut.xcore.xcg_tails) v(xdut.xcore.xcs_casc) @n.xdut.xrep.xmbr.nsg13_lv_pmos[ids]
 * start the transient from a dead supply, not from the operating point
 alter vdd dc = 0
 tran 10n 8u
@@ -28,12 +28,37 @@ foreach device xbias.xmp1.nsg13_lv_pmos xbias.xmp2.nsg13_lv_pmos xbias.xmn1.nsg1
 end
 
 * list the signal stacks
+* The drawn core's devices are renumbered by extraction, so each stack
+* device's Vds comes from its nodes, and its Vdsat from the replica copy that
+* runs at its density. The inner nets carry their extracted names
+* (xcg_tails, xcs_casc), so the bench needs the drawn core.
+let last = length(v(VDD)) - 1
+let vdd_end = v(VDD)[last]
+let outp_end = v(OUTP)[last]
+let outn_end = v(OUTN)[last]
+let rfin_end = v(RFIN)[last]
+let tails_end = v(xdut.xcore.xcg_tails)[last]
+let casc_end = v(xdut.xcore.xcs_casc)[last]
 echo "device vds vdsat" > core_headroom.dat
-foreach device xcore.xcg.xm1.nsg13_lv_nmos xcore.xcg.xmt.nsg13_lv_nmos xcore.xcs.xm2.nsg13_lv_nmos xcore.xcs.xmc2.nsg13_lv_nmos xcore.xcs.xmbna.nsg13_lv_pmos
-  unlet vds vdsat
-  let vds = abs(@n.xdut.{$device}[vds])
-  let vdsat = abs(@n.xdut.{$device}[vdss])
-  echo "$device $&vds $&vdsat" >> core_headroom.dat
-end
+unlet vds vdsat
+let vds = outp_end - rfin_end
+let vdsat = abs(@n.xdut.xrep.xm1r.nsg13_lv_nmos[vdss])
+echo "m1 $&vds $&vdsat" >> core_headroom.dat
+unlet vds vdsat
+let vds = rfin_end - tails_end
+let vdsat = abs(@n.xdut.xrep.xmtr2.nsg13_lv_nmos[vdss])
+echo "mt $&vds $&vdsat" >> core_headroom.dat
+unlet vds vdsat
+let vds = casc_end
+let vdsat = abs(@n.xdut.xrep.xm2r0.nsg13_lv_nmos[vdss])
+echo "m2 $&vds $&vdsat" >> core_headroom.dat
+unlet vds vdsat
+let vds = outn_end - casc_end
+let vdsat = abs(@n.xdut.xrep.xmc2r0.nsg13_lv_nmos[vdss])
+echo "mc2 $&vds $&vdsat" >> core_headroom.dat
+unlet vds vdsat
+let vds = vdd_end - outn_end
+let vdsat = abs(@n.xdut.xrep.xmbr.nsg13_lv_pmos[vdss])
+echo "bleed $&vds $&vdsat" >> core_headroom.dat
 .endc
 .end

@@ -5,7 +5,7 @@ vdd VDD 0 dc {vdd} pwl(0 0 1u {vdd})
 vsrc EMF 0 dc 0
 
 .control
-save v(VDD) i(vdd) @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] @n.xdut.xcore.xcg.xm1.nsg13_lv_nmos[ids] @n.xdut.xcore.xcs.xm2.nsg13_lv_nmos[ids]
+save v(VDD) i(vdd) @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] v(OUTP) v(OUTN) v(RULER) @n.xdut.xrep.xmbr.nsg13_lv_pmos[ids]
 * start the transient from a dead supply, not from the operating point
 alter vdd dc = 0
 tran 10n 6u

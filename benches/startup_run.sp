@@ -3,21 +3,21 @@
 .control
 * keep the operating point as the settling targets
 let core_op = @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids]
-let i1_op = @n.xdut.xcore.xcg.xm1.nsg13_lv_nmos[ids]
-let i2_op = @n.xdut.xcore.xcs.xm2.nsg13_lv_nmos[ids]
+let i1_op = i1
+let i2_op = i2
 let vcm_op = v(VCM)
 set core_op = "$&core_op"
 set i1_op = "$&i1_op"
 set i2_op = "$&i2_op"
 set vcm_op = "$&vcm_op"
 
-save v(VCM) @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] @n.xdut.xcore.xcg.xm1.nsg13_lv_nmos[ids]
+save v(VCM) v(VDD) v(OUTP) v(RULER) @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids]
 * start the transient from a dead supply, not from the operating point
 alter vdd dc = 0
 tran $step $stop 0 $max_step
 
 let core = @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids]
-let i1 = @n.xdut.xcore.xcg.xm1.nsg13_lv_nmos[ids]
+let i1 = (v(VDD) - v(OUTP))/(v(RULER)/1e-3)
 let vcm = v(VCM)
 let last = length(core) - 1
 let core_end = core[last]

@@ -10,7 +10,7 @@ xm1 OUTP VBCG RFIN VSS sg13_lv_nmos w=160u l=0.13u ng=40
 
 * CG load
 * 220 ohm, one rppd unit of 4 x 3.12 um shared with R2
-xr1 VDD OUTP VSS rppd w=4u l=3.12u b=0
+xr1 VDD OUTP VSS rppd w=4u l=3.28u b=0
 
 * tail source
 * L = 0.5 um for output resistance. 40 fingers of 3 um hold Vdsat near

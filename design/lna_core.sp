@@ -7,6 +7,6 @@ xcs VDD VSS RFIN OUTN VBCS VBCC VBP lna_cs
 
 * phase trim
 * 84 fF at OUTP delays it by the cascode node's lag on OUTN
-xctrim OUTP VSS cap_cmim w=7.5u l=7.5u
+xctrim OUTP VSS cap_cmim w=8.6u l=8.6u
 
 .ends lna_core

@@ -24,9 +24,9 @@ xccc VBCC VSS cap_cmim w=51.6u l=51.6u
 
 * CS load
 * three R1 units in parallel, R2 = R1/3
-xr2a VDD OUTN VSS rppd w=4u l=3.12u b=0
-xr2b VDD OUTN VSS rppd w=4u l=3.12u b=0
-xr2c VDD OUTN VSS rppd w=4u l=3.12u b=0
+xr2a VDD OUTN VSS rppd w=4u l=3.28u b=0
+xr2b VDD OUTN VSS rppd w=4u l=3.28u b=0
+xr2c VDD OUTN VSS rppd w=4u l=3.28u b=0
 
 * bleed sources
 * Three units carry 1.2 mA of I2 beside R2, so the I2 R2 drop leaves M2 and

@@ -346,6 +346,90 @@ section "noise columns" {
     fails noise_at_absent {measure::noise_at $kit 2e9} "*not in the table*"
 }
 
+section "netlist groups" {
+    # Write a small extracted core, one M1 finger split over a continuation and one written source-first
+    proc core_netlist {} {
+        return {* cells of the group tests
+.subckt lna_load A B
+X1 A B B rppd l=3u w=1u
+.ends lna_load
+
+.SUBCKT core VDD VSS IN OUT TAIL BIAS
+X1 OUT BIAS
+* finger 1
++ IN VSS sg13_lv_nmos ad=0.76p pd=4.38u as=0.76p ps=4.38u w=4u l=0.13u
+X2 IN BIAS OUT VSS sg13_lv_nmos w = 4u l = 0.13u $ source first
+X10 VDD OUT VSS rppd l=3.12u w=4u
+X4 TAIL VSS VSS rppd l=1u w=10u
+X5 net_5_1 VSS VSS rppd l=3.85u w=1u
+X6 OUT net_5_1 cap_cmim l=18u w=18u
+.param spare=0
+Cw0 OUT VSS 1e-15
+Rfloat0 net_5_1 0 1e15
+.ends core
+}
+    }
+    set directory [file join $scratch netlist]
+    file mkdir $directory
+    set path [file join $directory cells.spice]
+    write_file $path [core_netlist]
+    set devices [measure::read_subckt $path CORE]
+    same read_subckt_names {dict keys $devices} {x1 x2 x10 x4 x5 x6 cw0 rfloat0}
+    same read_subckt_continued {dict get $devices x1} {sg13_lv_nmos {out bias in vss}}
+    same read_subckt_spaced {dict get $devices x2} {sg13_lv_nmos {in bias out vss}}
+    same read_subckt_capacitor {dict get $devices cw0} {1e-15 {out vss}}
+    same read_subckt_other {dict keys [measure::read_subckt $path lna_load]} x1
+
+    same netlist_device_braces {measure::netlist_device {x3 a b c rppd w={2 * 4u} l=1u}} {x3 rppd {a b c}}
+    same netlist_device_params {measure::netlist_device {x4 a b lna_load params: w=1u}} {x4 lna_load {a b}}
+    same netlist_device_resistor {measure::netlist_device {r1 a b r=1k}} {r1 {} {a b}}
+    foreach line [list {x5 sg13_lv_nmos} "x6 a b \{w=1u" {5x a b rppd} {r2 a} x7] {
+        same "netlist_device_rejects '$line'" {measure::netlist_device $line} {}
+    }
+
+    same nets_match_reversed {measure::nets_match {out bias in} {in bias out}} 1
+    same nets_match_twice {measure::nets_match {vss vss} {tail vss}} 0
+    same nets_match_any {measure::nets_match {* vss} {vss tail}} 1
+    same nets_match_glob {measure::nets_match {net_* vss} {tail vss}} 0
+    same nets_match_case {measure::nets_match {OUT VSS} {vss out}} 1
+    same subckt_matches_fingers {measure::subckt_matches $devices sg13_lv_nmos {OUT BIAS IN}} {x1 x2}
+    same subckt_matches_first {measure::subckt_matches $devices rppd {* VSS}} {x4 x5}
+    same subckt_matches_model {measure::subckt_matches $devices sg13_lv_pmos {OUT BIAS IN}} {}
+
+    # Check that broken netlists fail
+    fails read_subckt_missing {measure::read_subckt [file join $directory none.spice] core} "missing file*"
+    fails read_subckt_absent {measure::read_subckt $path lna_core} "*no subckt lna_core*"
+    write_file $path [string map {".ends core" ""} [core_netlist]]
+    fails read_subckt_no_ends {measure::read_subckt $path core} "*core*no .ends*"
+    write_file $path [string map [list "X4 TAIL" "X4 TAIL \{"] [core_netlist]]
+    fails read_subckt_garbled {measure::read_subckt $path core} "*line 12*not understood*"
+    write_file $path [string map {".param spare=0" ".include more.spice"} [core_netlist]]
+    fails read_subckt_include {measure::read_subckt $path core} "*.include*not read*"
+    write_file $path [string map {"X5 net" "X4 net"} [core_netlist]]
+    fails read_subckt_twice {measure::read_subckt $path core} "*x4 appears twice*"
+    write_file $path "+ a b c\n[core_netlist]"
+    fails read_subckt_continues_nothing {measure::read_subckt $path core} "*line 1 continues no line*"
+    write_file $path ".subckt core a b\n.ends core\n"
+    fails read_subckt_empty {measure::read_subckt $path core} "*holds no device*"
+
+    # Resolve groups against a noise header
+    set names {frequency onoise_spectrum onoise_n.xdut.xcore.x1.nsg13_lv_nmos onoise_n.xdut.xcore.x1.nsg13_lv_nmos_idid
+        onoise_n.xdut.xcore.x2.nsg13_lv_nmos onoise_n.xdut.xcore.x2.nsg13_lv_nmos_idid onoise_n.xdut.xcore.x10.nr1 {onoise_n.xdut.xcore.x10.nr1_body thermal noise}
+        onoise_r.xdut.xcore.x6.r1 onoise_r.xdut.xcore.x6.r1_thermal onoise_n.xdut.xload.x1.nr1}
+    set circuit [dict create subckt core instance XDUT.xcore devices $devices]
+    same noise_groups_prefix {measure::noise_groups {m1 {@sg13_lv_nmos:IN,BIAS,OUT}} $names $circuit} \
+        {m1 {xdut.xcore.x1 xdut.xcore.x2}}
+    same noise_groups_below {measure::noise_groups {c {@cap_cmim:OUT,*}} $names $circuit} {c xdut.xcore.x6.r1}
+    same noise_groups_mixed {measure::noise_groups {r {@rppd:VDD,OUT onoise_n.xdut.xload.*}} $names $circuit} \
+        {r {xdut.xcore.x10 xdut.xload.x1}}
+    same noise_groups_patterns {measure::noise_groups {r onoise_n.*.x1.*} $names {}} {r {xdut.xcore.x1 xdut.xload.x1}}
+    fails noise_groups_no_circuit {measure::noise_groups {m1 {@sg13_lv_nmos:IN,BIAS,OUT}} $names {}} "*m1*needs --netlist*"
+    fails noise_groups_no_column {measure::noise_groups {t {@rppd:TAIL,VSS}} $names $circuit} "*t device x4 has no noise column*"
+    fails noise_groups_none {measure::noise_groups {t {@rppd:TAIL,OUT}} $names $circuit} "*t set*picks no device*"
+    fails noise_groups_form {measure::noise_groups {t {@rppd}} $names $circuit} "*@MODEL:NET*"
+    fails noise_groups_empty_net {measure::noise_groups {t {@rppd:TAIL,}} $names $circuit} "*empty net*"
+}
+
 section "transient figures" {
     set pi [expr {acos(-1)}]
     set times {}
@@ -471,6 +555,91 @@ section "noise post script" {
     set directory [case noise_no_spot]
     write_table [file join $directory noise.dat] $noise_header [noise_rows {0.3e9 0.3 0.2 1e9 0.1 0.1 2e9 0.6 0.2}]
     post_fails noise_no_spot noise $directory $noise_options "*2.5e+09 Hz is not in the table*"
+}
+
+section "noise groups post script" {
+    set group_header {frequency onoise_spectrum onoise_rport onoise_rport_thermal onoise_r.xdut.rload onoise_r.xdut.rload_thermal
+        onoise_n.xdut.xcore.x1.nsg13_lv_nmos onoise_n.xdut.xcore.x1.nsg13_lv_nmos_idid onoise_n.xdut.xcore.x1.nsg13_lv_nmos_flicker
+        onoise_n.xdut.xcore.x2.nsg13_lv_nmos onoise_n.xdut.xcore.x2.nsg13_lv_nmos_idid onoise_n.xdut.xcore.x2.nsg13_lv_nmos_flicker
+        onoise_n.xdut.xcore.x10.nr1 onoise_n.xdut.xcore.x10.nr1_body thermal noise
+        onoise_n.xdut.xcore.x4.nr1 onoise_n.xdut.xcore.x4.nr1_body thermal noise
+        onoise_n.xdut.xcore.x5.nr1 onoise_n.xdut.xcore.x5.nr1_body thermal noise
+        onoise_r.xdut.xcore.x6.r1 onoise_r.xdut.xcore.x6.r1_thermal onoise_r.xdut.xcore.rfloat0 onoise_r.xdut.xcore.rfloat0_thermal
+        onoise_n.xdut.xload.x1.nr1 onoise_n.xdut.xload.x1.nr1_body thermal noise}
+
+    # Write densities in units of 1e-18 V^2/Hz over a source of 1 and a load of 2
+    proc group_rows {densities} {
+        set rows {}
+        foreach {frequency x1 x2 x10 x4 x5 x6 load} $densities {
+            set total [expr {3.0 + $x1 + $x2 + $x10 + $x4 + $x5 + $x6 + $load}]
+            set values [list $total 1 1 2 2 $x1 [expr {0.75 * $x1}] [expr {0.25 * $x1}] $x2 [expr {0.75 * $x2}] \
+                [expr {0.25 * $x2}] $x10 $x10 $x4 $x4 $x5 $x5 $x6 $x6 0 0 $load $load]
+            lappend rows [list $frequency {*}[lmap value $values {expr {$value * 1e-18}}]]
+        }
+        return $rows
+    }
+    proc group_case {name} {
+        set directory [case $name]
+        write_file [file join $directory cells.spice] [core_netlist]
+        write_table [file join $directory noise.dat] $::group_header \
+            [group_rows {1e9 0.1 0.3 0.2 0.05 0.02 0.01 0.5 2.5e9 0.2 0.4 0.25 0.1 0.04 0.03 0.6}]
+        write_table [file join $directory noise_p.dat] $::group_header [group_rows {1e9 0.6 1.0 0.2 0.05 0.02 0.01 0.5}]
+        return $directory
+    }
+    set circuit {--source onoise_rport --exclude onoise_r.xdut.rload* --netlist cells.spice --subckt core --instance xdut.xcore}
+    set cg {--group cg=@sg13_lv_nmos:OUT,BIAS,IN}
+    set r1 {--group r1=@rppd:VDD,OUT}
+    set directory [group_case noise_groups]
+
+    # Check two groups in both orders, with M1's fingers either way round
+    post_figures noise_groups_cg_first noise $directory [list {*}$circuit {*}$cg {*}$r1] [dict create \
+        nf_db [expr {10 * log10(2.62)}] share_cg_1g 0.4 share_cg_2g5 0.6 share_r1_1g 0.2 share_r1_2g5 0.25]
+    post_figures noise_groups_r1_first noise $directory [list {*}$circuit {*}$r1 {*}$cg] [dict create \
+        share_cg_1g 0.4 share_cg_2g5 0.6 share_r1_1g 0.2 share_r1_2g5 0.25] 1e-9
+
+    # Check sets added under one name, wildcard nets and a kit capacitor's own resistor
+    post_figures noise_groups_added noise $directory [list {*}$circuit --group rr=@rppd:VDD,OUT --group rr=@rppd:TAIL,VSS] \
+        [dict create share_rr_1g 0.25 share_rr_2g5 0.35] 1e-9
+    post_figures noise_groups_overlap noise $directory [list {*}$circuit --group rr=@rppd:VDD,OUT --group rr=@rppd:*,OUT] \
+        [dict create share_rr_1g 0.2 share_rr_2g5 0.25] 1e-9
+    post_figures noise_groups_mixed noise $directory [list {*}$circuit --group m=@rppd:net_*,VSS --group m=onoise_n.xdut.xload.*] \
+        [dict create share_m_1g 0.52 share_m_2g5 0.64] 1e-9
+    post_figures noise_groups_wildcards noise $directory [list {*}$circuit --group dummy=@rppd:net_*,VSS \
+        --group low=@rppd:*,VSS --group any=@rppd:*,* --group cap=@cap_cmim:*,*] [dict create share_dummy_1g 0.02 \
+        share_low_1g 0.07 share_any_1g 0.27 share_cap_1g 0.01 share_dummy_2g5 0.04 share_any_2g5 0.39] 1e-9
+
+    # Check the CG suppression by group, by pattern group and by path
+    post_figures noise_groups_cg_group noise $directory [list {*}$circuit {*}$cg --cg-group cg] \
+        [dict create cg_suppression_db 6.020600]
+    set finger {--group m1=onoise_n.xdut.xcore.x1.*}
+    post_figures noise_groups_cg_pattern noise $directory [list {*}$circuit {*}$finger --cg-group m1] \
+        [dict create share_m1_1g 0.1 cg_suppression_db 7.781513]
+    post_figures noise_groups_cg_path noise $directory [list {*}$circuit --cg xdut.xcore.x1] \
+        [dict create cg_suppression_db 7.781513]
+
+    # Check that missing options, subckts, devices and columns fail
+    set source {--source onoise_rport --exclude onoise_r.xdut.rload*}
+    post_fails noise_groups_no_netlist noise $directory [list {*}$source {*}$cg] "*cg*needs --netlist, --subckt and --instance*"
+    post_fails noise_groups_part noise $directory [list {*}$source --netlist cells.spice --subckt core {*}$cg] "*together*"
+    post_fails noise_groups_no_file noise $directory [list {*}$source --netlist none.spice --subckt core \
+        --instance xdut.xcore {*}$cg] "*missing file*none.spice*"
+    post_fails noise_groups_no_subckt noise $directory [list {*}$source --netlist cells.spice --subckt lna_core \
+        --instance xdut.xcore {*}$cg] "*no subckt lna_core*"
+    post_fails noise_groups_picks_none noise $directory [list {*}$circuit --group cg=@sg13_lv_pmos:OUT,BIAS,IN] \
+        "*group cg*picks no device*"
+    post_fails noise_groups_same_net_twice noise $directory [list {*}$circuit --group g=@rppd:VSS,VSS] "*group g*picks no device*"
+    post_fails noise_groups_wrong_instance noise $directory [list {*}[lreplace $circuit end end xdut.xcg] {*}$cg] \
+        "*no noise column under xdut.xcg*"
+    post_fails noise_groups_form noise $directory [list {*}$circuit --group cg=@sg13_lv_nmos] "*@MODEL:NET*"
+    post_fails noise_groups_cg_unknown noise $directory [list {*}$circuit {*}$cg --cg-group m1] "*--cg-group m1 names no group*"
+    post_fails noise_groups_cg_both noise $directory [list {*}$circuit {*}$cg --cg-group cg --cg xdut.xcore.x1] "*not both*"
+    set directory [group_case noise_groups_garbled]
+    garble [file join $directory cells.spice] {X2 IN BIAS OUT VSS sg13_lv_nmos} {X2 sg13_lv_nmos}
+    post_fails noise_groups_garbled noise $directory [list {*}$circuit {*}$cg] "*line 10*not understood*"
+    set directory [group_case noise_groups_p_absent]
+    write_table [file join $directory noise_p.dat] [lreplace $group_header 9 11 onoise_v1 onoise_v1_a onoise_v1_b] \
+        [group_rows {1e9 0.6 1.0 0.2 0.05 0.02 0.01 0.5}]
+    post_fails noise_groups_p_absent noise $directory [list {*}$circuit {*}$cg --cg-group cg] "*x2 has no noise column*"
 }
 
 section "psrr post script" {

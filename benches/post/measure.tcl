@@ -386,19 +386,40 @@ proc measure::phase_deg {p n} {
 
 # Find the device total that a noise column belongs to
 proc measure::noise_owner {names column} {
+    return [noise_owner_in [noise_index $names] $column]
+}
+
+# Index every name, and every name cut before one of its underscores. An
+# extracted core gives thousands of columns, too many to compare each column
+# with every other one.
+proc measure::noise_index {names} {
+    set known {}
+    set stems {}
     foreach name $names {
-        if {[string first ${column}_ $name] == 0} {
-            return $column
+        dict set known $name {}
+        set index -1
+        while {[set index [string first _ $name [incr index]]] >= 0} {
+            dict set stems [string range $name 0 [expr {$index - 1}]] {}
         }
     }
-    set owner $column
-    foreach name $names {
-        if {[string first ${name}_ $column] == 0
-                && ($owner eq $column || [string length $name] > [string length $owner])} {
-            set owner $name
+    return [list $known $stems]
+}
+
+# A column that starts other names is a total, otherwise the longest name
+# that starts it owns it
+proc measure::noise_owner_in {index column} {
+    lassign $index known stems
+    if {[dict exists $stems $column]} {
+        return $column
+    }
+    set end [string length $column]
+    while {[set end [string last _ $column [expr {$end - 1}]]] >= 0} {
+        set stem [string range $column 0 [expr {$end - 1}]]
+        if {[dict exists $known $stem]} {
+            return $stem
         }
     }
-    return $owner
+    return $column
 }
 
 # Name the device of a total column, with the kit's inner device dropped
@@ -417,10 +438,11 @@ proc measure::noise_column {name} {
 
 # Map the index of every device total column to its device
 proc measure::noise_totals {names} {
+    set owners [noise_index $names]
     set totals {}
     set index 0
     foreach name $names {
-        if {[noise_column $name] && [noise_owner $names $name] eq $name} {
+        if {[noise_column $name] && [noise_owner_in $owners $name] eq $name} {
             dict set totals $index [noise_device $name]
         }
         incr index
@@ -445,12 +467,13 @@ proc measure::noise_densities {totals row} {
 # List the devices that own a column matching one of the patterns. A match
 # on any source column selects the whole device.
 proc measure::noise_matches {names patterns} {
+    set owners [noise_index $names]
     set devices {}
     foreach pattern $patterns {
         set found 0
         foreach name $names {
             if {[noise_column $name] && [string match $pattern $name]} {
-                lappend devices [noise_device [noise_owner $names $name]]
+                lappend devices [noise_device [noise_owner_in $owners $name]]
                 set found 1
             }
         }
@@ -496,6 +519,197 @@ proc measure::noise_at {table frequency} {
     set row [spot [scale $table frequency] $frequency]
     set totals [noise_totals [dict get $table names]]
     return [noise_densities $totals [lindex [dict get $table rows] $row]]
+}
+
+# Netlist groups
+#
+# A group can name its devices by connectivity, as @MODEL:NET,NET,... for
+# the devices of one subcircuit whose model is MODEL and whose first terminals
+# are the nets given, in any order. Extraction renames and splits devices but
+# keeps net names, so these sets hold across a layout run. A net is a glob
+# pattern, so * takes any net and net_* the unlabelled nets of an extraction.
+
+# Read the devices of one subcircuit as a dict of name and {model terminals}
+proc measure::read_subckt {path subckt} {
+    if {![file isfile $path]} {
+        fail "missing file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    # Join continuation lines, dropping comments
+    set lines {}
+    set number 0
+    foreach line [split [string tolower $text] \n] {
+        incr number
+        regsub {(^|\s)[;$].*$} $line {} line
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            if {![llength $lines]} {
+                fail "$path line $number continues no line"
+            }
+            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
+            continue
+        }
+        lappend lines [list $number $line]
+    }
+
+    # Collect the device lines up to .ends
+    set subckt [string tolower $subckt]
+    set inside 0
+    set devices {}
+    foreach entry $lines {
+        lassign $entry number line
+        set first [lindex [regexp -inline {^\S+} $line] 0]
+        if {!$inside} {
+            set inside [expr {$first eq ".subckt" && [lindex [regexp -all -inline {\S+} $line] 1] eq $subckt}]
+            continue
+        }
+        switch -glob -- $first {
+            .ends {
+                if {![dict size $devices]} {
+                    fail "subckt $subckt in $path holds no device"
+                }
+                return $devices
+            }
+            .param - .model {
+                continue
+            }
+            .* {
+                fail "$path line $number: $first inside subckt $subckt is not read"
+            }
+        }
+        set device [netlist_device $line]
+        if {![llength $device]} {
+            fail "$path line $number: device line not understood: $line"
+        }
+        set name [lindex $device 0]
+        if {[dict exists $devices $name]} {
+            fail "$path line $number: device $name appears twice in subckt $subckt"
+        }
+        dict set devices $name [lrange $device 1 2]
+    }
+    if {$inside} {
+        fail "subckt $subckt in $path has no .ends"
+    }
+    fail "$path has no subckt $subckt"
+}
+
+# Split a device line into {name model terminals}, or give {} if it does not
+# parse. R, C and L take two terminals and a value or model, every other
+# device takes its terminals and then its model ahead of the parameters.
+proc measure::netlist_device {line} {
+    regsub -all {\s*=\s*} $line = line
+    if {[regexp -all "\{" $line] != [regexp -all "\}" $line]} {
+        return {}
+    }
+    set words [regexp -all -inline {(?:\{[^{}]*\}|[^\s{}])+} $line]
+    set name [lindex $words 0]
+    if {![regexp {^[a-z][^=]*$} $name]} {
+        return {}
+    }
+    set positional {}
+    foreach word [lrange $words 1 end] {
+        if {[string first = $word] >= 0 || $word eq "params:"} {
+            break
+        }
+        lappend positional $word
+    }
+    if {[string index $name 0] in {r c l}} {
+        if {[llength $positional] < 2} {
+            return {}
+        }
+        return [list $name [lindex $positional 2] [lrange $positional 0 1]]
+    }
+    if {[llength $positional] < 2} {
+        return {}
+    }
+    return [list $name [lindex $positional end] [lrange $positional 0 end-1]]
+}
+
+# Match net patterns to terminals one for one, in any order
+proc measure::nets_match {patterns terminals} {
+    if {![llength $patterns]} {
+        return 1
+    }
+    set rest [lrange $patterns 1 end]
+    set index 0
+    foreach terminal $terminals {
+        if {[string match -nocase [lindex $patterns 0] $terminal]
+                && [nets_match $rest [lreplace $terminals $index $index]]} {
+            return 1
+        }
+        incr index
+    }
+    return 0
+}
+
+# List the devices of a model whose first terminals are the nets
+proc measure::subckt_matches {devices model nets} {
+    set count [llength $nets]
+    set model [string tolower $model]
+    set found {}
+    dict for {name device} $devices {
+        lassign $device kind terminals
+        if {$kind eq $model && [llength $terminals] >= $count
+                && [nets_match $nets [lrange $terminals 0 [expr {$count - 1}]]]} {
+            lappend found $name
+        }
+    }
+    return $found
+}
+
+# Resolve groups to their noise devices. Each group holds name patterns and
+# netlist sets, and the circuit is {} or a dict of subckt, instance and
+# devices. A netlist device owns the noise devices at or below its instance
+# path, which takes in the series resistor inside a kit capacitor.
+proc measure::noise_groups {groups names circuit} {
+    set owned {}
+    if {[dict size $circuit]} {
+        set prefix [string tolower [dict get $circuit instance]].
+        foreach device [lsort -unique [dict values [noise_totals $names]]] {
+            if {[string first $prefix $device] == 0} {
+                set rest [string range $device [string length $prefix] end]
+                dict lappend owned [lindex [split $rest .] 0] $device
+            }
+        }
+    }
+    set members {}
+    dict for {name selections} $groups {
+        set devices {}
+        foreach selection $selections {
+            if {[string index $selection 0] ne "@"} {
+                lappend devices {*}[noise_matches $names [list $selection]]
+                continue
+            }
+            if {![regexp {^@([^:,]+):(.+)$} $selection -> model nets]} {
+                fail "group $name set '$selection' must be @MODEL:NET,NET,..."
+            }
+            set nets [lmap net [split $nets ,] {string trim $net}]
+            if {"" in $nets} {
+                fail "group $name set '$selection' has an empty net"
+            }
+            if {![dict size $circuit]} {
+                fail "group $name set '$selection' needs --netlist, --subckt and --instance"
+            }
+            set picked [subckt_matches [dict get $circuit devices] $model $nets]
+            if {![llength $picked]} {
+                fail "group $name set '$selection' picks no device in subckt [dict get $circuit subckt]"
+            }
+            foreach device $picked {
+                if {![dict exists $owned $device]} {
+                    fail "group $name device $device has no noise column under [dict get $circuit instance]"
+                }
+                lappend devices {*}[dict get $owned $device]
+            }
+        }
+        dict set members $name [lsort -unique $devices]
+    }
+    return $members
 }
 
 # Transient figures

@@ -2,17 +2,44 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 measure::run {
-    set options [measure::options $argv {--source {} --cg {}} {--exclude --group}]
+    set options [measure::options $argv {--source {} --cg {} --cg-group {} --netlist {} --subckt {} --instance {}} \
+        {--exclude --group}]
     set source_name [dict get $options --source]
     if {$source_name eq ""} {
         measure::fail "option --source is required"
     }
+
+    # Collect the groups, adding the sets of a group given twice
     set groups {}
     foreach group [dict get $options --group] {
-        if {![regexp {^([a-z0-9_]+)=(.+)$} $group -> name pattern]} {
-            measure::fail "group '$group' must be NAME=PATTERN with NAME made of a-z, 0-9 and _"
+        if {![regexp {^([a-z0-9_]+)=(.+)$} $group -> name selection]} {
+            measure::fail "group '$group' must be NAME=PATTERN or NAME=@MODEL:NET,NET,... with NAME made of a-z, 0-9 and _"
         }
-        dict set groups $name $pattern
+        dict lappend groups $name $selection
+    }
+
+    # Check the choice of CG device
+    set cg [dict get $options --cg]
+    set cg_group [dict get $options --cg-group]
+    if {$cg ne "" && $cg_group ne ""} {
+        measure::fail "give --cg or --cg-group, not both"
+    }
+    if {$cg_group ne "" && ![dict exists $groups $cg_group]} {
+        measure::fail "--cg-group $cg_group names no group"
+    }
+
+    # Read the netlist that connectivity groups pick from
+    set circuit {}
+    set netlist [dict get $options --netlist]
+    set subckt [dict get $options --subckt]
+    set instance [dict get $options --instance]
+    if {$netlist ne "" || $subckt ne "" || $instance ne ""} {
+        if {$netlist eq "" || $subckt eq "" || $instance eq ""} {
+            measure::fail "options --netlist, --subckt and --instance must be given together"
+        }
+        set devices [measure::read_subckt [measure::input $netlist] $subckt]
+        set circuit [dict create subckt $subckt instance $instance devices $devices]
+        measure::note "netlist $netlist subckt $subckt at $instance, [dict size $devices] devices"
     }
     measure::check_bias
 
@@ -26,6 +53,10 @@ measure::run {
     set source_device [measure::noise_device [measure::noise_owner $names $source_name]]
     set excluded [measure::noise_matches $names [dict get $options --exclude]]
     measure::note "source $source_device, excluded [join $excluded {, }]"
+    set members [measure::noise_groups $groups $names $circuit]
+    dict for {name devices} $members {
+        measure::note "group $name holds [llength $devices] devices"
+    }
 
     # Take the noise factor over the band
     set factors [lmap row [dict get $table rows] density $total reference $source {
@@ -55,30 +86,38 @@ measure::run {
         foreach pair [lsort -real -decreasing -index 1 $shares] {
             measure::note "share $label [measure::clean_name [lindex $pair 0]] [format %.4g [lindex $pair 1]]"
         }
-        dict for {name pattern} $groups {
-            set members [lmap device [measure::noise_matches $names [list $pattern]] {
+        dict for {name devices} $members {
+            set devices [lmap device $devices {
                 if {$device ni $counted} {
                     continue
                 }
                 set device
             }]
-            if {![llength $members]} {
+            if {![llength $devices]} {
                 measure::fail "group $name holds only the source or excluded devices"
             }
-            set share [measure::ratio [measure::density $densities $members] $reference "share"]
+            set share [measure::ratio [measure::density $densities $devices] $reference "share"]
             measure::figure share_${name}_$label $share
         }
     }
 
     # Compare the CG noise at OUTP alone with the differential output
-    set cg [dict get $options --cg]
-    if {$cg eq ""} {
-        measure::note "no --cg given, CG suppression not measured"
+    if {$cg eq "" && $cg_group eq ""} {
+        measure::note "no --cg or --cg-group given, CG suppression not measured"
     } else {
+        set single_table [measure::read_data [measure::input noise_p.dat]]
         set differential [measure::noise_at $table 1e9]
-        set single [measure::noise_at [measure::read_data [measure::input noise_p.dat]] 1e9]
-        set differential [measure::density $differential [measure::devices_under [dict keys $differential] $cg]]
-        set single [measure::density $single [measure::devices_under [dict keys $single] $cg]]
+        set single [measure::noise_at $single_table 1e9]
+        if {$cg ne ""} {
+            set differential_devices [measure::devices_under [dict keys $differential] $cg]
+            set single_devices [measure::devices_under [dict keys $single] $cg]
+        } else {
+            set differential_devices [dict get $members $cg_group]
+            set single_group [dict create $cg_group [dict get $groups $cg_group]]
+            set single_devices [dict get [measure::noise_groups $single_group [dict get $single_table names] $circuit] $cg_group]
+        }
+        set differential [measure::density $differential $differential_devices]
+        set single [measure::density $single $single_devices]
         measure::note "CG density [format %.4g $single] V^2/Hz at OUTP, [format %.4g $differential] V^2/Hz differential"
         measure::figure cg_suppression_db [measure::db10 [measure::ratio $single $differential "cg suppression"]]
     }
