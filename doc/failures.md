@@ -20,11 +20,32 @@ Raising M2's Vds from 0.25 V to 0.30 V took imbalance_db at tt from 0.00 to -0.6
 ngspice solved the operating point of the power, function, startup and headroom decks with the DC value of VDD ("dc value used for op instead of transient time=0 value"), so the transients never saw a power-up. Each of these decks now sets the DC value to zero before the transient, so the supply ramp starts from a dead circuit.
 
 ## Common-mode network low at the slow corner
-With an exact diode copy of the follower (both at L = 0.5 um), VCM came to 0.246 V at slow, because IF times the rppd falls to about 0.82 of typical there. The diode copy is now drawn at L = 0.13 um with the same finger width and density. Its higher threshold grows at ss and cold, which holds VCM at 0.265 V at slow. This was found with the block's own decks in benches/blocks.
+With an exact diode copy of the follower (both at L = 0.5 um), VCM came to 0.246 V at slow in the block's own deck, because IF times the rppd falls to about 0.82 of typical there. The diode copy is now drawn at L = 0.13 um with the same finger width and density, and its higher threshold grows at ss and cold. The whole LNA now gives VCM of 0.22 V at slow (function bench), which keeps the held-on mixer switches' Ron low, so the network was left as it is.
 
-## Open
-These failures are not fixed yet and stand in signoff/pending.
+## Stacks out of saturation at the hot corners
+The constant-gm currents run from 0.61 (slow) to 1.56 (fast) of typical, so every I R drop in the core grows by about 1.3 at 85 C with bcs resistors. At fast_low I2 R2 left MC2 76 mV into triode and MT 22 mV into triode, and the bias generator's IC output had -19 mV. PMOS bleed sources now carry 1.2 mA of I2 beside R2, M1 runs at a lower density (160 um at 1.5 mA) so that I1 R1 is smaller, the tail is twice as wide, and VBCG hangs 0.12 V under VDD. The least margins are now 58 mV (bias blocks) and 51 mV (stacks) over the locked corners.
 
-- The constant-gm currents spread from 0.61 (slow) to 1.56 (fast) of typical. At fast_low, I2 is 8.8 mA and I2 R2 leaves MC2 in triode (core_headroom -76 mV), and the tail MT is 22 mV into triode.
-- The IC output of the bias generator drives a node near 0.95 V, so its PMOS has no headroom at fast_low (-19 mV). VBCC should move lower, so that IC can share the main mirror.
-- VBCC is lifted by IC times an rppd, which scales with the bias current, while Vdsat does not. M2's copy has 33 mV at slow, and the MC2 copy, whose drain sits at VBCS, goes into triode at fast (-77 mV).
+## Bleed sources on both outputs
+The first bleed had one 0.4 mA PMOS unit beside R1 and three beside R2, at L = 0.3 um. NF rose from 3.06 to 3.86 dB at tt and to 4.46 dB at fast_low, against the 4.5 dB limit, and the gain fell by 0.5 dB through the PMOS output resistance. A bleed source at OUTP costs three times the noise of the same relief at OUTN, because R2 = R1/3. The bleed now sits at OUTN alone, at L = 0.5 um, and the CG stack gets its margin from M1's lower density and the wider tail instead.
+
+## Cascode bias from a narrow diode
+A 0.37/0.13 um diode at 2.5 times MC2's density tracked M2's Vdsat at the locked corners, but its Vgs grew faster than MC2's at ss and 85 C. There the cascode-bias node sat at 0.94 V and left the IC output 4 mV of margin (-47 mV with bcs passives). The device's area also gave 18 mV of threshold mismatch. The bias is now one MC2 finger at MC2's density over a triode device that shares its gate, which repeats MC2's Vgs and body effect, and MC2 is 440 um wide so that its Vgs is lower. The margin at ss, 1.08 V, 85 C is now 61 mV and is kept as the project's row headroom_slow_hot.
+
+## Cascode twice as wide
+MC2 at 600 um freed the cascode bias's headroom at ss and 85 C, but the cascode node's capacitance put the phase at 188.4 to 190.7 degrees at every corner, against 188. MC2 is 440 um wide instead.
+
+## IC from the main mirror
+With the cascode-bias current taken from the main PMOS mirror, its output had -20 mV at fast_low, because the mirror's Vdsat is 0.21 V there. IC keeps its own low-Vdsat gate line, now 40 fingers wide.
+
+## Balance spread over mismatch
+With the CS copy drawn as one 10-finger instance, the imbalance sigma over the 10 samples was 0.24 dB at tt and 0.34 dB at slow. The kit draws a length offset with a fixed sigma of 2 nm for each instance, whatever its area, so every 0.13 um instance carries about 1.5 % of current spread on its own. The copies of M2 and MC2 are now ten single-finger instances each, which gave 0.16 and 0.22 dB on the schematic core. The extracted core has one device for each finger.
+
+## Benches blind to the extracted core
+Extraction renumbers the core's devices, and every bench that read M1 or M2 by name stopped with "no such device". The benches now take I1 and I2 from the drops across R1 and R2, measured with a copy of the R1 unit on 1 mA in the harness. The stack headroom takes each device's Vds from its nodes and its Vdsat from the replica copy at the same density. The noise shares pick the extracted fingers by the nets that they connect.
+
+## Function transient of the extracted core
+With a 5 ps maximum step over the whole 2.1 us power-up, the function run took more than 13 minutes at tt on the extracted core's 350 fingers. The step now grows to 1 ns during the quiet power-up, with trtol = 1 to hold the tone's accuracy. The run takes 22 s, and its gain lies 0.06 dB under the ac bench's at 1 GHz. A 1 ns step without the tighter tolerance read 0.28 dB low.
+
+## Phase after extraction
+The layout added 93 fF at the cascode node, and with the 84 fF trim the extracted phase came to 188.06 degrees at fast. The trim is now 111 fF, and the load unit is 5 % longer to win back the gain that the trim costs at 2.5 GHz.
+
