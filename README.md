@@ -3,11 +3,11 @@
 lufbalun is an inductorless wideband balun LNA for the shared receiver of a multi-band radio on IHP SG13G2. It takes a single-ended 50 ohm input and drives a passive mixer differentially from 0.3 to 2.5 GHz at 1.2 V. A common-gate (CG) stage matches the input with its own transconductance and gives OUTP. A common-source (CS) stage senses the same input node and gives OUTN. The CG channel noise leaves the two outputs in phase while the signal leaves them in antiphase, so the noise cancels in OUTP - OUTN (Andriesei, "Noise cancellation techniques used in CMOS low noise amplifiers", section IV). The circuit uses sg13_lv MOS, rppd resistors and cap_cmim capacitors only, and has no coil.
 
 ```
-            VDD                                   VDD
-             |                                     |
-            R1 220                               R2 = R1/3 (3 units)
-             |                                     |
-   OUTP -----+                                     +----- OUTN --- 2 dummy mixer loads to VSS
+            VDD                                   VDD     VDD
+             |                                     |       |
+            R1 230                        R2 = R1/3 |     MBN bleed (3 x 0.4 mA) --| VBP
+             |                                     |       |
+   OUTP -----+--- CTRIM 111 fF                     +-------+----- OUTN --- 2 dummy mixer loads to VSS
              |                                     |
    VBCG --| M1 (CG)                      VBCC --| MC2 (cascode)
              |                                     |
@@ -17,8 +17,8 @@ lufbalun is an inductorless wideband balun LNA for the shared receiver of a mult
              |                    |
             VSS                  VBCS
 
-   lna_bias (constant-gm, start-up) --IT IS IC IF--> lna_replica --VBT VBCG VBCS VBCC--> lna_core
-                                              IF --> lna_cm --> VCM (mixer common mode)
+   lna_bias (constant-gm, start-up) --IT IS IC IF IP IL--> lna_replica --VBT VBCG VBCS VBCC VBP--> lna_core
+                                                    IF --> lna_cm --> VCM (mixer common mode)
 ```
 
 ## Blocks
@@ -26,50 +26,66 @@ lufbalun is an inductorless wideband balun LNA for the shared receiver of a mult
 | file | block | ports |
 |---|---|---|
 | design/lna_cg.sp | CG stage: M1, tail MT with RT, R1, gate decoupling, tail gate filter | VDD VSS RFIN OUTP VBCG VBT |
-| design/lna_cs.sp | CS stage: CC, RB2, M2 under MC2, R2, two dummy loads | VDD VSS RFIN OUTN VBCS VBCC |
-| design/lna_core.sp | both stages and the 30 fF phase trim at OUTP | VDD VSS RFIN OUTP OUTN VBCG VBT VBCS VBCC |
-| design/lna_bias.sp | constant-gm beta multiplier, start-up, PMOS current outputs | VDD VSS IT IS IC IF |
-| design/lna_replica.sp | tail, M1 and CS copies at the core's terminal voltages | VDD VSS IT IS IC VBT VBCG VBCS VBCC |
+| design/lna_cs.sp | CS stage: CC, RB2, M2 under MC2, R2, bleed sources, two dummy loads | VDD VSS RFIN OUTN VBCS VBCC VBP |
+| design/lna_core.sp | both stages and the 111 fF phase trim at OUTP, the drawn cell | VDD VSS RFIN OUTP OUTN VBCG VBT VBCS VBCC VBP |
+| design/lna_bias.sp | constant-gm beta multiplier, start-up, PMOS current outputs, NMOS sinks | VDD VSS IT IS IC IF IP IL |
+| design/lna_replica.sp | tail, M1, CS and bleed copies at the core's terminal voltages, cascode bias | VDD VSS IT IS IC IP IL VBT VBCG VBCS VBCC VBP |
 | design/lna_cm.sp | rppd divider with a diode copy, source follower, VCM decoupling | VDD VSS IF VCM |
 | design/lna.sp | top | VDD VSS RFIN OUTP OUTN VCM |
+| layout/lna_core.tcl | Magic script that draws lna_core from the kit's device generators | |
 
-VBCG is not fed by a PMOS output. It hangs 0.1 V under VDD on an rppd, and a tail copy sets its current, because a PMOS source at VBCG has no headroom at the slow corner. The bias generator therefore has no IG output.
+The constant-gm bias holds gm R constant, but its current runs from 0.61 (slow) to 1.56 (fast) of typical, so every I R drop in the core grows by about 1.3 at 85 C. Three PMOS bleed sources therefore carry 1.2 mA of I2 beside R2. They sit at OUTN only, where their noise reaches the output through R2 = R1/3. M1 runs at a low density (160 um at 1.5 mA) to keep I1 R1 small, and VBCG hangs about 0.12 V under VDD on an rppd that carries a tail copy's current. VBCC comes from one MC2 finger at MC2's density over a triode device that shares its gate, so M2's Vds follows its Vdsat, with MC2's body effect, over the corners. The CS copy of the replica is ten single-finger instances of M2 and MC2 (1:10), and a 50 uA level shift lifts the MC2 copy's drain above VBCS.
 
-## Results at typical
+## Results
 
-All figures are from the schematic (no layout exists yet), at tt (1.2 V, 27 C), from `signoff run signoff/lna.toml`. The psrr figure is the worst of the 10 fixed-seed mismatch samples.
+Every figure below comes from one run, `signoff run signoff/lna.toml` on this tree, in which lna_core is its extracted layout (Magic, capacitance only) and the bias blocks are their schematics. signoff labels these rows "on the schematic" because the bias blocks are not drawn. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives), fast (ff, 1.32 V, 85 C, bcs) and fast_low (ff, 1.08 V, 85 C, bcs).
 
-| row | figure at tt | limit | bench |
-|---|---|---|---|
-| gain | 15.35 dB least over 0.3 to 2.5 GHz (15.74 dB at 1 GHz) | at least 13 dB | ac |
-| nf | 3.06 dB greatest over the band (2.93 dB at 1 GHz, 3.06 dB at 2.5 GHz) | at most 4.5 dB | noise |
-| s11 | -10.45 dB greatest over the band, at 2.5 GHz | at most -8 dB | ac |
-| psrr | 31.6 dB worst of 10 mismatch samples (31.6 to 48.9 dB) | at least 25 dB | psrr |
-| balance_gain | -0.10 dB at 2.5 GHz | within 1 dB | ac |
-| balance_phase | 183.2 deg at 2.5 GHz | 180 +- 8 deg | ac |
-| power | 10.65 mW | at most 16 mW | power |
-| function_tt | 15.73 dB from a transient after power-up, 1 GHz at -30 dBm | at least 13 dB | function |
-| startup | 2.83 us to 1 % after a 1 us ramp | at most 5 us | startup |
-| stability | 4.90 ohm least Re(Zin), 10 MHz to 20 GHz | at least 0 ohm | wideband |
-| headroom | 96.9 mV least Vds - Vdsat of the bias blocks | at least 50 mV | headroom |
-| core_headroom | 104.1 mV least Vds - Vdsat of M1, MT, M2, MC2 | at least 0 mV | headroom |
-| startup_slow_ramp | 9868 us to 1 % from the start of a 10 ms ramp | at most 10005 us | startup_ramp |
-| cg_suppression | 11.7 dB at 1 GHz | none (stretch) | noise |
-| nf_typical | 3.06 dB | at most 3.5 dB (stretch) | noise |
-| model_gain | not built | within 0.5 dB | model |
+| row | limit | tt | slow | fast | fast_low | bench |
+|---|---|---|---|---|---|---|
+| gain (dB, least over the band) | at least 13 | 14.63 | 13.21 | 15.34 | 14.83 | ac |
+| nf (dB, greatest over the band) | at most 4.5 | 3.41 | 2.98 | 3.86 | 3.88 | noise |
+| s11 (dB, greatest over the band) | at most -8 | -9.39 | -8.96 | -8.99 | -9.14 | ac |
+| balance_gain (dB at 2.5 GHz) | within 1 | -0.02 | -0.18 | -0.22 | 0.28 | ac |
+| balance_phase (deg at 2.5 GHz) | 180 +- 8 | 184.0 | 182.7 | 186.7 | 186.4 | ac |
+| function (dB, transient at 1 GHz) | at least 13 | 15.54 | 14.41 | 16.02 | 15.54 | function |
+| startup (us after a 1 us ramp) | at most 5 | 2.97 | 3.67 | 2.43 | 2.56 | startup |
+| startup_slow_ramp (us, 10 ms ramp) | at most 10005 | 9870 | 9905 | 9835 | 9858 | startup_ramp |
+| stability (least Re(Zin), ohm) | at least 0 | 4.03 | 3.56 | 4.32 | 4.18 | wideband |
+| headroom (mV, bias blocks) | at least 50 | 62.5 | 57.7 | 75.2 | 60.8 | headroom |
+| core_headroom (mV, M1 MT M2 MC2 and bleed) | at least 0 | 66.6 | 61.2 | 51.0 | 52.0 | headroom |
+| cg_suppression (dB at 1 GHz, stretch) | none | 11.0 | 7.8 | 14.2 | 11.8 | noise |
+| input at 2.5 GHz (ohm in parallel with pF) | | 52.8, 0.89 | 64.1, 0.81 | 47.6, 0.99 | 48.5, 0.96 | ac |
+| VCM (V, end of the function transient) | | 0.301 | 0.223 | 0.379 | 0.348 | function |
 
-At 1 GHz the noise factor splits as follows at tt (part of F - 1): CS devices 0.27, R1 0.26, tail MT 0.21 and its RT 0.11, R2 0.08, M1 after cancelling 0.011, dummy loads 0.011, the other devices under 0.01 each. The gate capacitance (Cgg with overlaps) of M1 and M2 from the operating point is 0.147 pF and 0.379 pF, and I2 (6.40 mA) lies within 0.7 % of 50 times the replica current (6.36 mA). At 2.5 GHz the input pin looks like 55.4 ohm in parallel with 0.75 pF (from Zin in the same ac run).
+The rows held at typical alone, from the same run: power 11.26 mW (at most 16 mW), function_tt 15.54 dB, nf_typical 3.41 dB (stretch, at most 3.5 dB), and psrr 32.3 dB as the worst of the 10 fixed-seed mismatch samples (32.3 to 35.5 dB, at least 25 dB). The ss, 1.08 V, 85 C crossing is held as the project's rows headroom_slow_hot (60.8 mV, at least 50 mV) and core_headroom_slow_hot (62.3 mV, at least 0 mV).
 
-The corners (slow, fast, fast_low) are run by the same command, and every row they miss stands in `signoff/pending` with its figure. The noise figure counts every device of the LNA and the mixer load's switches, but not the load's 2 kohm rppd resistors. The source resistor is held at 290 K. The kit's rppd makes thermal noise in ngspice: `benches/blocks/rppd_noise.sp` gives a density of 4.3747e-17 V^2/Hz for a 2639 ohm rppd against 4.3747e-17 V^2/Hz from 4kTR (ratio 0.999999), so NF figures include the resistors' noise.
+The balance is held at every sample of a 10-sample fixed-seed mismatch run at tt and at slow, in the project's rows balance_gain_mismatch and balance_phase_mismatch.
+
+| corner | imbalance over the samples (dB) | sigma (dB) | phase over the samples (deg) | sigma (deg) |
+|---|---|---|---|---|
+| tt | -0.21 to 0.19 | 0.126 | 183.9 to 184.2 | 0.124 |
+| slow | -0.44 to 0.09 | 0.162 | 182.5 to 183.1 | 0.210 |
+
+At 1 GHz and tt the noise factor splits as follows (part of F - 1): CS devices 0.27, R1 0.25, tail MT 0.23 and its RT 0.14, R2 0.08, bleed sources 0.07, M1 after cancelling 0.014, the other devices under 0.01 each. The noise figure counts every device of the LNA and the mixer load's switches, but not the load's 2 kohm rppd resistors, and the source resistor is held at 290 K. The kit's rppd makes thermal noise in ngspice: `benches/blocks/rppd_noise.sp` gives 4.3747e-17 V^2/Hz for a 2639 ohm rppd at tt against 4.3747e-17 V^2/Hz from 4kTR.
+
+The block benches were also run at the crossings that the specification's ranges allow, on the extracted core. Their commands and figures are kept in doc/design_review.rst. Every row holds there except the bias headroom at ss, 1.08 V, 85 C with bcs passives (6.2 mV, every device still saturated), which stands in `signoff/pending` with its three attempts.
+
+## Layout
+
+![lna_core layout](doc/lna_core_layout.png)
+
+lna_core is drawn by `layout/lna_core.tcl`, which places the kit's Magic device generators and wires them by hand. The cell is 134.8 x 127.1 um. M2 and MC2 form one column with the cascode node as one Metal2 plate, M1 sits in the same row with MT below it, and R1 and the three R2 units form one row of equal rppd units with a dummy unit at both ends. The caps lie around the edge, with CC's bottom plate on RFIN. `signoff run signoff/lna_core.toml` finds zero DRC errors, an LVS match and a capacitance-only extraction, simulates the gain on the extracted core at the four corners, and catches the planted layout fault (one R2 unit left open). The project's own script `layout/rules.tcl` measures LU.b (farthest N+ point 11.7 um from a substrate tie, 0 violations) and the wide-line spacing rules (0 violations) on the GDS in every CI run. The picture is generated by `layout/plot_layout.py` from build/layout/lna_core.gds.
 
 ## Using it
 
-You need the machine's ngspice 45, Tcl 8.6 with tcllib, and the IHP SG13G2 PDK under `$PDK_ROOT`.
+You need the machine's ngspice 45, Magic, Netgen, KLayout, Tcl 8.6 with tcllib, and the IHP SG13G2 PDK under `$PDK_ROOT`.
 
+    make layout # draw lna_core into build/layout/lna_core.gds
     make        # the main benches at tt (signoff sim), with their figures
-    make test   # the measurement tests, then signoff run on every configuration
+    make rules  # LU.b and the wide-line spacing on the drawn core
+    make test   # the script tests, the layout and its rules, then signoff run on every configuration
 
-`make CORNER=slow` runs the main benches at another corner. The decks in `benches/blocks/` are block-level decks for runs outside CI; copy the PDK's `.spiceinit` beside them and run them with `PDK=ihp-sg13g2 ngspice -b DECK`.
+`make CORNER=slow` runs the main benches at another corner. The headroom and noise benches find the core's inner nets and devices by their extracted names, so they need the drawn core. The block benches in `benches/blocks/` run with their corner chosen at run time, for example `signoff sim benches/blocks/blocks.toml bias --corner slow_hot`. That configuration holds the locked corners and the crossings, and it is not run in CI.
 
 `signoff` is a tool that the project needs. It is installed on the machine and is not part of this repository. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which `make test` prints.
 
@@ -78,8 +94,9 @@ You need the machine's ngspice 45, Tcl 8.6 with tcllib, and the IHP SG13G2 PDK u
 | folder | contents |
 |---|---|
 | design/ | the blocks, one hand-written subcircuit a file |
+| layout/ | the core's Magic script, the rule script and the picture script |
 | benches/ | the decks that signoff runs, the shared port, mixer load and harness, and `post/` with the Tcl measurement scripts |
-| benches/blocks/ | block-level decks run outside CI |
-| signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | the tests of the measurement scripts, and their cases |
-| doc/ | the design review and the design failures |
+| benches/blocks/ | block-level decks and their configuration with the crossings, run outside CI |
+| signoff/ | the configurations, the locked limits and the pending list |
+| tests/ | the tests of the measurement and rule scripts, their cases, and the planted faults |
+| doc/ | the design review, the design failures and the layout picture |
