@@ -44,12 +44,11 @@ Benches are named as in ``signoff/lna.toml``; a row named there is judged by
      - A diode copy of M2 sits at Vds = Vgs, so DIBL leaves M2 15 to 25 %
        short of current and the balance 2 dB off.
      - serious
-     - The CS copy in ``lna_replica`` is a cascode diode: the M2 copy sits
-       under an MC2 copy on the same VBCC, so it has M2's own Vds. The MC2
-       copy's drain sits at VBCS, about 0.1 V under OUTN, which the cascode
-       makes negligible. The second tail copy has its drain at the copy of
-       V_RFIN.
-     - ``ac`` prints I2 against 50 times the replica's current; row
+     - The CS copy in ``lna_replica`` is a cascode diode: the M2 copies sit
+       under MC2 copies on the same VBCC, so they have M2's own Vds. A 50 uA
+       level shift lifts the MC2 copies' drain 0.1 V above VBCS. The second
+       tail copy has its drain at the copy of V_RFIN.
+     - ``ac`` prints I2 against 10 times the replica's current; row
        balance_gain.
    * - R5
      - Ripple current through ro1 is cancelled only against a real 50 ohm
@@ -91,8 +90,8 @@ Benches are named as in ``signoff/lna.toml``; a row named there is judged by
      - A bare MC2 diode leaves M2 in triode, and stacked diodes need
        1.33 V at slow.
      - minor
-     - VBCC is the MC2 copy's Vgs lifted by IC times an rppd, so M2 keeps a
-       fixed Vds above its Vdsat.
+     - VBCC is one MC2 finger at MC2's density over a triode device that
+       shares its gate, so M2's Vds follows its Vdsat (see C2).
      - ``headroom`` rows headroom and core_headroom.
    * - R11
      - ph(OUTP) - ph(OUTN) can read -180 degrees.
@@ -111,8 +110,8 @@ Benches are named as in ``signoff/lna.toml``; a row named there is judged by
        parasitic that the kit's model lacks.
      - minor
      - The OUTN stack is budgeted on its own. CC's bottom plate is on RFIN,
-       with a 30 fF estimated wire load.
-     - ``headroom`` row core_headroom. The extracted run is not built yet.
+       and its capacitance to the substrate comes from the extracted layout.
+     - ``headroom`` row core_headroom, and every row on the extracted core.
    * - R14
      - Dummy loads returned to VCM put signal current into the mixer's
        common mode.
@@ -140,9 +139,10 @@ Benches are named as in ``signoff/lna.toml``; a row named there is judged by
      - The binding rows are judged on the schematic, and 0.2 pF of layout
        capacitance at RFIN moves S11 at 2.5 GHz past -8 dB unseen.
      - serious
-     - A configuration of kind analog for the drawn lna_core, whose benches
-       join the extracted core to the schematic bias blocks, is planned.
-     - Not built yet, listed in ``signoff/pending``.
+     - lna_core is drawn, and every locked row is judged on its extracted
+       netlist joined to the schematic bias blocks. A configuration of kind
+       analog holds the drawn core to DRC, LVS and its gain row.
+     - ``signoff/lna_core.toml``, and every row of ``signoff/lna.toml``.
    * - S4
      - A 1 us ramp can start the beta multiplier through stray capacitance
        alone, and a 10 ms ramp then leaves it dead.
@@ -151,11 +151,136 @@ Benches are named as in ``signoff/lna.toml``; a row named there is judged by
      - ``startup`` row startup, and the project's row startup_slow_ramp
        (10 ms ramp) at every corner.
 
+Review of the first cut
+-----------------------
+
+The first cut was run at every locked corner and read against the
+specification. Each case is answered below, with the row or run that now
+covers it. Figures are from ``signoff run signoff/lna.toml`` with the
+extracted core unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Headroom follows the constant-gm current, which runs from 0.61 to
+       1.56 of typical. The bias blocks had 33.1 mV at slow, -77.0 mV at
+       fast and -19.1 mV at fast_low, and the stacks -75.8 mV at fast_low.
+     - serious
+     - Three PMOS bleed sources carry 1.2 mA of I2 beside R2. M1 runs at a
+       lower density (160 um at 1.5 mA), the tail is twice as wide, and
+       VBCG hangs 0.12 V under VDD. The bias blocks now keep 57.7 mV and
+       the stacks 51.0 mV over the locked corners.
+     - Rows headroom and core_headroom at every corner, headroom_slow_hot
+       and core_headroom_slow_hot at ss, 1.08 V, 85 C, and the crossings
+       below.
+   * - C2
+     - VBCC was a Vgs plus IC times an rppd, so M2's Vds followed the
+       current. The IC output had 0.13 V at 1.08 V and the MC2 copy fell
+       into triode at fast.
+     - serious
+     - VBCC comes from one MC2 finger at MC2's density over a triode device
+       that shares its gate. The MC2 copies' drain is lifted 0.1 V above
+       VBCS by a 50 uA level shift. IC keeps its own low-Vdsat gate line,
+       because the main mirror's Vdsat of 0.21 V at fast_low left its
+       output -20 mV.
+     - Row headroom at every corner and at ss, 1.08 V, 85 C.
+   * - C3
+     - Balance over mismatch: one sample in ten missed 1 dB at slow (sigma
+       0.42 dB).
+     - serious
+     - The CS copy is ten single-finger instances of M2 and MC2 at 1:10, so
+       the kit's per-instance length offset averages out. Over 10 samples
+       the imbalance is -0.21 to 0.19 dB at tt (sigma 0.126 dB) and -0.44
+       to 0.09 dB at slow (sigma 0.162 dB).
+     - Rows balance_gain_mismatch and balance_phase_mismatch at tt and
+       slow, stretch rows balance_gain_sigma and balance_phase_sigma.
+   * - C4
+     - Thin margins before layout capacitance: imbalance -0.95 dB at fast,
+       phase 187.2 deg at fast_low, S11 -9.55 dB and gain 14.0 dB at slow.
+     - serious
+     - The balance was centred on the extracted core: imbalance -0.22 to
+       0.28 dB and phase 182.7 to 186.7 deg over the corners, with a
+       111 fF trim and a 5 % longer load unit. Gain at slow is 13.21 dB
+       and S11 -8.96 dB there, which are now the tightest rows. The phase
+       at fast misses the design aim of 180 +- 5 deg by 1.7 deg.
+     - Every row on the extracted core at every corner.
+   * - C5
+     - VCM spread from 0.23 to 0.35 V while the notes gave a stale block
+       figure, and the block decks were copied once per corner.
+     - minor
+     - One deck a block in ``benches/blocks``, run through
+       ``benches/blocks/blocks.toml`` with the corner chosen at run time.
+       VCM from the function transient is 0.301 V (tt), 0.223 V (slow),
+       0.379 V (fast) and 0.348 V (fast_low).
+     - ``function`` prints vcm_v at every corner; the block runs below.
+
+Review of the bias change
+-------------------------
+
+The bleed sources, the new cascode bias and the larger CS copy are an
+architecture change, so they were reviewed by a reviewer who had only the
+specification, the plan and the change. The reviewer simulated the
+schematic at the locked corners, at the crossings and at start-up. The
+change reviewed had a narrow VBCC diode (0.37/0.13 um) and MC2 at 300 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - At ss, 1.08 V, 85 C the narrow diode put VBCC at 0.94 V and left the
+       IC output 4.1 mV (wcs passives) and -47.2 mV (bcs passives).
+     - serious
+     - VBCC from an MC2 finger over a triode device, MC2 at 440 um. The
+       margin is now 60.8 mV with wcs passives. With bcs passives it is
+       6.2 mV, every device saturated, after three attempts.
+     - Rows headroom_slow_hot and core_headroom_slow_hot. The bcs case
+       stands in ``signoff/pending`` as crossing_slow_hot_bcs.
+   * - V2
+     - The core's estimated wire loads were taken out of the schematic
+       before the layout existed, so S11 read about 0.5 dB optimistic.
+     - serious
+     - The wire loads went with the layout. Every row is now judged on the
+       extracted core, and the trim was set there.
+     - Every row of ``signoff/lna.toml``.
+   * - V3
+     - The narrow diode's threshold mismatch (about 18 mV) moved M2's margin
+       by 17 mV sigma, which projects to triode at 3 sigma at ff, 1.08 V,
+       85 C, wcs.
+     - minor
+     - The triode-lifted bias replaced the narrow diode, and M2's copies
+       share VBCC with M2, so the copies' current follows the same error.
+     - Row balance_gain_mismatch.
+   * - V4
+     - Comments that disagreed with the circuit (VBCG drop, IT fingers, the
+       diode's density, RT's drop).
+     - minor
+     - Corrected.
+     - Read again in ``design/``.
+
+The reviewer found no second state on the new nodes (VBP, the level shift
+and the cascode bias), no new loop beyond the CS copy's level shift, which
+peaks by 13 % near 200 MHz and is damped, and supply rejection above 25 dB
+at every corner it ran.
+
 Recorded runs
 -------------
 
-Two findings ask for a run outside the locked rows. Both were run on the
-schematic with ``signoff sim``, and their figures are kept here.
+These runs lie outside the locked rows. Each was made with ``signoff sim``
+on the extracted core with the schematic bias blocks, and its figures are
+kept here.
 
 .. list-table::
    :header-rows: 1
@@ -167,12 +292,94 @@ schematic with ``signoff sim``, and their figures are kept here.
    * - R5
      - ``signoff sim signoff/lna.toml psrr --corner tt --at dc_block=100p``
        (and ``--samples 0`` for the nominal run)
-     - With a 100 pF DC block the rejection is 28.4 dB nominal and 26.7 to
-       29.4 dB over the 10 samples, against 37.9 dB nominal and 31.6 to
-       48.9 dB with the 1 nF block.
+     - With a 100 pF DC block the rejection is 24.96 dB nominal and 24.66
+       to 25.32 dB over the 10 samples, against 33.86 dB nominal and 32.3
+       to 35.5 dB with the 1 nF block of the bench.
    * - R9
      - ``signoff sim signoff/lna.toml headroom --corner slow --at vdd=1.0``
-     - margin_mv falls from 33.1 mV at 1.08 V to 16.5 mV at 1.00 V, in the
-       M2 copy of the replica. It does not go negative there, so the
-       triode case is shown by the fast corner instead (-77.0 mV, the MC2
-       copy) and by the headroom tests of ``tests/test_measure.tcl``.
+     - margin_mv is 52.6 mV at 1.00 V. The same command runs ss at 85 C
+       and 1.00 V too, where the IC output is in triode and the figure is
+       -3.4 mV, so a device in triode reads negative.
+
+Crossings
+---------
+
+Each block's shortest bench was run once at the crossings that the
+specification's ranges allow, on the extracted core, with
+``signoff sim benches/blocks/blocks.toml BENCH --corner CORNER`` for BENCH in
+bias, replica, cm, rppd_noise, ac and headroom. The last two crossings were
+added by the review of the bias change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 10 10 10 10 10 9 9
+
+   * - Corner
+     - gain dB
+     - S11 dB
+     - imbalance dB
+     - phase deg
+     - bias mV
+     - stacks mV
+     - VCM V (cm bench)
+     - rppd noise ratio
+   * - ss, 1.08 V, 85 C, wcs (slow_hot)
+     - 14.60
+     - -9.12
+     - -0.19
+     - 183.9
+     - 60.8
+     - 62.3
+     - 0.329
+     - 1.000
+   * - ff, 1.32 V, -40 C, bcs (fast_cold)
+     - 14.48
+     - -9.75
+     - 0.46
+     - 183.8
+     - 63.1
+     - 75.8
+     - 0.283
+     - 1.000
+   * - ss, 1.08 V, -40 C, bcs (slow_cold_bcs)
+     - 13.48
+     - -9.87
+     - 0.56
+     - 183.8
+     - 61.5
+     - 62.8
+     - 0.252
+     - 1.000
+   * - ff, 1.08 V, 85 C, wcs (fast_low_wcs)
+     - 14.76
+     - -8.68
+     - -0.31
+     - 185.4
+     - 51.3
+     - 48.3
+     - 0.336
+     - 1.000
+   * - ss, 1.08 V, 85 C, bcs (slow_hot_bcs)
+     - 14.77
+     - -9.63
+     - 0.55
+     - 185.1
+     - 6.2
+     - 20.6
+     - 0.343
+     - 1.000
+   * - tt, 1.08 V, 85 C (typical_hot_low)
+     - 14.71
+     - -9.15
+     - 0.10
+     - 185.2
+     - 62.1
+     - 54.2
+     - 0.339
+     - 1.000
+
+Every row holds at the crossings but one: at slow_hot_bcs the bias blocks
+keep 6.2 mV (IC output) against 50 mV, and the tail MT 20.6 mV, with every
+device saturated. Three attempts are recorded in ``doc/failures.md`` and
+the case stands in ``signoff/pending``. The slow_hot case is kept as rows of
+the project's own at the slow corner with its temperature at 85 C.

@@ -32,7 +32,7 @@ The first bleed had one 0.4 mA PMOS unit beside R1 and three beside R2, at L = 0
 A 0.37/0.13 um diode at 2.5 times MC2's density tracked M2's Vdsat at the locked corners, but its Vgs grew faster than MC2's at ss and 85 C. There the cascode-bias node sat at 0.94 V and left the IC output 4 mV of margin (-47 mV with bcs passives). The device's area also gave 18 mV of threshold mismatch. The bias is now one MC2 finger at MC2's density over a triode device that shares its gate, which repeats MC2's Vgs and body effect, and MC2 is 440 um wide so that its Vgs is lower. The margin at ss, 1.08 V, 85 C is now 61 mV and is kept as the project's row headroom_slow_hot.
 
 ## Cascode twice as wide
-MC2 at 600 um freed the cascode bias's headroom at ss and 85 C, but the cascode node's capacitance put the phase at 188.4 to 190.7 degrees at every corner, against 188. MC2 is 440 um wide instead.
+MC2 at 600 um freed the cascode bias's headroom at ss and 85 C, but the cascode node's capacitance put the phase at 188.4 to 190.7 degrees at every corner, against 188 (schematic). MC2 is 440 um wide instead. A later try at 520 um on the extracted core gave 188.95 degrees at fast and only 8.8 mV for the IC output at ss, 1.08 V, 85 C with bcs passives, against 6.2 mV at 440 um. That crossing stays in signoff/pending after these three attempts (narrow diode, triode-lifted bias at 440 um, 520 um).
 
 ## IC from the main mirror
 With the cascode-bias current taken from the main PMOS mirror, its output had -20 mV at fast_low, because the mirror's Vdsat is 0.21 V there. IC keeps its own low-Vdsat gate line, now 40 fingers wide.
