@@ -30,14 +30,15 @@ Benches are named as in ``signoff/lna.toml``; a row named there is judged by
      - The cascode node and the Cgd feed-forward of the CS stage lag OUTN by
        7 to 15 degrees at 2.5 GHz, against 3 to 7 degrees of lead on OUTP.
      - serious
-     - A 30 fF cap_cmim phase trim at OUTP in ``lna_core``.
+     - A cap_cmim phase trim at OUTP in ``lna_core``, 111 fF since it was
+       set on the extracted core.
      - ``ac`` row balance_phase at every corner.
    * - R3
      - M1's output resistance sets Rin to 64 to 81 ohm and moves the
        imbalance with Vds1 over corners.
      - serious
      - M1 is sized for Re(Zin) = 50 ohm with ro1 included (gm + gmb near
-       21 mS at 1.64 mA), and M2 for gm2 k_CC k_cas = n/R_S.
+       21 mS, now at 1.5 mA), and M2 for gm2 k_CC k_cas = n/R_S.
      - ``ac`` row balance_gain, with imbalance at 0.3, 1 and 2.5 GHz and
        Re(Zin) at 0.3 GHz printed.
    * - R4
@@ -60,7 +61,7 @@ Benches are named as in ``signoff/lna.toml``; a row named there is judged by
    * - R6
      - At ff, 85 C and 1.08 V the CG stack leaves M1 in triode.
      - serious
-     - The fast_low corner is locked. VBCG hangs 0.1 V under VDD, so
+     - The fast_low corner is locked. VBCG hangs 0.12 V under VDD, so
        V_RFIN takes what the supply gives.
      - Every row at fast_low; row core_headroom prints Vds - Vdsat of M1,
        MT, M2 and MC2.
@@ -123,10 +124,11 @@ Benches are named as in ``signoff/lna.toml``; a row named there is judged by
        and the budget kept only the 1.2 for temperature, so NF can reach
        4.5 to 5.7 dB at 2.5 GHz.
      - serious
-     - No change was needed. V_RFIN hangs from VDD - 0.1 V rather than
+     - No change was needed. V_RFIN hangs from VDD - 0.12 V rather than
        following I1 R1, and the tail is degenerated, so the tail's share
-       grows from 0.32 at tt to 0.41 at fast_low rather than by 2.2, and nf
-       at fast_low is 3.61 dB. Capacitive gm-boosting stays the fallback.
+       (MT and RT) grows from 0.37 at tt to 0.47 at fast_low rather than by
+       2.2, and nf at fast_low is 3.88 dB on the extracted core.
+       Capacitive gm-boosting stays the fallback.
      - ``noise`` row nf at fast_low.
    * - S2
      - The CS stack has no headroom budget, and at fast_low OUTN leaves MC2

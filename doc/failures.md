@@ -6,7 +6,7 @@ Each entry is a failure met while the first circuit was built, with its cause an
 The first operating point at tt had every bias at zero (I1 of 20 nA). The replica's diodes sat on the VBT, VBCS and VBCC lines, so the IT, IS and IC currents had no path. The diodes now sit on the current inputs, and each bias line is fed from its diode through an rppd.
 
 ## Supply rejection of 18 to 22 dB over mismatch
-With the first replica, psrr at tt came to 18.1 to 21.6 dB over the 10 samples. Two paths were found by ac runs with ideal bias currents. VBCG hung from VDD through a 1.2 kohm rppd and carried 0.3 V/V of ripple into the CG gate, which the CS stage cancels only in part (an ideal quiet VBCG gave 25.3 dB, a VBCG that follows VDD gave 10 dB). The IC output of the bias generator carries about 145 uA/V of ripple at 100 MHz, which moved VBCC and with it M2's Vds. VBCG is now fed through 20 kohm into its 4 pF decoupling, and VBCC through 10 kohm into 4 pF. The worst sample is now 31.6 dB.
+With the first replica, psrr at tt came to 18.1 to 21.6 dB over the 10 samples. Two paths were found by ac runs with ideal bias currents. VBCG hung from VDD through a 1.2 kohm rppd and carried 0.3 V/V of ripple into the CG gate, which the CS stage cancels only in part (an ideal quiet VBCG gave 25.3 dB, a VBCG that follows VDD gave 10 dB). The IC output of the bias generator carries about 145 uA/V of ripple at 100 MHz, which moved VBCC and with it M2's Vds. VBCG is now fed through 20 kohm into its 4 pF decoupling, and VBCC through 10 kohm into 4 pF. The worst sample then came to 31.6 dB (32.3 dB with the extracted core today).
 
 A dummy load returned to VDD, tried as a ripple balance, made the nominal figure worse (27.7 dB against 31.6 dB) and was not kept.
 
