@@ -61,8 +61,9 @@ Xmss sense ngate VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68
 Xmsi pgate sense ngate VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Decoupling
-* Start-up time grows with these values. At 60x60 um on pgate and cgate and 30x30 um on ngate
-* the 1 us ramp settles in 1.8 us at slow.
+* Start-up time grows with these values. With 60x60 um on pgate and cgate and
+* 30x30 um on ngate the whole LNA settles 3.7 us after the start of a 1 us ramp
+* at slow.
 Xdpg VDD pgate cap_cmim w=60u l=60u
 Xdpc VDD cgate cap_cmim w=60u l=60u
 Xdng ngate VSS cap_cmim w=30u l=30u

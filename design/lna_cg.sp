@@ -9,12 +9,12 @@ xm1 OUTP VBCG RFIN VSS sg13_lv_nmos w=160u l=0.13u ng=40
 + as=31.6p ad=30.4p ps=183.8u pd=175.2u
 
 * CG load
-* 220 ohm, one rppd unit of 4 x 3.12 um shared with R2
+* 230 ohm, one rppd unit of 4 x 3.28 um shared with R2
 xr1 VDD OUTP VSS rppd w=4u l=3.28u b=0
 
 * tail source
 * L = 0.5 um for output resistance. 40 fingers of 3 um hold Vdsat near
-* 0.26 V at fast_low, where the current is 1.35 times typical.
+* 0.27 V at fast_low, where the current is 1.4 times typical.
 xmt RFIN VBTF TAILS VSS sg13_lv_nmos w=120u l=0.5u ng=40
 + as=23.7p ad=22.8p ps=141.8u pd=135.2u
 * 33 ohm degeneration, 50 mV at 1.5 mA
