@@ -103,8 +103,8 @@ Benches are named as in ``signoff/lna.toml``; a row named there is judged by
      - The bias loop and the VCM follower were shown stable only at the
        input port.
      - minor
-     - The start-up bench watches the core current, I1 and VCM into 1 %
-       bands, so a ringing loop never settles.
+     - The start-up bench watches the core current, I1, I2 and VCM into
+       1 % bands, so a ringing loop never settles.
      - ``startup`` row startup at every corner.
    * - R13
      - OUTN does not sit at OUTP's DC level, and CC's bottom plate has a
@@ -275,7 +275,8 @@ change reviewed had a narrow VBCC diode (0.37/0.13 um) and MC2 at 300 um.
 The reviewer found no second state on the new nodes (VBP, the level shift
 and the cascode bias), no new loop beyond the CS copy's level shift, which
 peaks by 13 % near 200 MHz and is damped, and supply rejection above 25 dB
-at every corner it ran.
+at every corner it ran. The start-up row now watches I2 as well, so the CS
+copy's loop is shown settling into its 1 % band at every corner.
 
 Recorded runs
 -------------
