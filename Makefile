@@ -11,7 +11,7 @@ SHELL := /bin/bash
 all: sim
 
 # run the main benches at one corner and print their figures
-sim:
+sim: layout
 	@for bench in $(MAIN_BENCHES); do \
 	  echo "== $$bench at $(CORNER)"; \
 	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
