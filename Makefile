@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 SHELL := /bin/bash
 
-.PHONY: all sim test test-scripts signoff pending clean layout rules
+.PHONY: all sim test test-scripts signoff pending clean layout rules model-params
 
 all: sim
 
@@ -26,6 +26,8 @@ test:
 	  test $${PIPESTATUS[0]} -eq 0 || exit 1
 	@tclsh tests/test_rules.tcl | tee build/test_rules.log; \
 	  test $${PIPESTATUS[0]} -eq 0 || exit 1
+	@tclsh tests/test_model.tcl | tee build/test_model.log; \
+	  test $${PIPESTATUS[0]} -eq 0 || exit 1
 	@$(MAKE) --no-print-directory layout
 	@$(MAKE) --no-print-directory rules
 	@status=0; \
@@ -36,7 +38,8 @@ test:
 	echo "== signoff/pending"; cat signoff/pending; \
 	echo "measurement: $$(tail -n 1 build/test_measure.log)"; \
 	echo "layout rules: $$(tail -n 1 build/test_rules.log)"; \
-	tail -q -n 1 build/test_measure.log build/test_rules.log | \
+	echo "model: $$(tail -n 1 build/test_model.log)"; \
+	tail -q -n 1 build/test_measure.log build/test_rules.log build/test_model.log | \
 	  awk '{passed += $$1; failed += $$3} END {print passed " passed, " failed " failed"}'; \
 	exit $$status
 
@@ -55,6 +58,16 @@ rules: build/layout/lna_core.gds
 test-scripts:
 	tclsh tests/test_measure.tcl
 	tclsh tests/test_rules.tcl
+	tclsh tests/test_model.tcl
+
+# run the model bench at every corner and keep its parameter sets for users
+MODEL_CORNERS := tt slow fast fast_low
+model-params: layout
+	@mkdir -p model/params
+	@for corner in $(MODEL_CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner || exit 1; \
+	  cp build/signoff/lna.sim.model/spec/model/$$corner/lna.params model/params/lna_$$corner.params || exit 1; \
+	done
 
 signoff:
 	@for config in $(CONFIGS); do \

@@ -1,0 +1,46 @@
+lufbalun model CG stage run
+.include $ROOT/benches/dut.sp
+
+vdd VDD 0 {vdd}
+
+* drive the pin from an ideal source through a DC block
+vin EMF 0 dc 0 ac 1
+cin EMF RFIN 1
+
+* hold OUTP at AC ground through its current probe
+cshort OUTP SHORT 1
+vshort SHORT 0 dc 0
+iinject 0 OUTP dc 0 ac 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+echo "name value" > op.dat
+echo "v_outp $&v(OUTP)" >> op.dat
+echo "v_outn $&v(OUTN)" >> op.dat
+echo "v_vcm $&v(VCM)" >> op.dat
+
+* transconductance into the held output
+ac lin 23 0.3e9 2.5e9
+let gm_re = real(i(vshort)/v(RFIN))
+let gm_im = imag(i(vshort)/v(RFIN))
+wrdata gm.dat gm_re gm_im
+
+* output impedance with its mixer load, the pin held at AC ground
+alter cshort c = 1e-18
+alter vin acmag = 0
+alter iinject acmag = 1
+ac lin 23 0.3e9 2.5e9
+let z_re = real(v(OUTP))
+let z_im = imag(v(OUTP))
+wrdata load.dat z_re z_im
+
+* pin admittance with both outputs loaded
+alter iinject acmag = 0
+alter vin acmag = 1
+ac lin 23 0.3e9 2.5e9
+let y_re = real(-i(vin)/v(RFIN))
+let y_im = imag(-i(vin)/v(RFIN))
+wrdata input.dat y_re y_im
+.endc
+.end

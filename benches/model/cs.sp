@@ -1,0 +1,33 @@
+lufbalun model CS stage run
+.include $ROOT/benches/dut.sp
+
+vdd VDD 0 {vdd}
+
+* drive the pin from an ideal source through a DC block
+vin EMF 0 dc 0 ac 1
+cin EMF RFIN 1
+
+* hold OUTN at AC ground through its current probe
+cshort OUTN SHORT 1
+vshort SHORT 0 dc 0
+iinject 0 OUTN dc 0 ac 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+* transconductance into the held output, down to the coupling corner
+ac dec 40 1e5 2.5e9
+let gm_re = real(i(vshort)/v(RFIN))
+let gm_im = imag(i(vshort)/v(RFIN))
+wrdata gm.dat gm_re gm_im
+
+* output impedance with its mixer load, the pin held at AC ground
+alter cshort c = 1e-18
+alter vin acmag = 0
+alter iinject acmag = 1
+ac lin 23 0.3e9 2.5e9
+let z_re = real(v(OUTN))
+let z_im = imag(v(OUTN))
+wrdata load.dat z_re z_im
+.endc
+.end

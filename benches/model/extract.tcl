@@ -1,0 +1,175 @@
+# Model parameters from the stage runs
+source [file join [file dirname [info script]] .. post measure.tcl]
+
+namespace eval extract {}
+
+proc extract::omega {frequency} {
+    return [expr {2.0 * acos(-1) * $frequency}]
+}
+
+proc extract::admittance {z} {
+    lassign $z re im
+    set square [expr {$re * $re + $im * $im}]
+    if {$square <= 0} {
+        measure::fail "impedance is zero"
+    }
+    return [list [expr {$re / $square}] [expr {-$im / $square}]]
+}
+
+# Fit Y = G + jwC over the rows in the least-squares sense
+proc extract::parallel_fit {frequencies admittances rows} {
+    set conductance 0.0
+    set numerator 0.0
+    set denominator 0.0
+    foreach row $rows {
+        lassign [lindex $admittances $row] re im
+        set omega [omega [lindex $frequencies $row]]
+        set conductance [expr {$conductance + $re}]
+        set numerator [expr {$numerator + $omega * $im}]
+        set denominator [expr {$denominator + $omega * $omega}]
+    }
+    set conductance [expr {$conductance / [llength $rows]}]
+    set capacitance [expr {$numerator / $denominator}]
+    if {$conductance <= 0 || $capacitance <= 0} {
+        measure::fail "admittance fit is not a passive parallel RC: G $conductance S, C $capacitance F"
+    }
+    return [list $conductance $capacitance]
+}
+
+# Give the load as R and C from an impedance sweep
+proc extract::load {frequencies impedances} {
+    set rows [measure::band $frequencies 0.3e9 2.5e9]
+    set admittances [lmap z $impedances {admittance $z}]
+    lassign [parallel_fit $frequencies $admittances $rows] conductance capacitance
+    return [list [expr {1.0 / $conductance}] $capacitance]
+}
+
+# Give the CG transconductance, which must be non-inverting and flat
+proc extract::cg_transconductance {frequencies transconductances} {
+    set rows [measure::band $frequencies 0.3e9 2.5e9]
+    set sum 0.0
+    foreach row $rows {
+        lassign [lindex $transconductances $row] re im
+        if {$re <= 0} {
+            measure::fail "CG transconductance is not positive at [lindex $frequencies $row] Hz: $re S"
+        }
+        set sum [expr {$sum + hypot($re, $im)}]
+    }
+    return [expr {$sum / [llength $rows]}]
+}
+
+# Give the CS transconductance as g, its high-pass corner and its pole
+# gm(f) = -g * (jf/f_hp) / (1 + jf/f_hp) / (1 + jf/f_cs)
+proc extract::cs_transconductance {frequencies transconductances} {
+    set band [measure::band $frequencies 0.3e9 2.5e9]
+    set reference_row [lindex $band 0]
+    lassign [lindex $transconductances $reference_row] re im
+    if {$re >= 0} {
+        measure::fail "CS transconductance is not inverting at the band's low edge: $re S"
+    }
+    set reference [expr {hypot($re, $im)}]
+
+    # Find the high-pass corner where the magnitude falls by 3 dB
+    set target [expr {$reference / sqrt(2.0)}]
+    set corner {}
+    for {set row $reference_row} {$row > 0} {incr row -1} {
+        set upper [measure::magnitude [lindex $transconductances $row]]
+        set lower [measure::magnitude [lindex $transconductances [expr {$row - 1}]]]
+        if {$upper >= $target && $lower < $target} {
+            set f_upper [lindex $frequencies $row]
+            set f_lower [lindex $frequencies [expr {$row - 1}]]
+            set share [expr {(log($target) - log($lower)) / (log($upper) - log($lower))}]
+            set corner [expr {exp(log($f_lower) + $share * (log($f_upper) - log($f_lower)))}]
+            break
+        }
+    }
+    if {$corner eq ""} {
+        measure::fail "CS transconductance never falls 3 dB below its value at the band's low edge, so the sweep misses the high-pass corner"
+    }
+
+    # Fit the pole to the phase lag left after the high-pass lead
+    set numerator 0.0
+    set denominator 0.0
+    foreach row $band {
+        lassign [lindex $transconductances $row] re im
+        set frequency [lindex $frequencies $row]
+        set lag [expr {-atan2(-$im, -$re) + atan($corner / $frequency)}]
+        set numerator [expr {$numerator + $frequency * tan($lag)}]
+        set denominator [expr {$denominator + $frequency * $frequency}]
+    }
+    if {$numerator <= 0} {
+        measure::fail "CS transconductance shows no phase lag over the band"
+    }
+    set pole [expr {$denominator / $numerator}]
+
+    # Take g as the band's mean with both terms divided out
+    set sum 0.0
+    foreach row $band {
+        set frequency [lindex $frequencies $row]
+        set ratio [expr {$frequency / $corner}]
+        set highpass [expr {$ratio / sqrt(1.0 + $ratio * $ratio)}]
+        set lowpass [expr {1.0 / sqrt(1.0 + ($frequency / $pole) ** 2)}]
+        set sum [expr {$sum + [measure::magnitude [lindex $transconductances $row]] / ($highpass * $lowpass)}]
+    }
+    return [list [expr {$sum / [llength $band]}] $corner $pole]
+}
+
+# Give the pin's conductance and capacitance
+proc extract::input {frequencies admittances} {
+    set rows [measure::band $frequencies 0.3e9 2.5e9]
+    return [parallel_fit $frequencies $admittances $rows]
+}
+
+# Give the greatest noise factor over the band, the excluded devices left out
+proc extract::noise_factor {table source_name patterns} {
+    set frequencies [measure::scale $table frequency]
+    set names [dict get $table names]
+    set totals [measure::noise_totals $names]
+    set total [measure::column $table onoise_spectrum]
+    set source [measure::column $table $source_name]
+    set excluded [measure::noise_matches $names $patterns]
+    set factors [lmap row [dict get $table rows] density $total reference $source {
+        set load [measure::density [measure::noise_densities $totals $row] $excluded]
+        measure::noise_factor $density $load $reference
+    }]
+    set rows [measure::band $frequencies 0.3e9 2.5e9]
+    return [lindex [measure::greatest $factors $rows] 0]
+}
+
+# Read name and value rows
+proc extract::values {path} {
+    set table [measure::read_table $path]
+    set values {}
+    foreach name [measure::text_column $table name] value [measure::column $table value] {
+        dict set values $name $value
+    }
+    return $values
+}
+
+# Write a parameter set with its generator's name
+proc extract::write_parameters {path parameters header} {
+    set channel [open $path w]
+    foreach line $header {
+        puts $channel "# $line"
+    }
+    dict for {name value} $parameters {
+        puts $channel [format "%-13s %.6e" $name $value]
+    }
+    close $channel
+}
+
+# Read the figures that a model run prints as name = value
+proc extract::model_output {output required} {
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^([a-z0-9_]+) = (\S+)$} $line -> name value]} {
+            dict set figures $name [measure::number $value "model $name"]
+        }
+    }
+    foreach name $required {
+        if {![dict exists $figures $name]} {
+            measure::fail "the model run printed no $name"
+        }
+    }
+    return $figures
+}

@@ -1,0 +1,16 @@
+lufbalun model comparison run
+.include $ROOT/benches/dut.sp
+
+vdd VDD 0 {vdd}
+vsrc EMF 0 dc 0 ac 1
+xport EMF RFIN bench_port
+
+.control
+set wr_singlescale
+set wr_vecnames
+ac lin 1 1e9 1e9
+let gain_re = real(v(OUTP,OUTN)/v(RFIN))
+let gain_im = imag(v(OUTP,OUTN)/v(RFIN))
+wrdata gain.dat gain_re gain_im
+.endc
+.end
