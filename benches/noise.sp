@@ -9,7 +9,7 @@ vsrc EMF 0 dc 0 ac 1
 set sqrnoise
 set wr_singlescale
 set wr_vecnames
-noise v(OUTP,OUTN) vsrc lin 23 0.3e9 2.5e9 1
+noise v(OUTP,OUTN) vsrc lin 30 0.1e9 3e9 1
 setplot noise1
 wrdata noise.dat all
 

@@ -20,19 +20,15 @@ let core = @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids]
 let i1 = (v(VDD) - v(OUTP))/(v(RULER)/1e-3)
 let i2 = 3*(v(VDD) - v(OUTN))/(v(RULER)/1e-3) + 24*abs(@n.xdut.xrep.xmbr.nsg13_lv_pmos[ids])
 let vcm = v(VCM)
-let last = length(core) - 1
-let core_end = core[last]
-let i1_end = i1[last]
-let i2_end = i2[last]
-let vcm_end = vcm[last]
 echo "name measured design" > bias.dat
 echo "core_op $core_op 50e-6" >> bias.dat
 echo "i1_op $i1_op 1.5e-3" >> bias.dat
 echo "i2_op $i2_op 6.4e-3" >> bias.dat
-echo "core $&core_end $core_op" >> bias.dat
-echo "i1 $&i1_end $i1_op" >> bias.dat
-echo "i2 $&i2_end $i2_op" >> bias.dat
-echo "vcm $&vcm_end $vcm_op" >> bias.dat
+echo "name target" > targets.dat
+echo "core $core_op" >> targets.dat
+echo "i1 $i1_op" >> targets.dat
+echo "i2 $i2_op" >> targets.dat
+echo "vcm $vcm_op" >> targets.dat
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat core i1 i2 vcm

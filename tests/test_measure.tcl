@@ -404,6 +404,11 @@ section "ac post script" {
     post_figures ac ac $directory {} [dict create gain_db 9.542425 s11_db -12.041200 imbalance_db 3.521825 \
         phase_deg 175 imbalance_db_0g3 6.020600 imbalance_db_1g 0 phase_deg_1g 180 rein_ohm_0g3 75 gain_db_1g 12.041200 \
         rin_par_ohm_2g5 30 cin_par_pf_2g5 0]
+    set curves [measure::read_data [file join $directory curves.dat]]
+    near ac_curve_gain {lindex [measure::column $curves gain_db] 2} 12.041200 1e-4
+    near ac_curve_s11 {lindex [measure::column $curves s11_db] 1} [expr {20 * log10(25 / 125.0)}] 1e-4
+    near ac_curve_imbalance {lindex [measure::column $curves imbalance_db] 1} 6.020600 1e-4
+    near ac_curve_phase {lindex [measure::column $curves phase_deg] 4} 175 1e-3
     post_figures ac_z0 ac $directory {--z0 100} [dict create s11_db [expr {20 * log10(70 / 130.0)}]]
 
     set directory [case ac_missing]
@@ -455,6 +460,10 @@ section "noise post script" {
     post_figures noise noise $directory [list {*}$noise_options --cg xdut.xcg] [dict create \
         nf_db [expr {10 * log10(1.8)}] nf_db_1g [expr {10 * log10(1.2)}] nf_db_2g5 [expr {10 * log10(1.8)}] \
         share_cg_1g 0.1 share_cg_2g5 0.6 share_rb_1g 0.1 share_rb_2g5 0.2 cg_suppression_db 6.020600]
+
+    set curves [measure::read_data [file join $directory nf.dat]]
+    near noise_curve_first {lindex [measure::column $curves nf_db] 0} [expr {10 * log10(6.0)}] 1e-4
+    near noise_curve_1g {lindex [measure::column $curves nf_db] 2} [expr {10 * log10(1.2)}] 1e-4
 
     set result [post noise $directory {*}$noise_options]
     same noise_share_order {lsearch -all -inline [dict get $result lines] "share 2g5 *"} \
@@ -633,7 +642,8 @@ section "function post script" {
 section "startup post script" {
     proc startup_case {name} {
         set directory [case $name]
-        write_file [file join $directory bias.dat] "name measured design\nv_a 0.61 0.6\ni_b 1.01e-3 1e-3\nv_c 1.2 1.2\n"
+        write_file [file join $directory bias.dat] "name measured design\ncore_op 5.1e-5 5e-5\n"
+        write_file [file join $directory targets.dat] "name target\nv_a 0.6\ni_b 1e-3\nv_c 1.2\n"
         set rows {}
         for {set index 0} {$index <= 100} {incr index} {
             set time [expr {$index * 1e-7}]
@@ -650,13 +660,26 @@ section "startup post script" {
     post_figures startup_inside startup $directory {--watch v_c --t0 1e-6} [dict create time_us 0] 0
     post_fails startup_no_target startup $directory {--watch v_d} "*no row v_d*"
     post_fails startup_no_watch startup $directory {} "*--watch is required*"
+
+    # Count a signal that never settles as the run's length
     set directory [startup_case startup_never]
     garble [file join $directory startup.dat] {1\.000000000e-03 1\.200000000e\+00\n$} "1.030000000e-03 1.200000000e+00\n"
-    post_fails startup_never startup $directory {--watch i_b} "*i_b never settles*"
+    post_figures startup_never startup $directory {--watch i_b --t0 1e-6} [dict create time_us 9]
+    post_figures startup_never_first startup $directory {--watch i_b --watch v_a} [dict create time_us 10]
     post_figures startup_wide_band startup $directory {--watch i_b --band 0.05} [dict create time_us 3.5]
+    set rows {}
+    for {set index 0} {$index <= 100} {incr index} {
+        lappend rows [list [expr {$index * 1e-7}] 0.0 1e-12 0.0]
+    }
+    write_table [file join $directory startup.dat] {time v_a i_b v_c} $rows
+    post_figures startup_dead startup $directory {--watch v_a --watch i_b} [dict create time_us 10]
+
     set directory [startup_case startup_window]
-    write_file [file join $directory bias.dat] "name measured design\nv_a 0.61 0.6\ni_b 0.5e-3 0.4e-3\n"
-    post_fails startup_window startup $directory {--watch i_b --band 2} "*i_b*0.001*0.0004*"
+    write_file [file join $directory bias.dat] "name measured design\ncore_op 1e-9 5e-5\n"
+    post_fails startup_window startup $directory {--watch i_b} "*core_op*1e-9*5e-5*"
+    set directory [startup_case startup_no_targets]
+    file delete [file join $directory targets.dat]
+    post_fails startup_no_targets startup $directory {--watch v_a} "*missing file*targets.dat*"
     set directory [startup_case startup_missing]
     file delete [file join $directory startup.dat]
     post_fails startup_missing startup $directory {--watch v_a} "*missing file*startup.dat*"

@@ -16,6 +16,12 @@ measure::run {
     set reflections [lmap zin $phasor(zin) {measure::reflection_db $zin $z0}]
     measure::note "ac.dat holds [llength $frequencies] frequencies, reference [format %g $z0] ohm"
 
+    # Keep the curves for the datasheet's plots
+    set curves [lmap frequency $frequencies gain $gains reflection $reflections p $phasor(p) n $phasor(n) {
+        list $frequency $gain $reflection [measure::imbalance_db $p $n] [measure::phase_deg $p $n]
+    }]
+    measure::write_curves curves.dat {frequency gain_db s11_db imbalance_db phase_deg} $curves
+
     # Take the worst values over the band
     set band [measure::band $frequencies 0.3e9 2.5e9]
     lassign [measure::least $gains $band] gain row

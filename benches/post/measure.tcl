@@ -294,6 +294,20 @@ proc measure::extreme {values rows order} {
     return [list [lindex $values $best] $best]
 }
 
+# Write rows of numbers under a header into the run folder
+proc measure::write_curves {name header rows} {
+    set channel [open [input $name] w]
+    puts $channel [join $header " "]
+    foreach row $rows {
+        if {[llength $row] != [llength $header]} {
+            close $channel
+            fail "$name row has [llength $row] fields, expected [llength $header]"
+        }
+        puts $channel [join [lmap value $row {format %.6g $value}] " "]
+    }
+    close $channel
+}
+
 # Bias window
 
 proc measure::check_bias {} {

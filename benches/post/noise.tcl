@@ -63,6 +63,9 @@ measure::run {
         set load [measure::density [measure::noise_densities $totals $row] $excluded]
         measure::noise_factor $density $load $reference
     }]
+    measure::write_curves nf.dat {frequency nf_db} [lmap frequency $frequencies factor $factors {
+        list $frequency [measure::db10 $factor]
+    }]
     set band [measure::band $frequencies 0.3e9 2.5e9]
     lassign [measure::greatest $factors $band] factor row
     measure::note "greatest noise figure at [format %g [lindex $frequencies $row]] Hz"
