@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 SHELL := /bin/bash
 
-.PHONY: all sim test test-scripts signoff pending clean layout rules model-params
+.PHONY: all sim test test-scripts signoff pending clean layout rules model-params iip3
 
 all: sim
 
@@ -18,6 +18,11 @@ sim: layout
 	done
 	@echo "== table"; cat build/signoff/lna.sim.*/spec/table.md 2>/dev/null || true
 
+# two-tone intercept at tt with its levels and slopes
+iip3: layout
+	signoff sim $(CONFIG) iip3 --corner tt
+	@echo "== iip3 levels and slopes"; cat build/signoff/lna.sim.iip3/spec/iip3/tt/post.log
+
 # the script tests, the layout and its own rule checks, every configuration,
 # the pending list, then the test counts again
 test:
@@ -25,6 +30,8 @@ test:
 	@tclsh tests/test_measure.tcl | tee build/test_measure.log; \
 	  test $${PIPESTATUS[0]} -eq 0 || exit 1
 	@tclsh tests/test_rules.tcl | tee build/test_rules.log; \
+	  test $${PIPESTATUS[0]} -eq 0 || exit 1
+	@tclsh tests/test_iip3.tcl | tee build/test_iip3.log; \
 	  test $${PIPESTATUS[0]} -eq 0 || exit 1
 	@tclsh tests/test_model.tcl | tee build/test_model.log; \
 	  test $${PIPESTATUS[0]} -eq 0 || exit 1
@@ -38,8 +45,9 @@ test:
 	echo "== signoff/pending"; cat signoff/pending; \
 	echo "measurement: $$(tail -n 1 build/test_measure.log)"; \
 	echo "layout rules: $$(tail -n 1 build/test_rules.log)"; \
+	echo "two-tone measurement: $$(tail -n 1 build/test_iip3.log)"; \
 	echo "model: $$(tail -n 1 build/test_model.log)"; \
-	tail -q -n 1 build/test_measure.log build/test_rules.log build/test_model.log | \
+	tail -q -n 1 build/test_measure.log build/test_rules.log build/test_iip3.log build/test_model.log | \
 	  awk '{passed += $$1; failed += $$3} END {print passed " passed, " failed " failed"}'; \
 	exit $$status
 
@@ -58,6 +66,7 @@ rules: build/layout/lna_core.gds
 test-scripts:
 	tclsh tests/test_measure.tcl
 	tclsh tests/test_rules.tcl
+	tclsh tests/test_iip3.tcl
 	tclsh tests/test_model.tcl
 
 # run the model bench at every corner and keep its parameter sets for users

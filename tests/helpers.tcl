@@ -75,6 +75,73 @@ proc write_table {path header rows} {
     write_file $path $text
 }
 
+# Make a run folder with a bias table inside the window
+proc case {name} {
+    set directory [file join $::scratch $name]
+    file mkdir $directory
+    write_file [file join $directory bias.dat] "name measured design\ncore 5.1e-05 5.0e-05\ni1 1.79e-03 1.8e-03\n"
+    return $directory
+}
+
+# Replace the first match of a pattern in a file
+proc garble {path pattern replacement} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    regsub $pattern $text $replacement text
+    write_file $path $text
+}
+
+# Post scripts
+
+proc post {script directory args} {
+    set output [file join $directory stdout.txt]
+    set errors [file join $directory stderr.txt]
+    set ::env(SIGNOFF_DIR) $directory
+    set status 0
+    if {[catch {exec [info nameofexecutable] [file join $::root benches post $script.tcl] {*}$args > $output 2> $errors}]} {
+        set status [expr {[lindex $::errorCode 0] eq "CHILDSTATUS" ? [lindex $::errorCode 2] : -1}]
+    }
+    unset ::env(SIGNOFF_DIR)
+    set figures {}
+    set channel [open $output r]
+    set lines [split [read $channel] \n]
+    close $channel
+    foreach line $lines {
+        if {[regexp {^(\S+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    set channel [open $errors r]
+    set message [string trim [read $channel]]
+    close $channel
+    return [dict create status $status figures $figures lines $lines equals [llength [lsearch -all $lines *=*]] message $message]
+}
+
+# Check the figures of a run that must pass
+proc post_figures {name script directory arguments expected {tolerance 1e-4}} {
+    set result [post $script $directory {*}$arguments]
+    if {[dict get $result status] != 0} {
+        report 0 $name "exit [dict get $result status]: [dict get $result message]"
+        return
+    }
+    dict for {figure value} $expected {
+        if {[dict exists $result figures $figure]} {
+            near "$name $figure" {dict get $result figures $figure} $value $tolerance
+        } else {
+            report 0 "$name $figure" "figure missing"
+        }
+    }
+}
+
+# Check that a run fails with a message and without a figure
+proc post_fails {name script directory {arguments {}} {pattern *}} {
+    set result [post $script $directory {*}$arguments]
+    set ok [expr {[dict get $result status] != 0 && [dict get $result equals] == 0
+        && [string match $pattern [dict get $result message]]}]
+    report $ok $name "exit [dict get $result status], [dict get $result equals] figure lines, message '[dict get $result message]'"
+}
+
 # Clean up and count
 proc finish {} {
     file delete -force $::scratch

@@ -49,3 +49,9 @@ With a 5 ps maximum step over the whole 2.1 us power-up, the function run took m
 ## Phase after extraction
 The layout added 93 fF at the cascode node, and with the 84 fF trim the extracted phase came to 188.06 degrees at fast. The trim is now 111 fF, and the load unit is 5 % longer to win back the gain that the trim costs at 2.5 GHz.
 
+
+## Start-up bench blind to a dead bias
+With the start-up injector disconnected, the bias core stayed at 2 nA through the start-up transient at tt. The bench's post script refused to print because the end values lay outside their bias window, so the startup row had no value. signoff counts a row with no value as an error, not as a missed row, and the planted fault was not caught. The operating point is still checked against the design values, and a signal that is still outside its 1 % band at the end of the run is now counted as the run's length (12 us, against the 5 us limit).
+
+## Plain CG stage at the LNA's whole current
+The comparison stage must draw the CG-CS core's 7.9 mA at tt and match 50 ohm. With the whole current in M1, gm + gmb of 20 mS needs a 20 um device at a Vgs of 1.17 V and a Vdsat of 0.5 V, which does not fit under 1.2 V. A 160 um device at 7.4 mA gave 62 mS, an input of 17 ohm and S11 of -5.9 dB. A PMOS bleed of 0.62 mA beside a doubled load cut the load's share of F - 1 from 0.54 to 0.27 but added 0.78 of its own, and NF rose from 3.95 to 4.78 dB. M1 and its tail now carry the LNA's I1, and a sink beside the signal path draws the rest. These runs were made at tt on the stage's schematic while it was sized, and were not kept.
