@@ -24,6 +24,7 @@ echo "name measured design" > bias.dat
 echo "core_op $core_op 50e-6" >> bias.dat
 echo "i1_op $i1_op 1.5e-3" >> bias.dat
 echo "i2_op $i2_op 6.4e-3" >> bias.dat
+echo "vcm_op $vcm_op 0.3" >> bias.dat
 echo "name target" > targets.dat
 echo "core $core_op" >> targets.dat
 echo "i1 $i1_op" >> targets.dat

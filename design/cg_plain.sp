@@ -15,7 +15,8 @@ xm1 OUT VBCG RFIN VSS sg13_lv_nmos w=320u l=0.13u ng=80
 + as=62p ad=60.8p ps=359u pd=350.4u
 
 * load
-* 265 ohm leaves M1 and MT about 80 mV over their Vdsat at the worst corner
+* 265 ohm keeps M1 and MT saturated at every corner, M1 with 27 mV over its
+* Vdsat at fast, where the constant-gm current is highest
 xrl VDD OUT VSS rppd w=4u l=3.8u b=0
 
 * tail source

@@ -21,11 +21,12 @@ let gm_re = real(i(vshort)/v(RFIN))
 let gm_im = imag(i(vshort)/v(RFIN))
 wrdata gm.dat gm_re gm_im
 
-* output impedance with its mixer load, the pin held at AC ground
+* output impedance with its mixer load, the pin held at AC ground, from
+* below the mixer input's corner
 alter cshort c = 1e-18
 alter vin acmag = 0
 alter iinject acmag = 1
-ac lin 23 0.3e9 2.5e9
+ac dec 20 1e7 3e9
 let z_re = real(v(OUTN))
 let z_im = imag(v(OUTN))
 wrdata load.dat z_re z_im

@@ -36,12 +36,105 @@ proc extract::parallel_fit {frequencies admittances rows} {
     return [list $conductance $capacitance]
 }
 
-# Give the load as R and C from an impedance sweep
+# Solve a small linear system by Gaussian elimination
+proc extract::solve {matrix vector} {
+    set size [llength $vector]
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
+                set pivot $row
+            }
+        }
+        if {abs([lindex $matrix $pivot $column]) < 1e-300} {
+            measure::fail "load fit is singular"
+        }
+        set swap [lindex $matrix $column]
+        lset matrix $column [lindex $matrix $pivot]
+        lset matrix $pivot $swap
+        set swap [lindex $vector $column]
+        lset vector $column [lindex $vector $pivot]
+        lset vector $pivot $swap
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            set factor [expr {[lindex $matrix $row $column] / [lindex $matrix $column $column]}]
+            for {set k $column} {$k < $size} {incr k} {
+                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor * [lindex $matrix $column $k]}]
+            }
+            lset vector $row [expr {[lindex $vector $row] - $factor * [lindex $vector $column]}]
+        }
+    }
+    set result [lrepeat $size 0.0]
+    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $vector $row]
+        for {set k [expr {$row + 1}]} {$k < $size} {incr k} {
+            set sum [expr {$sum - [lindex $matrix $row $k] * [lindex $result $k]}]
+        }
+        lset result $row [expr {$sum / [lindex $matrix $row $row]}]
+    }
+    return $result
+}
+
+# Fit Y = G + jwC + jwCb / (1 + jw tau) for one tau, each point weighted
+# by 1/|Y|, and give the parameters with the squared error
+proc extract::branch_fit {omegas admittances tau} {
+    set normal [lrepeat 3 [lrepeat 3 0.0]]
+    set right [lrepeat 3 0.0]
+    set equations {}
+    foreach omega $omegas y $admittances {
+        lassign $y re im
+        set weight [expr {1.0 / hypot($re, $im)}]
+        set denominator [expr {1.0 + ($omega * $tau) ** 2}]
+        lappend equations [list [list $weight 0.0 [expr {$weight * $omega * $omega * $tau / $denominator}]] [expr {$weight * $re}]]
+        lappend equations [list [list 0.0 [expr {$weight * $omega}] [expr {$weight * $omega / $denominator}]] [expr {$weight * $im}]]
+    }
+    foreach equation $equations {
+        lassign $equation coefficients value
+        for {set i 0} {$i < 3} {incr i} {
+            for {set j 0} {$j < 3} {incr j} {
+                lset normal $i $j [expr {[lindex $normal $i $j] + [lindex $coefficients $i] * [lindex $coefficients $j]}]
+            }
+            lset right $i [expr {[lindex $right $i] + [lindex $coefficients $i] * $value}]
+        }
+    }
+    set parameters [solve $normal $right]
+    set error 0.0
+    foreach equation $equations {
+        lassign $equation coefficients value
+        set fitted 0.0
+        foreach coefficient $coefficients parameter $parameters {
+            set fitted [expr {$fitted + $coefficient * $parameter}]
+        }
+        set error [expr {$error + ($fitted - $value) ** 2}]
+    }
+    return [list {*}$parameters $error]
+}
+
+# Give the load as G and C in parallel with a series branch Cb and Rb
+# (the mixer input and any dummy), from an impedance sweep. The branch's
+# time constant is searched on a log grid from 1 ps to 100 ns.
 proc extract::load {frequencies impedances} {
-    set rows [measure::band $frequencies 0.3e9 2.5e9]
+    if {[llength $frequencies] < 8} {
+        measure::fail "load sweep has [llength $frequencies] points, at least 8 are needed"
+    }
+    set omegas [lmap frequency $frequencies {omega $frequency}]
     set admittances [lmap z $impedances {admittance $z}]
-    lassign [parallel_fit $frequencies $admittances $rows] conductance capacitance
-    return [list [expr {1.0 / $conductance}] $capacitance]
+    set best {}
+    for {set step 0} {$step <= 1000} {incr step} {
+        set tau [expr {1e-12 * 10.0 ** ($step / 200.0)}]
+        set fit [branch_fit $omegas $admittances $tau]
+        if {$best eq "" || [lindex $fit 3] < [lindex $best 3]} {
+            set best [list {*}$fit $tau]
+        }
+    }
+    lassign $best conductance capacitance branch error tau
+    if {$conductance <= 0 || $capacitance <= 0 || $branch <= 0} {
+        measure::fail "load fit is not passive: G $conductance S, C $capacitance F, Cb $branch F"
+    }
+    set rms [expr {sqrt($error / (2 * [llength $frequencies]))}]
+    if {$rms > 0.02} {
+        measure::fail "load fit misses the sweep by [format %.3g [expr {100 * $rms}]] % rms"
+    }
+    return [list $conductance $capacitance $branch [expr {$tau / $branch}]]
 }
 
 # Give the CG transconductance, which must be non-inverting and flat
@@ -120,7 +213,8 @@ proc extract::input {frequencies admittances} {
     return [parallel_fit $frequencies $admittances $rows]
 }
 
-# Give the greatest noise factor over the band, the excluded devices left out
+# Give the greatest noise factor over the band and its frequency, the
+# excluded devices left out
 proc extract::noise_factor {table source_name patterns} {
     set frequencies [measure::scale $table frequency]
     set names [dict get $table names]
@@ -133,7 +227,8 @@ proc extract::noise_factor {table source_name patterns} {
         measure::noise_factor $density $load $reference
     }]
     set rows [measure::band $frequencies 0.3e9 2.5e9]
-    return [lindex [measure::greatest $factors $rows] 0]
+    lassign [measure::greatest $factors $rows] factor row
+    return [list $factor [lindex $frequencies $row]]
 }
 
 # Read name and value rows

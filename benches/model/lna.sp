@@ -8,7 +8,7 @@ xport EMF RFIN bench_port
 .control
 set wr_singlescale
 set wr_vecnames
-ac lin 1 1e9 1e9
+ac lin 23 0.3e9 2.5e9
 let gain_re = real(v(OUTP,OUTN)/v(RFIN))
 let gain_im = imag(v(OUTP,OUTN)/v(RFIN))
 wrdata gain.dat gain_re gain_im

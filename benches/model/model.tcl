@@ -65,7 +65,8 @@ measure::run {
     set table [measure::read_data [file join $folder gm.dat]]
     set g_cg [extract::cg_transconductance [measure::scale $table frequency] [complex_column $table gm_re gm_im]]
     set table [measure::read_data [file join $folder load.dat]]
-    lassign [extract::load [measure::scale $table frequency] [complex_column $table z_re z_im]] r_cg c_cg
+    lassign [extract::load [measure::scale $table frequency] [complex_column $table z_re z_im]] \
+        g_load_p c_load_p c_branch_p r_branch_p
     set table [measure::read_data [file join $folder input.dat]]
     lassign [extract::input [measure::scale $table frequency] [complex_column $table y_re y_im]] g_in c_in
     set levels [extract::values [file join $folder op.dat]]
@@ -75,16 +76,18 @@ measure::run {
     set table [measure::read_data [file join $folder gm.dat]]
     lassign [extract::cs_transconductance [measure::scale $table frequency] [complex_column $table gm_re gm_im]] g_cs f_hp f_cs
     set table [measure::read_data [file join $folder load.dat]]
-    lassign [extract::load [measure::scale $table frequency] [complex_column $table z_re z_im]] r_cs c_cs
+    lassign [extract::load [measure::scale $table frequency] [complex_column $table z_re z_im]] \
+        g_load_n c_load_n c_branch_n r_branch_n
 
     # Run the noise
     set folder [simulate noise]
     set table [measure::read_data [file join $folder noise.dat]]
-    set noise_factor [extract::noise_factor $table onoise_r.xport.rport {onoise_n.xload?.xrload?.nr1}]
+    lassign [extract::noise_factor $table onoise_r.xport.rport {onoise_n.xload?.xrload?.nr1}] noise_factor f_noise
 
     # Write the parameter set
-    set parameters [dict create g_cg $g_cg r_cg $r_cg c_cg $c_cg g_cs $g_cs r_cs $r_cs c_cs $c_cs \
-        f_cs $f_cs f_hp $f_hp g_in $g_in c_in $c_in noise_factor $noise_factor]
+    set parameters [dict create g_cg $g_cg g_load_p $g_load_p c_load_p $c_load_p c_branch_p $c_branch_p r_branch_p $r_branch_p \
+        g_cs $g_cs g_load_n $g_load_n c_load_n $c_load_n c_branch_n $c_branch_n r_branch_n $r_branch_n \
+        f_cs $f_cs f_hp $f_hp g_in $g_in c_in $c_in noise_factor $noise_factor f_noise $f_noise]
     foreach name {v_outp v_outn v_vcm} {
         if {![dict exists $levels $name]} {
             measure::fail "op.dat has no $name"
@@ -98,39 +101,57 @@ measure::run {
         "with the schematic bias blocks, and kept in model/params by make model-params. Do not edit."]
     puts "wrote $path"
 
-    # Run the model with a 1 GHz tone
+    # Run the whole LNA over the band
+    set folder [simulate lna]
+    set table [measure::read_data [file join $folder gain.dat]]
+    set frequencies [measure::scale $table frequency]
+    set gains [complex_column $table gain_re gain_im]
+
+    # Run the model with a tone at each spot frequency
     set build [file join [setting SIGNOFF_DIR] model.vvp]
     if {[catch {exec iverilog -g2012 -o $build [file join $root model lna.sv] [file join $root benches model tone.sv]} message]} {
         measure::fail "iverilog failed: $message"
     }
-    if {[catch {exec vvp -n $build +lna_params=$path +lna_quiet +frequency=1e9} output]} {
-        measure::fail "the model run failed: $output"
-    }
-    set model [extract::model_output $output {tone_gain_db equation_gain_db cg_gain cs_gain \
-        peak_gain_db low_edge_hz high_edge_hz nf_db}]
+    foreach {label frequency periods} {1g 1e9 100 0g3 0.3e9 30 2g5 2.5e9 250} {
+        if {[catch {exec vvp -n $build +lna_params=$path +lna_quiet +frequency=$frequency +periods=$periods} output]} {
+            measure::fail "the model run at $frequency Hz failed: $output"
+        }
+        set model($label) [extract::model_output $output {tone_gain_db equation_gain_db cg_gain cs_gain \
+            peak_gain_db low_edge_hz high_edge_hz nf_db}]
 
-    # Run the whole LNA at 1 GHz
-    set folder [simulate lna]
-    set table [measure::read_data [file join $folder gain.dat]]
-    set row [measure::spot [measure::scale $table frequency] 1e9]
-    set transistor_gain [measure::db20 [measure::magnitude [lindex [complex_column $table gain_re gain_im] $row]]]
+        # Check the model's time steps against its own equations
+        set tone [dict get $model($label) tone_gain_db]
+        set equation [dict get $model($label) equation_gain_db]
+        measure::note "model at [format %g $frequency] Hz: tone [format %.4f $tone] dB, equations [format %.4f $equation] dB"
+        if {abs($tone - $equation) > 0.05} {
+            measure::fail "the model's tone gain [format %.4f $tone] dB differs from its equations' [format %.4f $equation] dB at $frequency Hz"
+        }
+        set row [measure::spot $frequencies $frequency]
+        set transistor($label) [measure::db20 [measure::magnitude [lindex $gains $row]]]
+    }
 
     # Compare and report
-    measure::note "model tone gain [format %.3f [dict get $model tone_gain_db]] dB, its equations [format %.3f [dict get $model equation_gain_db]] dB"
-    measure::figure gain_error_db [expr {[dict get $model tone_gain_db] - $transistor_gain}]
-    measure::figure model_gain_db [dict get $model tone_gain_db]
-    measure::figure transistor_gain_db [expr {$transistor_gain}]
-    measure::figure cg_gain_db [measure::db20 [dict get $model cg_gain]]
-    measure::figure cs_gain_db [measure::db20 [dict get $model cs_gain]]
-    measure::figure low_edge_mhz [expr {1e-6 * [dict get $model low_edge_hz]}]
-    measure::figure high_edge_ghz [expr {1e-9 * [dict get $model high_edge_hz]}]
-    measure::figure nf_db [dict get $model nf_db]
+    measure::figure gain_error_db [expr {[dict get $model(1g) tone_gain_db] - $transistor(1g)}]
+    measure::figure gain_error_db_0g3 [expr {[dict get $model(0g3) tone_gain_db] - $transistor(0g3)}]
+    measure::figure gain_error_db_2g5 [expr {[dict get $model(2g5) tone_gain_db] - $transistor(2g5)}]
+    measure::figure model_gain_db [dict get $model(1g) tone_gain_db]
+    measure::figure transistor_gain_db $transistor(1g)
+    measure::figure cg_gain_db [measure::db20 [dict get $model(1g) cg_gain]]
+    measure::figure cs_gain_db [measure::db20 [dict get $model(1g) cs_gain]]
+    measure::figure peak_gain_db [dict get $model(1g) peak_gain_db]
+    measure::figure low_edge_mhz [expr {1e-6 * [dict get $model(1g) low_edge_hz]}]
+    measure::figure high_edge_ghz [expr {1e-9 * [dict get $model(1g) high_edge_hz]}]
+    measure::figure nf_db [dict get $model(1g) nf_db]
     measure::figure g_cg_ms [expr {1e3 * $g_cg}]
-    measure::figure r_cg_ohm $r_cg
-    measure::figure c_cg_ff [expr {1e15 * $c_cg}]
     measure::figure g_cs_ms [expr {1e3 * $g_cs}]
-    measure::figure r_cs_ohm $r_cs
-    measure::figure c_cs_ff [expr {1e15 * $c_cs}]
+    measure::figure r_load_p_ohm [expr {1.0 / $g_load_p}]
+    measure::figure c_load_p_ff [expr {1e15 * $c_load_p}]
+    measure::figure c_branch_p_ff [expr {1e15 * $c_branch_p}]
+    measure::figure r_branch_p_ohm $r_branch_p
+    measure::figure r_load_n_ohm [expr {1.0 / $g_load_n}]
+    measure::figure c_load_n_ff [expr {1e15 * $c_load_n}]
+    measure::figure c_branch_n_ff [expr {1e15 * $c_branch_n}]
+    measure::figure r_branch_n_ohm $r_branch_n
     measure::figure f_cs_ghz [expr {1e-9 * $f_cs}]
     measure::figure f_hp_mhz [expr {1e-6 * $f_hp}]
     measure::figure g_in_ms [expr {1e3 * $g_in}]
