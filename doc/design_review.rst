@@ -71,8 +71,9 @@ Benches are named as in ``signoff/lna.toml``; a row named there is judged by
      - Every bench checks the core current, I1 and I2 against 0.5 to 2 times
        their design values before it prints a figure. Start-up is timed into
        a band around the operating point.
-     - Every bench. The planted fault that removes the start-up device is
-       not built yet and is listed in ``signoff/pending``.
+     - Every bench. The planted fault startup_injector_open disconnects the
+       start-up injector, and the startup row fails (the core stays at
+       2 nA at tt and is counted as the run's 12 us).
    * - R8
      - The tail's share with the real Vdsat is 0.32, M1's grows to 0.12 to
        0.4 at 2.5 GHz, and every share grows by 1.2 at 85 C.
@@ -277,6 +278,90 @@ and the cascode bias), no new loop beyond the CS copy's level shift, which
 peaks by 13 % near 200 MHz and is damped, and supply rejection above 25 dB
 at every corner it ran. The start-up row now watches I2 as well, so the CS
 copy's loop is shown settling into its 1 % band at every corner.
+
+Review of the model and the comparison stage
+--------------------------------------------
+
+The real-number model, the plain CG stage, the planted circuit faults and
+the start-up measurement's handling of a signal that never settles were
+reviewed by a reviewer who had only the specification, the plan and the
+change. The reviewer ran the model, ac, plaincg and startup benches with and
+without the faults, and about 30 changed copies of the model and its
+extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Each output load was fitted as a parallel RC over the band, but the
+       mixer input is 0.5 pF in series with about 1 kohm, whose corner is
+       near 0.3 GHz. At slow the model read 0.99 dB low at 0.1 GHz and
+       printed an upper 3 dB edge of 3.56 GHz where the transistors fall
+       3 dB below 2.9 GHz.
+     - serious
+     - Each load is G and C in parallel with a series branch (the mixer
+       input, and at OUTN the dummies too), fitted from 10 MHz to 3 GHz.
+       The model now lies within 0.04 dB of the transistors at 0.3, 1 and
+       2.5 GHz at every corner.
+     - Rows model_gain, model_gain_0g3 and model_gain_2g5.
+   * - M2
+     - The 1 GHz comparison and the model tests could not see the poles:
+       a doubled CS load capacitance or a 2 pi slip in the cascode pole
+       stayed inside 0.5 dB, and all test sets put those poles above
+       1 THz.
+     - serious
+     - A test set with every pole in the band, checked at 0.3, 1 and
+       2.5 GHz against the equations computed in Tcl. The model bench stops
+       when the model's tone gain and its own equations differ by more than
+       0.05 dB.
+     - ``tests/test_model.tcl``; rows model_gain_0g3 and model_gain_2g5.
+   * - M3
+     - The pin admittance fit had no test, and the CG transconductance was
+       tested with a real value only.
+     - minor
+     - Known-answer tests for both.
+     - ``tests/test_model.tcl``.
+   * - M4
+     - The model divided its pin noise by 1 + Rs g_in and left out c_in,
+       so its noise was that of 3.28 dB at slow against the 2.98 dB it
+       printed.
+     - minor
+     - The divider is abs(1 + Rs Y_in) at the frequency of the greatest
+       noise factor, which the parameter set now carries.
+     - ``tests/test_model.tcl`` (noise_divider).
+   * - M5
+     - The planted CS-copy fault (an eleventh M2 finger) was caught by
+       0.04 dB, at the gain row at slow.
+     - minor
+     - The planted model fault is now the cascode bias's triode device
+       drawn with two fingers, which fails balance_gain by 0.7 dB at
+       fast_low and core_headroom by 37 mV at fast.
+     - Fault cascode_bias_two_fingers.
+   * - M6
+     - The plain CG's load comment claimed 80 mV of margin at the worst
+       corner, where M1 has 27 mV (fast).
+     - minor
+     - Corrected.
+     - Read again in ``design/cg_plain.sp``.
+   * - M7
+     - R7 above still called the start-up fault unbuilt, and the README did
+       not give the model's agreement, the plain CG's NF or the faults.
+     - minor
+     - Updated, and the start-up bench checks VCM's operating point against
+       its design value as well.
+     - README and doc/datasheet.md.
+
+The reviewer found that the model comparison fails when the CS path's sign
+is flipped (by 35.5 dB), g_cg and g_cs are swapped or either
+transconductance is doubled. The stage runs are a correct Norton split, the
+plain CG stage draws the LNA's current within 2 % at every corner it ran,
+and no dead bias passes a row after the start-up change.
 
 Recorded runs
 -------------
