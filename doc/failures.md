@@ -55,3 +55,9 @@ With the start-up injector disconnected, the bias core stayed at 2 nA through th
 
 ## Plain CG stage at the LNA's whole current
 The comparison stage must draw the CG-CS core's 7.9 mA at tt and match 50 ohm. With the whole current in M1, gm + gmb of 20 mS needs a 20 um device at a Vgs of 1.17 V and a Vdsat of 0.5 V, which does not fit under 1.2 V. A 160 um device at 7.4 mA gave 62 mS, an input of 17 ohm and S11 of -5.9 dB. A PMOS bleed of 0.62 mA beside a doubled load cut the load's share of F - 1 from 0.54 to 0.27 but added 0.78 of its own, and NF rose from 3.95 to 4.78 dB. M1 and its tail now carry the LNA's I1, and a sink beside the signal path draws the rest. These runs were made at tt on the stage's schematic while it was sized, and were not kept.
+
+## Model loads as a parallel RC
+The first model fitted each output's load as a conductance and a capacitance over 0.3 to 2.5 GHz. The mixer input is 0.5 pF in series with about 1 kohm, with its corner near 0.3 GHz, so at slow the model read 0.99 dB low at 0.1 GHz and put its upper 3 dB edge at 3.56 GHz, where the transistors fall 3 dB below 2.9 GHz. It still met the 1 GHz comparison within 0.06 dB, which is why the error went unseen. Each load now has a series branch fitted from 10 MHz to 3 GHz, and the model is compared at 0.3 and 2.5 GHz as well (within 0.04 dB at every corner).
+
+## Planted model fault on the thinnest margin
+An eleventh M2 finger in the CS copy cut I2 by a tenth and the model's CS gain by 0.47 dB at slow, but it failed only the gain row at slow, by 0.04 dB. A re-centring of the design would have left it uncaught. The planted fault is now the cascode bias's triode device drawn with two fingers, which fails balance_gain by 0.7 dB at fast_low.
