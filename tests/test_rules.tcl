@@ -4,30 +4,9 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tests gds_writer.tcl]
 cd $root
 
-set passed 0
-set failed 0
+source [file join $root tests helpers.tcl]
 set build [file join $root build rules]
 file mkdir $build
-
-# Result helpers
-
-proc report {ok name {detail {}}} {
-    if {$ok} {
-        incr ::passed
-        puts "pass $name"
-    } else {
-        incr ::failed
-        puts "FAIL $name $detail"
-    }
-}
-
-# Run a group of tests, counting an unexpected error as a failure
-proc section {name body} {
-    puts $name
-    if {[catch {uplevel #0 $body} message]} {
-        report 0 "$name aborted" $message
-    }
-}
 
 # Running the script
 
@@ -261,5 +240,4 @@ section "unreadable input" {
     expect_error not_gds [run_rules $text] "*not a GDSII file*"
 }
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish
