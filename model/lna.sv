@@ -162,6 +162,7 @@ module lna #(
     endfunction
 
     // Give the greatest gain and the 3 dB edges around it on a log grid
+    // from 100 kHz to 10 THz
     function automatic real peak_gain();
         real best = 0.0;
         for (int i = 0; i <= 800; i++) begin
@@ -185,6 +186,9 @@ module lna #(
                 peak_at = f;
             end
         end
+        // give -1 when the gain stays above the target out to the grid's end
+        if (gain_magnitude(upper ? high : low) > target) return -1.0;
+
         // bisect on a log scale between the peak and the grid's end
         if (upper) low = peak_at; else high = peak_at;
         for (int i = 0; i < 60; i++) begin

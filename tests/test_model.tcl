@@ -211,9 +211,11 @@ section "model gain and band edges" {
     near high_edge {expr {[figure $figures high_edge_hz] * 1e-9}} 1.0 0.01
     near high_edge_tone {figure $figures tone_gain_db} 3.0103 0.01
     near high_edge_peak {figure $figures peak_gain_db} 6.0206 0.01
+    near high_edge_no_low_edge {figure $figures low_edge_hz} -1 0
     set figures [simulate $tone +lna_params=[cases model_low_edge.params] +lna_quiet +frequency=1e7 +settle=150e-9 +periods=2]
     near low_edge {expr {[figure $figures low_edge_hz] * 1e-6}} 10.0 0.1
     near low_edge_tone {figure $figures tone_gain_db} 3.0103 0.01
+    near low_edge_no_high_edge {figure $figures high_edge_hz} -1 0
 }
 
 section "model noise" {

@@ -139,8 +139,14 @@ measure::run {
     measure::figure cg_gain_db [measure::db20 [dict get $model(1g) cg_gain]]
     measure::figure cs_gain_db [measure::db20 [dict get $model(1g) cs_gain]]
     measure::figure peak_gain_db [dict get $model(1g) peak_gain_db]
-    measure::figure low_edge_mhz [expr {1e-6 * [dict get $model(1g) low_edge_hz]}]
-    measure::figure high_edge_ghz [expr {1e-9 * [dict get $model(1g) high_edge_hz]}]
+    foreach {edge name scale} {low_edge_hz low_edge_mhz 1e-6 high_edge_hz high_edge_ghz 1e-9} {
+        set value [dict get $model(1g) $edge]
+        if {$value < 0} {
+            measure::note "the model's gain has no [lindex [split $edge _] 0] 3 dB edge between 100 kHz and 10 THz"
+        } else {
+            measure::figure $name [expr {$scale * $value}]
+        }
+    }
     measure::figure nf_db [dict get $model(1g) nf_db]
     measure::figure g_cg_ms [expr {1e3 * $g_cg}]
     measure::figure g_cs_ms [expr {1e3 * $g_cs}]
