@@ -4,7 +4,7 @@
 .include $ROOT/design/lna.sp
 
 * DUT and mixer loads
-xdut VDD 0 RFIN OUTP OUTN VCM lna
+xdut VDD 0 RFIN OUTP OUTN VCM PD GL lna
 xloadp OUTP VCM VDD 0 mixer_load
 xloadn OUTN VCM VDD 0 mixer_load
 

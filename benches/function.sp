@@ -3,6 +3,10 @@ lufbalun function bench
 
 * -30 dBm available from 50 ohm is 20 mV of EMF amplitude
 vdd VDD 0 dc {vdd} pwl(0 0 0.2u {vdd})
+
+* powered up, high gain
+vpd PD 0 dc 0
+vgl GL 0 dc 0
 vsrc EMF 0 dc 0 sin(0 20m 1g 2u)
 
 .control

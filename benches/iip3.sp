@@ -7,6 +7,10 @@ lufbalun two-tone bench
 * bins. LEVEL is the EMF amplitude of each tone, 11.247 mV for -35 dBm
 * available from 50 ohm.
 vdd VDD 0 dc {vdd}
+
+* powered up, high gain
+vpd PD 0 dc 0
+vgl GL 0 dc 0
 vlevel LEVEL 0 dc 11.247m
 btones EMF 0 v = v(LEVEL) * (time < 5n ? 0.5 - 0.5*cos(pi*time/5n) : 1)
 + * (sin(2*pi*1g*time) + sin(2*pi*1.02g*time))

@@ -2,6 +2,10 @@ lufbalun noise bench
 .include $ROOT/benches/harness.sp
 
 vdd VDD 0 {vdd}
+
+* powered up, high gain
+vpd PD 0 dc 0
+vgl GL 0 dc 0
 vsrc EMF 0 dc 0 ac 1
 
 .control

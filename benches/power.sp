@@ -2,6 +2,10 @@ lufbalun supply power bench
 .include $ROOT/benches/harness.sp
 
 vdd VDD 0 dc {vdd} pwl(0 0 1u {vdd})
+
+* powered up, high gain
+vpd PD 0 dc 0
+vgl GL 0 dc 0
 vsrc EMF 0 dc 0
 
 .control

@@ -2,6 +2,10 @@ lufbalun supply rejection bench
 .include $ROOT/benches/harness.sp
 
 vdd VDD 0 dc {vdd} ac 1
+
+* powered up, high gain
+vpd PD 0 dc 0
+vgl GL 0 dc 0
 vsrc EMF 0 dc 0 ac 0
 
 .control

@@ -4,6 +4,10 @@ lufbalun slow-ramp start-up bench
 * the operating point sees the DC value, the transient a 10 ms ramp with
 * no edge to kick the bias core
 vdd VDD 0 dc {vdd} pwl(0 0 10m {vdd})
+
+* powered up, high gain
+vpd PD 0 dc 0
+vgl GL 0 dc 0
 vsrc EMF 0 dc 0
 
 .control

@@ -1,11 +1,11 @@
 * lufbalun top
 
-.subckt lna VDD VSS RFIN OUTP OUTN VCM
+.subckt lna VDD VSS RFIN OUTP OUTN VCM PD GL
 
-xbias VDD VSS IT IS IC IF IP IL lna_bias
-xrep VDD VSS IT IS IC IP IL VBT VBCG VBCS VBCC VBP lna_replica
+xbias VDD VSS IT IS IC IF IP IL PD lna_bias
+xrep VDD VSS IT IS IC IP IL VBT VBCG VBCS VBCC VBP PD lna_replica
 xcore VDD VSS RFIN OUTP OUTN VBCG VBT VBCS VBCC VBP lna_core
-xcm VDD VSS IF VCM lna_cm
+xcm VDD VSS IF VCM PD lna_cm
 
 * bias routing
 xwit IT VSS cparasitic c=10f

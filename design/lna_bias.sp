@@ -1,6 +1,6 @@
 * lna_bias constant-gm bias generator
 
-.subckt lna_bias VDD VSS IT IS IC IF IP IL
+.subckt lna_bias VDD VSS IT IS IC IF IP IL PD
 
 * PMOS mirror
 * 10 fingers of 7.5/1.5 um at 5 uA each: Vdsat 0.17 V at tt, so 0.8 V outputs keep 70 mV at 1.08 V and 85 C

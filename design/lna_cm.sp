@@ -1,6 +1,6 @@
 * LNA output common-mode network
 
-.subckt lna_cm VDD VSS IF VCM
+.subckt lna_cm VDD VSS IF VCM PD
 
 * Set the tap one follower Vgs above VCM
 XMD IF IF diode_source VSS sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u $ same 5u fingers as XMF at the same density; minimum length gives a higher Vth than XMF, and the extra Vgs grows at ss and cold, which holds VCM up at the slow corner

@@ -1,6 +1,6 @@
 * lufbalun replica bias
 
-.subckt lna_replica VDD VSS IT IS IC IP IL VBT VBCG VBCS VBCC VBP
+.subckt lna_replica VDD VSS IT IS IC IP IL VBT VBCG VBCS VBCC VBP PD
 
 * tail copy
 * two of MT's 40 fingers and twenty times RT, diode fed by IT

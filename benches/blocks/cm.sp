@@ -4,13 +4,13 @@ lufbalun output common-mode block bench
 
 * feed the network from its own bias generator, other outputs held
 vdd VDD 0 dc {vdd} pwl(0 0 1u {vdd})
-xbias VDD 0 IT IS IC IF IP IL lna_bias
+xbias VDD 0 IT IS IC IF IP IL 0 lna_bias
 vit IT 0 dc 0.65
 vis IS 0 dc 0.7
 vic IC 0 dc 0.8
 vip IP 0 dc {vdd-0.5}
 vil IL 0 dc 0.6
-xdut VDD 0 IF VCM lna_cm
+xdut VDD 0 IF VCM 0 lna_cm
 
 .control
 * start from a dead supply, because a failed operating point lands on zero

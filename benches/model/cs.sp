@@ -3,6 +3,10 @@ lufbalun model CS stage run
 
 vdd VDD 0 {vdd}
 
+* powered up, high gain
+vpd PD 0 dc 0
+vgl GL 0 dc 0
+
 * drive the pin from an ideal source through a DC block
 vin EMF 0 dc 0 ac 1
 cin EMF RFIN 1

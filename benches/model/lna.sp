@@ -2,6 +2,10 @@ lufbalun model comparison run
 .include $ROOT/benches/dut.sp
 
 vdd VDD 0 {vdd}
+
+* powered up, high gain
+vpd PD 0 dc 0
+vgl GL 0 dc 0
 vsrc EMF 0 dc 0 ac 1
 xport EMF RFIN bench_port
 
