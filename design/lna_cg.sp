@@ -1,6 +1,6 @@
 * lufbalun CG input stage
 
-.subckt lna_cg VDD VSS RFIN OUTP VBCG VBT
+.subckt lna_cg VDD VSS RFIN OUTP VBCG VBT GLB
 
 * CG device
 * 40 fingers of 4 um at 1.5 mA: gm/Id about 13 for a low I1 R1 drop, gm + gmb
@@ -9,8 +9,14 @@ xm1 OUTP VBCG RFIN VSS sg13_lv_nmos w=160u l=0.13u ng=40
 + as=31.6p ad=30.4p ps=183.8u pd=175.2u
 
 * CG load
-* 230 ohm, one rppd unit of 4 x 3.28 um shared with R2
-xr1 VDD OUTP VSS rppd w=4u l=3.28u b=0
+* 245 ohm, one rppd unit of 4 x 3.45 um shared with R2, 5 % above the first
+* cut to lift the gain at the slow corner
+xr1 VDD OUTP VSS rppd w=4u l=3.45u b=0
+
+* low-gain load shunt
+* 12 um PMOS, about 190 ohm on at tt, 12 fF off at OUTP
+xmsp OUTP GLB VDD VDD sg13_lv_pmos w=12u l=0.13u ng=3
++ as=2.88p ad=2.88p ps=17.44u pd=17.44u
 
 * tail source
 * L = 0.5 um for output resistance. 40 fingers of 3 um hold Vdsat near
@@ -25,8 +31,14 @@ xrt TAILS VSS VSS rppd w=10u l=1u b=0
 xrtf VBT VBTF VSS rppd w=0.5u l=18u b=0
 xctf VBTF VSS cap_cmim w=36.5u l=36.5u
 
-* CG gate decoupling
-* 4 pF to VSS holds the gate quiet against the 50 ohm input
-xcg VBCG VSS cap_cmim w=51.6u l=51.6u
+* CG gate decoupling, switched
+* 5 pF through an 80 um switch holds the gate at AC ground in high gain. In
+* low gain the switch opens, the gate follows the source through Cgs, and
+* M1's transconductance falls by about 8.7 dB with no change of its DC bias,
+* so RFIN keeps its level. The off switch's drain is the gate's main load
+* then, which sets the switch no wider than the high-gain loss allows.
+xcg VBCG CGSW cap_cmim w=57.74u l=57.74u
+xmcg CGSW GLB VSS VSS sg13_lv_nmos w=80u l=0.13u ng=20
++ as=16.4p ad=15.2p ps=96.2u pd=87.6u
 
 .ends lna_cg
