@@ -27,4 +27,7 @@ echo "name measured design" > bias.dat
 echo "core $&core 50e-6" >> bias.dat
 echo "i1 $&i1 1.5e-3" >> bias.dat
 echo "i2 $&i2 6.4e-3" >> bias.dat
+
+* keep the logic high level for benches that switch GL
+set logic_high = "$&v(VDD)"
 .endc

@@ -21,5 +21,14 @@ wrdata noise.dat all
 noise v(OUTP) vsrc lin 3 0.5e9 1.5e9 1
 setplot noise3
 wrdata noise_p.dat all
+setplot const
+.endc
+.include $ROOT/benches/lowgain.sp
+
+.control
+* the same sweep in low gain
+noise v(OUTP,OUTN) vsrc lin 30 0.1e9 3e9 1
+setplot noise5
+wrdata noise_low.dat all
 .endc
 .end

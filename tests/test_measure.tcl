@@ -366,6 +366,47 @@ section "ac post script" {
     post_fails ac_bias_outside ac $directory {} "*i2*0.016*0.0075*"
     file delete [file join $directory bias.dat]
     post_fails ac_bias_missing ac $directory {} "*bias.dat*"
+
+    # Low-gain sweep: half the outputs at 1 GHz, a 2:1 imbalance at 2.5 GHz
+    proc ac_low_rows {{swap 0}} {
+        set rows {}
+        foreach {frequency p n in zin} [list \
+                0.2e9 {0.25 0} {-0.25 0} {1 0} {150 0} \
+                0.3e9 {1 0} {-0.5 0} {1 0} {40 0} \
+                1.0e9 {0 1} {0 -1} {0 1} {50 10} \
+                2.0e9 {0.5 0} {-0.5 0} {0.5 0} {60 0} \
+                2.5e9 [polar 0.5 90] [polar 1 -80] {0.25 0} {25 0} \
+                3.0e9 {0.1 0} {-0.1 0} {1 0} {10 0}] {
+            if {$swap} {
+                lassign [list $n $p] p n
+            }
+            lappend rows [list $frequency {*}$p {*}$n {*}$in {*}$zin]
+        }
+        return $rows
+    }
+    set low_bias "name measured design\ncore 5.1e-05 5.0e-05\nsupply 6.5e-03 6.8e-03\n"
+    set directory [case ac_low]
+    write_table [file join $directory ac.dat] $ac_header [ac_rows]
+    write_table [file join $directory ac_low.dat] $ac_header [ac_low_rows]
+    write_file [file join $directory bias_low.dat] $low_bias
+    post_figures ac_low ac $directory {--low ac_low.dat} [dict create gain_db 9.542425 gain_low_db 3.521825 \
+        gain_low_db_1g 6.020600 gain_step_db 6.020600 s11_low_db -9.542425 imbalance_low_db -6.020600 \
+        phase_low_deg 170 imbalance_low_db_1g 0]
+    set directory [case ac_low_swapped]
+    write_table [file join $directory ac.dat] $ac_header [ac_rows]
+    write_table [file join $directory ac_low.dat] $ac_header [ac_low_rows 1]
+    write_file [file join $directory bias_low.dat] $low_bias
+    post_figures ac_low_swapped ac $directory {--low ac_low.dat} [dict create imbalance_low_db 6.020600 phase_low_deg 190]
+    file delete [file join $directory ac_low.dat]
+    post_fails ac_low_missing ac $directory {--low ac_low.dat} "*missing file*ac_low.dat*"
+    write_table [file join $directory ac_low.dat] $ac_header [ac_low_rows]
+    file delete [file join $directory bias_low.dat]
+    post_fails ac_low_bias_missing ac $directory {--low ac_low.dat} "*bias_low.dat*"
+    write_file [file join $directory bias_low.dat] "name measured design\ncore 5.1e-05 5.0e-05\nsupply 2.0e-02 6.8e-03\n"
+    post_fails ac_low_bias_outside ac $directory {--low ac_low.dat} "*supply*0.02*0.0068*"
+    write_file [file join $directory bias_low.dat] $low_bias
+    garble [file join $directory ac_low.dat] {2\.5000} {2.5q00}
+    post_fails ac_low_garbled ac $directory {--low ac_low.dat} "*not a number*"
 }
 
 section "noise post script" {
@@ -424,6 +465,23 @@ section "noise post script" {
     set directory [case noise_no_spot]
     write_table [file join $directory noise.dat] $noise_header [noise_rows {0.3e9 0.3 0.2 1e9 0.1 0.1 2e9 0.6 0.2}]
     post_fails noise_no_spot noise $directory $noise_options "*2.5e+09 Hz is not in the table*"
+
+    # Low-gain sweep, worst at the top of the band, then worst at the bottom
+    set low_bias "name measured design\ncore 5.1e-05 5.0e-05\nsupply 6.5e-03 6.8e-03\n"
+    set directory [case noise_low]
+    write_table [file join $directory noise.dat] $noise_header [noise_rows $noise_shares]
+    write_table [file join $directory noise_low.dat] $noise_header [noise_rows {0.2e9 50 0 0.3e9 3 1 1e9 2 1 2.5e9 7 2 3e9 90 0}]
+    write_file [file join $directory bias_low.dat] $low_bias
+    post_figures noise_low noise $directory [list {*}$noise_options --low noise_low.dat] [dict create \
+        nf_db [expr {10 * log10(1.8)}] nf_low_db 10 nf_low_db_1g [expr {10 * log10(4.0)}]]
+    write_table [file join $directory noise_low.dat] $noise_header [noise_rows {0.3e9 10 1 1e9 2 1 2.5e9 7 2}]
+    post_figures noise_low_worst_first noise $directory [list {*}$noise_options --low noise_low.dat] [dict create \
+        nf_low_db [expr {10 * log10(12.0)}]]
+    file delete [file join $directory bias_low.dat]
+    post_fails noise_low_bias_missing noise $directory [list {*}$noise_options --low noise_low.dat] "*bias_low.dat*"
+    write_file [file join $directory bias_low.dat] $low_bias
+    file delete [file join $directory noise_low.dat]
+    post_fails noise_low_missing noise $directory [list {*}$noise_options --low noise_low.dat] "*missing file*noise_low.dat*"
 }
 
 section "noise groups post script" {

@@ -1,20 +1,40 @@
 # AC figures
 source [file join [file dirname [info script]] measure.tcl]
 
+# Read one sweep as frequencies, gains, reflections and phasors
+proc read_sweep {name z0} {
+    set table [measure::read_data [measure::input $name]]
+    set frequencies [measure::scale $table frequency]
+    foreach part {p n in zin} {
+        dict set phasors $part [measure::phasors $table $part]
+    }
+    set gains [lmap p [dict get $phasors p] n [dict get $phasors n] in [dict get $phasors in] {measure::gain_db $p $n $in}]
+    set reflections [lmap zin [dict get $phasors zin] {measure::reflection_db $zin $z0}]
+    measure::note "$name holds [llength $frequencies] frequencies, reference [format %g $z0] ohm"
+    return [dict create frequencies $frequencies gains $gains reflections $reflections phasors $phasors]
+}
+
+# Give the balance at one spot of a sweep
+proc balance {sweep frequency} {
+    set row [measure::spot [dict get $sweep frequencies] $frequency]
+    set p [lindex [dict get $sweep phasors p] $row]
+    set n [lindex [dict get $sweep phasors n] $row]
+    return [list [measure::imbalance_db $p $n] [measure::phase_deg $p $n]]
+}
+
 measure::run {
-    set options [measure::options $argv {--z0 50}]
+    set options [measure::options $argv {--z0 50 --low {}}]
     set z0 [measure::option_number $options --z0]
     measure::check_bias
 
     # Read the sweep
-    set table [measure::read_data [measure::input ac.dat]]
-    set frequencies [measure::scale $table frequency]
+    set sweep [read_sweep ac.dat $z0]
+    set frequencies [dict get $sweep frequencies]
+    set gains [dict get $sweep gains]
+    set reflections [dict get $sweep reflections]
     foreach name {p n in zin} {
-        set phasor($name) [measure::phasors $table $name]
+        set phasor($name) [dict get $sweep phasors $name]
     }
-    set gains [lmap p $phasor(p) n $phasor(n) in $phasor(in) {measure::gain_db $p $n $in}]
-    set reflections [lmap zin $phasor(zin) {measure::reflection_db $zin $z0}]
-    measure::note "ac.dat holds [llength $frequencies] frequencies, reference [format %g $z0] ohm"
 
     # Keep the curves for the datasheet's plots
     set curves [lmap frequency $frequencies gain $gains reflection $reflections p $phasor(p) n $phasor(n) {
@@ -48,4 +68,24 @@ measure::run {
     measure::figure rin_par_ohm_2g5 $resistance
     measure::figure cin_par_pf_2g5 [expr {1e12 * $capacitance}]
     measure::figure gain_db_1g [lindex $gains $spot(1g)]
+
+    # Compare the low-gain sweep, checked against that mode's bias
+    set low_name [dict get $options --low]
+    if {$low_name ne ""} {
+        measure::check_bias bias_low.dat
+        set low [read_sweep $low_name $z0]
+        set low_frequencies [dict get $low frequencies]
+        set low_band [measure::band $low_frequencies 0.3e9 2.5e9]
+        set low_1g [lindex [dict get $low gains] [measure::spot $low_frequencies 1e9]]
+        measure::figure gain_low_db [lindex [measure::least [dict get $low gains] $low_band] 0]
+        measure::figure gain_low_db_1g $low_1g
+        measure::figure gain_step_db [expr {[lindex $gains $spot(1g)] - $low_1g}]
+        lassign [measure::greatest [dict get $low reflections] $low_band] reflection row
+        measure::note "greatest low-gain reflection at [format %g [lindex $low_frequencies $row]] Hz"
+        measure::figure s11_low_db $reflection
+        lassign [balance $low 2.5e9] imbalance phase
+        measure::figure imbalance_low_db $imbalance
+        measure::figure phase_low_deg $phase
+        measure::figure imbalance_low_db_1g [lindex [balance $low 1e9] 0]
+    }
 }

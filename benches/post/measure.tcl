@@ -310,8 +310,8 @@ proc measure::write_curves {name header rows} {
 
 # Bias window
 
-proc measure::check_bias {} {
-    set table [read_table [input bias.dat]]
+proc measure::check_bias {{name bias.dat}} {
+    set table [read_table [input $name]]
     foreach name [text_column $table name] measured [column $table measured] design [column $table design] {
         check_window $name $measured $design
     }

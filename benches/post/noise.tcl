@@ -2,7 +2,7 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 measure::run {
-    set options [measure::options $argv {--source {} --cg {} --cg-group {} --netlist {} --subckt {} --instance {}} \
+    set options [measure::options $argv {--source {} --cg {} --cg-group {} --netlist {} --subckt {} --instance {} --low {}} \
         {--exclude --group}]
     set source_name [dict get $options --source]
     if {$source_name eq ""} {
@@ -102,6 +102,27 @@ measure::run {
             set share [measure::ratio [measure::density $densities $devices] $reference "share"]
             measure::figure share_${name}_$label $share
         }
+    }
+
+    # Take the low-gain noise factor over the band, checked against that
+    # mode's bias, with the same source and exclusions
+    set low_name [dict get $options --low]
+    if {$low_name ne ""} {
+        measure::check_bias bias_low.dat
+        set low_table [measure::read_data [measure::input $low_name]]
+        set low_frequencies [measure::scale $low_table frequency]
+        set low_names [dict get $low_table names]
+        set low_totals [measure::noise_totals $low_names]
+        set low_excluded [measure::noise_matches $low_names [dict get $options --exclude]]
+        set low_source [measure::column $low_table $source_name]
+        set low_factors [lmap row [dict get $low_table rows] density [measure::column $low_table onoise_spectrum] reference $low_source {
+            set load [measure::density [measure::noise_densities $low_totals $row] $low_excluded]
+            measure::noise_factor $density $load $reference
+        }]
+        lassign [measure::greatest $low_factors [measure::band $low_frequencies 0.3e9 2.5e9]] factor row
+        measure::note "greatest low-gain noise figure at [format %g [lindex $low_frequencies $row]] Hz"
+        measure::figure nf_low_db [measure::db10 $factor]
+        measure::figure nf_low_db_1g [measure::db10 [lindex $low_factors [measure::spot $low_frequencies 1e9]]]
     }
 
     # Compare the CG noise at OUTP alone with the differential output
