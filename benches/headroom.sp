@@ -24,7 +24,7 @@ tran 10n 8u
 let vds = 0
 let vdsat = 0
 echo "device vds vdsat" > headroom.dat
-foreach device xbias.xmp1.nsg13_lv_pmos xbias.xmp2.nsg13_lv_pmos xbias.xmn1.nsg13_lv_nmos xbias.xmn2a.nsg13_lv_nmos xbias.xmn2b.nsg13_lv_nmos xbias.xmn2c.nsg13_lv_nmos xbias.xmn2d.nsg13_lv_nmos xbias.xmoit.nsg13_lv_pmos xbias.xmois.nsg13_lv_pmos xbias.xmoif.nsg13_lv_pmos xbias.xmnc.nsg13_lv_nmos xbias.xmpc.nsg13_lv_pmos xbias.xmoic.nsg13_lv_pmos xbias.xmoip.nsg13_lv_nmos xbias.xmoil.nsg13_lv_nmos xrep.xmtr.nsg13_lv_nmos xrep.xm1r.nsg13_lv_nmos xrep.xmtr2.nsg13_lv_nmos xrep.xmc2r0.nsg13_lv_nmos xrep.xmc2r1.nsg13_lv_nmos xrep.xmc2r2.nsg13_lv_nmos xrep.xmc2r3.nsg13_lv_nmos xrep.xmc2r4.nsg13_lv_nmos xrep.xmc2r5.nsg13_lv_nmos xrep.xmc2r6.nsg13_lv_nmos xrep.xmc2r7.nsg13_lv_nmos xrep.xmc2r8.nsg13_lv_nmos xrep.xmc2r9.nsg13_lv_nmos xrep.xm2r0.nsg13_lv_nmos xrep.xm2r1.nsg13_lv_nmos xrep.xm2r2.nsg13_lv_nmos xrep.xm2r3.nsg13_lv_nmos xrep.xm2r4.nsg13_lv_nmos xrep.xm2r5.nsg13_lv_nmos xrep.xm2r6.nsg13_lv_nmos xrep.xm2r7.nsg13_lv_nmos xrep.xm2r8.nsg13_lv_nmos xrep.xm2r9.nsg13_lv_nmos xrep.xmcct.nsg13_lv_nmos xrep.xmbr.nsg13_lv_pmos xcm.xmd.nsg13_lv_nmos xcm.xmf.nsg13_lv_nmos
+foreach device xbias.xmp1.nsg13_lv_pmos xbias.xmp2.nsg13_lv_pmos xbias.xmn1.nsg13_lv_nmos xbias.xmn2a.nsg13_lv_nmos xbias.xmn2b.nsg13_lv_nmos xbias.xmn2c.nsg13_lv_nmos xbias.xmn2d.nsg13_lv_nmos xbias.xmoit.nsg13_lv_pmos xbias.xmois.nsg13_lv_pmos xbias.xmnc.nsg13_lv_nmos xbias.xmpc.nsg13_lv_pmos xbias.xmoic.nsg13_lv_pmos xbias.xmoip.nsg13_lv_nmos xbias.xmoil.nsg13_lv_nmos xrep.xmtr.nsg13_lv_nmos xrep.xm1r.nsg13_lv_nmos xrep.xmtr2.nsg13_lv_nmos xrep.xmc2r0.nsg13_lv_nmos xrep.xmc2r1.nsg13_lv_nmos xrep.xmc2r2.nsg13_lv_nmos xrep.xmc2r3.nsg13_lv_nmos xrep.xmc2r4.nsg13_lv_nmos xrep.xmc2r5.nsg13_lv_nmos xrep.xmc2r6.nsg13_lv_nmos xrep.xmc2r7.nsg13_lv_nmos xrep.xmc2r8.nsg13_lv_nmos xrep.xmc2r9.nsg13_lv_nmos xrep.xm2r0.nsg13_lv_nmos xrep.xm2r1.nsg13_lv_nmos xrep.xm2r2.nsg13_lv_nmos xrep.xm2r3.nsg13_lv_nmos xrep.xm2r4.nsg13_lv_nmos xrep.xm2r5.nsg13_lv_nmos xrep.xm2r6.nsg13_lv_nmos xrep.xm2r7.nsg13_lv_nmos xrep.xm2r8.nsg13_lv_nmos xrep.xm2r9.nsg13_lv_nmos xrep.xmcct.nsg13_lv_nmos xrep.xmbr.nsg13_lv_pmos xcm.xmd.nsg13_lv_nmos xcm.xmf.nsg13_lv_nmos
   unlet vds vdsat
   let vds = abs(@n.xdut.{$device}[vds])
   let vdsat = abs(@n.xdut.{$device}[vdss])

@@ -29,8 +29,6 @@ Xmoit IT pgate VDD VDD sg13_lv_pmos w=112.5u l=1.5u ng=15 as=22.5p ad=22.5p ps=1
 * the CS copy and 50 uA return through IL. The 1:10 copy holds the balance
 * sigma over mismatch near 0.2 dB.
 Xmois IS pgate VDD VDD sg13_lv_pmos w=1035u l=1.5u ng=138 as=198.9p ad=196.65p ps=1103.04u pd=1087.44u
-* 20 fingers of the mp1 unit: 100 uA
-Xmoif IF pgate VDD VDD sg13_lv_pmos w=150u l=1.5u ng=20 as=30.75p ad=28.5p ps=173.2u pd=157.6u
 
 * Cascode-bias output
 * IC runs from its own gate line because the cascode-bias stack sits 0.2 V
@@ -75,6 +73,8 @@ Xccgate cgate VSS cparasitic c=6f
 Xcit IT VSS cparasitic c=5f
 Xcis IS VSS cparasitic c=5f
 Xcic IC VSS cparasitic c=5f
+* IF is the common-mode network's divider tap, routed past this block with
+* no device on it
 Xcif IF VSS cparasitic c=5f
 Xcip IP VSS cparasitic c=5f
 Xcil IL VSS cparasitic c=5f

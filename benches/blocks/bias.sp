@@ -20,17 +20,16 @@ echo "core_ua = $&core"
 let it_ua = 1e6*i(vit)
 let is_ua = 1e6*i(vis)
 let ic_ua = 1e6*i(vic)
-let if_ua = 1e6*i(vif)
 let ip_ua = -1e6*i(vip)
 let il_ua = -1e6*i(vil)
 let last = length(it_ua) - 1
-foreach name it_ua is_ua ic_ua if_ua ip_ua il_ua
+foreach name it_ua is_ua ic_ua ip_ua il_ua
   let value = {$name}[last]
   echo "$name = $&value"
 end
 
 * print Vds - Vdsat of every device that must stay saturated
-foreach device xmp1 xmp2 xmoit xmois xmoif xmpc xmoic
+foreach device xmp1 xmp2 xmoit xmois xmpc xmoic
   let margin = 1000*(abs(@n.xdut.{$device}.nsg13_lv_pmos[vds]) - abs(@n.xdut.{$device}.nsg13_lv_pmos[vdss]))
   echo "margin_$device = $&margin"
 end

@@ -19,6 +19,12 @@ tran 10n 8u
 let last = length(v(VCM)) - 1
 let vcm = v(VCM)[last]
 echo "vcm = $&vcm"
+let tap = v(IF)[last]
+echo "tap = $&tap"
+let divider_ua = 1e6*@n.xdut.xmd.nsg13_lv_nmos[ids]
+echo "divider_ua = $&divider_ua"
+let follower_ua = 1e6*@n.xdut.xmf.nsg13_lv_nmos[ids]
+echo "follower_ua = $&follower_ua"
 foreach device xmd xmf
   let margin = 1000*(abs(@n.xdut.{$device}.nsg13_lv_nmos[vds]) - abs(@n.xdut.{$device}.nsg13_lv_nmos[vdss]))
   echo "margin_$device = $&margin"
