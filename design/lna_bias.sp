@@ -51,12 +51,27 @@ Xmoil IL ngate VSS VSS sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u p
 
 * Start-up
 * msu, mss and msi are off or in triode in operation and are left out of the headroom check.
-* 0.5/10 um pull-up, always on: 1.3 to 2.1 uA, holds sense high while ngate is low
-Xmsu sense VSS VDD VDD sg13_lv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 0.5/10 um pull-up, on while PD is low: 1.3 to 2.1 uA, holds sense high while ngate is low
+Xmsu sense pdbuf VDD VDD sg13_lv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * 2/0.5 um: pulls sense to VSS once ngate passes the threshold
 Xmss sense ngate VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 1/0.5 um injector from pgate into mn1: Vgs of about -0.43 V in operation
 Xmsi pgate sense ngate VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Power-down buffer
+* minimum-size inverter pair, no static current
+Xinvn1 pdinv PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+Xinvp1 pdinv PD VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xinvn2 pdbuf pdinv VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+Xinvp2 pdbuf pdinv VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* Power-down switches
+* The gates go to their off rails and sense is pulled low. With sense high
+* the injector would join pgate at VDD to ngate at VSS and pass about 0.17 mA.
+Xpdpg pgate pdinv VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xpdpc cgate pdinv VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xpdng ngate pdbuf VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xpdse sense pdbuf VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Decoupling
 * Start-up time grows with these values. With 60x60 um on pgate and cgate and
@@ -78,5 +93,7 @@ Xcic IC VSS cparasitic c=5f
 Xcif IF VSS cparasitic c=5f
 Xcip IP VSS cparasitic c=5f
 Xcil IL VSS cparasitic c=5f
+Xcpdinv pdinv VSS cparasitic c=3f
+Xcpdbuf pdbuf VSS cparasitic c=5f
 
 .ends lna_bias
