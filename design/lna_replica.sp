@@ -12,9 +12,16 @@ xrtr TRS VSS VSS rppd w=0.5u l=1u b=0
 * VBCG hangs just under VDD on rppd, because a PMOS source there has
 * no headroom at the slow corner. A second tail copy sets the current, so
 * the M1 copy and the tail copy see the core's terminal voltages.
-* 1.6 kohm carries the tail copy's 75 uA: 0.12 V under VDD at tt splits the
-* stack between M1 at fast (high I1 R1) and MT at fast_low (low VDD)
-xrg VDD CGR VSS rppd w=0.5u l=2.9u b=0
+* 1.6 kohm with the switch carries the tail copy's 75 uA: 0.12 V under VDD
+* at tt splits the stack between M1 at fast (high I1 R1) and MT at fast_low
+* (low VDD)
+xrg CGT CGR VSS rppd w=0.5u l=2.69u b=0
+* The switch opens in power-down so that VBCG can go to VSS. Left at VDD,
+* VBCG holds M1 on over the off tail, which charges the off-chip DC block
+* through M1 and reads as about 1 uA of supply current at tt for tens of us.
+* Its 7 to 10 mV on is taken from xrg.
+xpdg CGT pdbuf VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4
++ as=4.42p ad=3.4p ps=29.08u pd=14.72u
 xm1r CGR CGR RFR VSS sg13_lv_nmos w=8u l=0.13u ng=2
 + as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xmtr2 RFR IT TRS2 VSS sg13_lv_nmos w=6u l=0.5u ng=2
@@ -97,6 +104,32 @@ xrbg CGR VBCG VSS rppd w=0.5u l=38.4u b=0
 xrbp IP VBP VSS rppd w=0.5u l=19.2u b=0
 xcbp VDD VBP cap_cmim w=36.5u l=36.5u
 
+* power-down buffer
+* minimum-size inverter pair, no static current
+xinvn1 pdinv PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
++ as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xinvp1 pdinv PD VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
++ as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xinvn2 pdbuf pdinv VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
++ as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xinvp2 pdbuf pdinv VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
++ as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* power-down switches
+* The diode nodes go to VSS, because with their mirrors off they would
+* float at a subthreshold Vgs that the 1:20 and 1:10 copies in the core
+* multiply. VBP goes to VDD to turn the bleed sources off.
+xpdit IT pdbuf VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpdil IL pdbuf VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpdic IC pdbuf VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpdbp VBP pdinv VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpdbg VBCG pdbuf VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
 * wire loads
 xwit IT VSS cparasitic c=5f
 xwbt VBT VSS cparasitic c=5f
@@ -109,5 +142,7 @@ xwbc VBCC VSS cparasitic c=5f
 xwip IP VSS cparasitic c=5f
 xwbp VBP VSS cparasitic c=10f
 xwil IL VSS cparasitic c=5f
+xwpi pdinv VSS cparasitic c=3f
+xwpb pdbuf VSS cparasitic c=5f
 
 .ends lna_replica
