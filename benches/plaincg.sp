@@ -15,7 +15,7 @@ vcm VCM 0 0.3
 * The LNA's own bias block feeds the tail copy with its IT output, so the
 * stage's current follows the same constant-gm law over the corners. Its
 * other outputs are left open.
-xbias VDD 0 IREF IS IC IF IP IL 0 lna_bias
+xbias VDD 0 IREF IS IC IP IL 0 lna_bias
 
 vdd VDD 0 {vdd}
 vsrc EMF 0 dc 0 ac 1

@@ -1,6 +1,6 @@
 * lna_bias constant-gm bias generator
 
-.subckt lna_bias VDD VSS IT IS IC IF IP IL PD
+.subckt lna_bias VDD VSS IT IS IC IP IL PD
 
 * PMOS mirror
 * 10 fingers of 7.5/1.5 um at 5 uA each: Vdsat 0.17 V at tt, so 0.8 V outputs keep 70 mV at 1.08 V and 85 C
@@ -88,9 +88,6 @@ Xccgate cgate VSS cparasitic c=6f
 Xcit IT VSS cparasitic c=5f
 Xcis IS VSS cparasitic c=5f
 Xcic IC VSS cparasitic c=5f
-* IF is the common-mode network's divider tap, routed past this block with
-* no device on it
-Xcif IF VSS cparasitic c=5f
 Xcip IP VSS cparasitic c=5f
 Xcil IL VSS cparasitic c=5f
 Xcpdinv pdinv VSS cparasitic c=3f

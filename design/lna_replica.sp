@@ -1,6 +1,6 @@
 * lufbalun replica bias
 
-.subckt lna_replica VDD VSS IT IS IC IP IL VBT VBCG VBCS VBCC VBP PD
+.subckt lna_replica VDD VSS IT IS IC IP IL VBT VBCG VBCS VBCC VBP PD GL
 
 * tail copy
 * two of MT's 40 fingers and twenty times RT, diode fed by IT
@@ -27,6 +27,17 @@ xm1r CGR CGR RFR VSS sg13_lv_nmos w=8u l=0.13u ng=2
 xmtr2 RFR IT TRS2 VSS sg13_lv_nmos w=6u l=0.5u ng=2
 + as=2.04p ad=1.14p ps=13.36u pd=6.76u
 xrtr2 TRS2 VSS VSS rppd w=0.5u l=1u b=0
+
+* low-gain VBCG step
+* In low gain OUTP rises by 0.1 to 0.3 V, and M1's DIBL then lifts RFIN by
+* 6 to 26 mV, which the off-chip DC block would follow over about 100 ns.
+* A 0.55 um tail-copy finger, about 11 uA, joins xrg's current in low gain
+* and lowers VBCG by about 17 mV at tt, in proportion to the bias current
+* as the DIBL shift is.
+xmgs CGR IT GSINK VSS sg13_lv_nmos w=0.55u l=0.5u ng=1
++ as=0.187p ad=0.187p ps=1.78u pd=1.78u
+xmgsw GSINK gldrv VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * CS copy
 * ten single-finger copies of M2 and MC2 (1/10) in a cascode diode fed by
@@ -97,12 +108,22 @@ xmbr IP IP VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2
 xrbt IT VBT VSS rppd w=0.5u l=3.62u b=0
 xrbs IL VBCS VSS rppd w=0.5u l=3.62u b=0
 xrbc IC VBCC VSS rppd w=0.5u l=19.2u b=0
-* 20 kohm into the 4 pF gate decoupling: a 2 MHz pole, because supply
+* 20 kohm into the 5 pF gate decoupling: a 1.6 MHz pole, because supply
 * ripple on the CG gate is only partly cancelled
 xrbg CGR VBCG VSS rppd w=0.5u l=38.4u b=0
 * 10 kohm into 2 pF to VDD holds the bleed gates still against VDD
 xrbp IP VBP VSS rppd w=0.5u l=19.2u b=0
 xcbp VDD VBP cap_cmim w=36.5u l=36.5u
+
+* gain control buffer
+xglinvn glinv GL VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
++ as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xglinvp glinv GL VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
++ as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xgldrvn gldrv glinv VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
++ as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xgldrvp gldrv glinv VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
++ as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * power-down buffer
 * minimum-size inverter pair, no static current

@@ -6,10 +6,9 @@ vdd VDD 0 dc {vdd} pwl(0 0 1u {vdd})
 vit IT 0 dc 0.65
 vis IS 0 dc 0.7
 vic IC 0 dc 0.8
-vif IF 0 dc 0.6
 vip IP 0 dc {vdd-0.5}
 vil IL 0 dc 0.6
-xdut VDD 0 IT IS IC IF IP IL 0 lna_bias
+xdut VDD 0 IT IS IC IP IL 0 lna_bias
 
 .control
 * start from a dead supply, because a failed operating point lands on zero

@@ -5,9 +5,9 @@ lufbalun replica bias block bench
 
 * feed the replica from its own bias generator
 vdd VDD 0 dc {vdd} pwl(0 0 1u {vdd})
-xbias VDD 0 IT IS IC IF IP IL 0 lna_bias
-xdut VDD 0 IT IS IC IP IL VBT VBCG VBCS VBCC VBP 0 lna_replica
-xcm VDD 0 IF VCM 0 lna_cm
+xbias VDD 0 IT IS IC IP IL 0 lna_bias
+xdut VDD 0 IT IS IC IP IL VBT VBCG VBCS VBCC VBP 0 0 lna_replica
+xcm VDD 0 VCM 0 lna_cm
 
 .control
 * start from a dead supply, because a failed operating point lands on zero
