@@ -64,5 +64,40 @@ unlet vds vdsat
 let vds = vdd_end - outn_end
 let vdsat = abs(@n.xdut.xrep.xmbr.nsg13_lv_pmos[vdss])
 echo "bleed $&vds $&vdsat" >> core_headroom.dat
+
+* restore the supply for the low-gain operating point
+alter vdd dc = $logic_high
+.endc
+.include $ROOT/benches/lowgain.sp
+
+.control
+* power up again in low gain and list the stacks. The bleed sources are left
+* out: OUTN rises to within 0.1 V of VDD in low gain, where they need not
+* carry their current.
+alter vdd dc = 0
+tran 10n 8u
+let last = length(v(VDD)) - 1
+let outp_end = v(OUTP)[last]
+let outn_end = v(OUTN)[last]
+let rfin_end = v(RFIN)[last]
+let tails_end = v(xdut.xcore.xcg_tails)[last]
+let casc_end = v(xdut.xcore.xcs_casc)[last]
+echo "device vds vdsat" > core_headroom_low.dat
+unlet vds vdsat
+let vds = outp_end - rfin_end
+let vdsat = abs(@n.xdut.xrep.xm1r.nsg13_lv_nmos[vdss])
+echo "m1 $&vds $&vdsat" >> core_headroom_low.dat
+unlet vds vdsat
+let vds = rfin_end - tails_end
+let vdsat = abs(@n.xdut.xrep.xmtr2.nsg13_lv_nmos[vdss])
+echo "mt $&vds $&vdsat" >> core_headroom_low.dat
+unlet vds vdsat
+let vds = casc_end
+let vdsat = abs(@n.xdut.xrep.xm2r0.nsg13_lv_nmos[vdss])
+echo "m2 $&vds $&vdsat" >> core_headroom_low.dat
+unlet vds vdsat
+let vds = outn_end - casc_end
+let vdsat = abs(@n.xdut.xrep.xmc2r0.nsg13_lv_nmos[vdss])
+echo "mc2 $&vds $&vdsat" >> core_headroom_low.dat
 .endc
 .end

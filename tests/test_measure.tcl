@@ -699,6 +699,13 @@ section "headroom post script" {
     write_file [file join $directory core.dat] "device vds vdsat\nxm2 0.3 0.2\nxmc2 0.22 0.2\n"
     post_figures headroom_core_worst_last headroom $directory {--core core.dat} [dict create margin_mv 300 core_margin_mv 20]
     post_fails headroom_core_missing headroom $directory {--core absent.dat} "*missing file*absent.dat*"
+    write_file [file join $directory low.dat] "device vds vdsat\nxm1 0.35 0.2\nxmc2 0.5 0.2\n"
+    write_file [file join $directory bias_low.dat] "name measured design\ncore 5.1e-05 5.0e-05\nsupply 6.5e-03 6.8e-03\n"
+    post_figures headroom_low headroom $directory {--core core.dat --core-low low.dat} [dict create core_margin_mv 20 core_margin_low_mv 150]
+    write_file [file join $directory low.dat] "device vds vdsat\nxmc2 0.5 0.2\nxm1 0.15 0.2\n"
+    post_figures headroom_low_triode_last headroom $directory {--core-low low.dat} [dict create core_margin_low_mv -50]
+    file delete [file join $directory bias_low.dat]
+    post_fails headroom_low_bias_missing headroom $directory {--core-low low.dat} "*bias_low.dat*"
 }
 
 section "wideband post script" {

@@ -14,7 +14,7 @@ proc least_margin {file} {
 }
 
 measure::run {
-    set options [measure::options $argv {--core {}}]
+    set options [measure::options $argv {--core {} --core-low {}}]
     measure::check_bias
     measure::figure margin_mv [least_margin headroom.dat]
 
@@ -22,5 +22,12 @@ measure::run {
     set core [dict get $options --core]
     if {$core ne ""} {
         measure::figure core_margin_mv [least_margin $core]
+    }
+
+    # Judge the stacks in low gain against that mode's bias
+    set core_low [dict get $options --core-low]
+    if {$core_low ne ""} {
+        measure::check_bias bias_low.dat
+        measure::figure core_margin_low_mv [least_margin $core_low]
     }
 }
