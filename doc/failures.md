@@ -61,3 +61,24 @@ The first model fitted each output's load as a conductance and a capacitance ove
 
 ## Planted model fault on the thinnest margin
 An eleventh M2 finger in the CS copy cut I2 by a tenth and the model's CS gain by 0.47 dB at slow, but it failed only the gain row at slow, by 0.04 dB. A re-centring of the design would have left it uncaught. The planted fault is now the cascode bias's triode device drawn with two fingers, which fails balance_gain by 0.7 dB at fast_low.
+
+## Gain step at the CS device alone
+The first low-gain cut turned off 70 of M2's 100 fingers, switched a 3.7 pF part of the CG gate decoupling out behind an NMOS switch (0.3 pF left fixed) and shunted R1 and R2 with 12 um PMOS units in their 3:1 ratio. At tt on the schematic the CS path fell 17 dB and the CG path 7 dB, so the low-gain imbalance came to 10.3 dB and the phase at 2.5 GHz to 196 degrees. The CG path's step is now the main one: the fixed part of the decoupling is gone and the switch is 80 um, so the gate follows the source through Cgs and M1's transconductance falls by about 8.7 dB at every corner. M2 keeps 57 fingers on. These runs were made with scratch decks of the schematic core while the step was sized, and were not kept.
+
+## Low-gain match without an input shunt
+With M1's transconductance cut, the input at 2.5 GHz came to 52 - j42 ohm at tt and S11 in low gain to -8.4 dB, with 89 ohm at 0.3 GHz. A 2 pF capacitor with a 20 um switch to VSS made it worse (-6.0 dB), because a series RC whose corner lies in the band adds as much susceptance as conductance. The shunt is now 4 pF with an 8 um switch, about 70 ohm on, whose corner lies under the band's top, and S11 in low gain is -10.2 dB at tt on the schematic.
+
+## Low-gain phase from the cascode node
+With the loads shunted in their 3:1 ratio and part B of M2 off, the low-gain phase at 2.5 GHz read 192 degrees at tt and 187 at slow on the schematic. The shunted loads cut the delay that the 111 fF trim gives OUTP, while MC2 at part A's current lags more on OUTN. A 300 fF trim now joins OUTP in low gain through an 8 um switch, and the OUTN shunt is four units of the OUTP shunt (4:1), which shortens OUTN's time constant. The phase in low gain is now 182 to 184 degrees over the four corners on the schematic.
+
+## Low-gain balance over the corners
+The low-gain imbalance at 2.5 GHz spreads about 1.3 to 1.6 dB over the four corners (lowest at slow, highest at fast), with every mix of load shunts and M2 split tried. The PMOS shunts' resistance moves against the rppd loads over the corners (about 0.81 of rppd at fast and 1.18 at slow), while the CG gate's step holds to about 0.3 dB. The split of M2 (57:43) centres the spread on the schematic, at -0.74 dB at slow and +0.72 dB at fast.
+
+## RFIN's level between the modes
+In low gain the shunted load lifts OUTP by 0.12 to 0.31 V, and M1's drain-induced barrier lowering then lifted RFIN by 6 mV (slow) to 26 mV (fast) at the operating point, against the 10 mV that the off-chip DC block allows without a slow recharge. The replica now sinks a small tail-copy current, about 11 uA at tt, through the VBCG feed in low gain, which lowers VBCG by 17 mV at tt and in proportion to the bias current elsewhere. RFIN now moves by -2.2 to +5.0 mV between the modes over the four corners.
+
+## M1 held on over the off tail in power-down
+With only the diode nodes pulled low, VBCG rose to VDD through its rppd feed and held M1 on over the off tail. M1 then charged the off-chip 1 nF DC block at RFIN. The supply current at tt read 1.09 uA 30 us after PD rose and 0.83 uA at 40 us, still falling, and 0.77 uA of it was the core's. A PMOS switch now opens VBCG's feed from VDD in power-down, and an NMOS pulls VBCG to VSS. The off current at tt is now 0.059 uA and steady within 10 us (`benches/blocks/powerdown.sp`).
+
+## The VBCG feed switch moved VBCG
+The 20 um series switch dropped 5 to 10 mV when on (tt -7.4 mV, slow -5.4, fast -8.9, fast_low -9.6), which moved the split of the CG stack. The rppd above VBCG was shortened from 2.9 to 2.69 um. VBCG now lies within 0.5 mV of its old value at tt, slow and fast_low, and 2.2 mV higher at fast.
