@@ -37,6 +37,8 @@ test:
 	  test $${PIPESTATUS[0]} -eq 0 || exit 1
 	@tclsh tests/test_compression.tcl | tee build/test_compression.log; \
 	  test $${PIPESTATUS[0]} -eq 0 || exit 1
+	@tclsh tests/test_modes.tcl | tee build/test_modes.log; \
+	  test $${PIPESTATUS[0]} -eq 0 || exit 1
 	@$(MAKE) --no-print-directory layout
 	@$(MAKE) --no-print-directory rules
 	@status=0; \
@@ -50,8 +52,9 @@ test:
 	echo "two-tone measurement: $$(tail -n 1 build/test_iip3.log)"; \
 	echo "model: $$(tail -n 1 build/test_model.log)"; \
 	echo "compression measurement: $$(tail -n 1 build/test_compression.log)"; \
+	echo "modes measurement: $$(tail -n 1 build/test_modes.log)"; \
 	tail -q -n 1 build/test_measure.log build/test_rules.log build/test_iip3.log build/test_model.log \
-	  build/test_compression.log | \
+	  build/test_compression.log build/test_modes.log | \
 	  awk '{passed += $$1; failed += $$3} END {print passed " passed, " failed " failed"}'; \
 	exit $$status
 

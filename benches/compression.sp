@@ -2,9 +2,9 @@ lufbalun compression bench
 .include $ROOT/benches/harness.sp
 
 * low-gain design currents
-* Placeholders taken from today's high-gain supply and bias core at tt. The
-* low-gain core will change the supply current, and these two values must
-* then be set to its design.
+* These are placeholders, the high-gain circuit's supply current and bias
+* core at tt (9.38 mA and 51 uA). Set them to the low-gain design once its
+* switches are in the core.
 .param supply_low_design = 9.4m
 .param core_low_design = 50u
 .csparam supply_low_design = {supply_low_design}
@@ -30,10 +30,10 @@ set wr_vecnames
 option trtol=1
 
 * Each run starts from the operating point of its mode and keeps the five
-* periods from 4 to 9 ns. Against 20 periods from 10 to 30 ns, the short run
-* reads about 0.04 dB less fall near the knee, because the bias still moves
-* with the tone, and it takes a third of the time. The levels are available
-* power in dBm, 1.5 to 2 dB apart near each mode's knee.
+* periods from 4 to 9 ns, in less than half the time of a 30 ns run. Runs of
+* 20 periods from 10 to 30 ns put the high-gain point at -9.15 dBm at tt
+* against -8.99 dBm here, because the bias still moves with the tone. The
+* levels are available power in dBm, 1.5 to 2 dB apart near each knee.
 set mode = high
 set levels = ( -30 -20 -15 -12 -10.5 -9 -7.5 -6 -4.5 -3 )
 set index = 0

@@ -808,3 +808,118 @@ proc measure::settle_time {name times values target band t0} {
     }
     return [expr {max(0.0, $last - $t0)}]
 }
+
+# Windows on a transient that the simulator sampled unevenly
+
+# Give the samples that bracket a window, as {first last}
+proc measure::span {times from to} {
+    if {$to <= $from} {
+        fail "window $from to $to s is empty"
+    }
+    if {$from < [lindex $times 0] || $to > [lindex $times end]} {
+        fail "window $from to $to s is not inside the transient ([lindex $times 0] to [lindex $times end] s)"
+    }
+    set first [lsearch -sorted -real -bisect $times $from]
+    set last [lsearch -sorted -real -bisect $times $to]
+    if {[lindex $times $last] < $to} {
+        incr last
+    }
+    return [list $first $last]
+}
+
+# Average a piecewise-linear signal over a window
+proc measure::average {times values from to} {
+    lassign [span $times $from $to] first last
+    set area 0.0
+    for {set index $first} {$index < $last} {incr index} {
+        set t0 [lindex $times $index]
+        set t1 [lindex $times [expr {$index + 1}]]
+        if {$t1 < $t0} {
+            fail "transient time falls near $t0 s"
+        }
+        set start [expr {max($t0, $from)}]
+        set end [expr {min($t1, $to)}]
+        if {$end <= $start} {
+            continue
+        }
+        set v0 [lindex $values $index]
+        set v1 [lindex $values [expr {$index + 1}]]
+        set slope [expr {double($v1 - $v0) / ($t1 - $t0)}]
+        set a [expr {$v0 + $slope * ($start - $t0)}]
+        set b [expr {$v0 + $slope * ($end - $t0)}]
+        set area [expr {$area + 0.5 * ($a + $b) * ($end - $start)}]
+    }
+    return [expr {$area / ($to - $from)}]
+}
+
+# Tone of a window as {re im}, resampled at 32 points a period
+# The window must hold whole periods, and the simulator's samples inside it
+# must lie no more than an eighth of a period apart.
+proc measure::tone {times values from to frequency} {
+    set periods [expr {round(($to - $from) * $frequency)}]
+    if {$periods < 1 || abs(($to - $from) * $frequency - $periods) > 1e-6} {
+        fail "window $from to $to s does not hold a whole number of periods at $frequency Hz"
+    }
+    lassign [span $times $from $to] first last
+    set gap [expr {0.125 / $frequency}]
+    for {set index $first} {$index < $last} {incr index} {
+        set step [expr {[lindex $times [expr {$index + 1}]] - [lindex $times $index]}]
+        if {$step > $gap * (1 + 1e-6)} {
+            fail "transient steps [format %.4g $step] s near [lindex $times $index] s, more than an eighth of a period"
+        }
+        if {$step < 0} {
+            fail "transient time falls near [lindex $times $index] s"
+        }
+    }
+
+    # Interpolate onto the uniform grid
+    set count [expr {32 * $periods}]
+    set step [expr {($to - $from) / $count}]
+    set grid {}
+    set samples {}
+    set index $first
+    for {set point 0} {$point < $count} {incr point} {
+        set time [expr {$from + $point * $step}]
+        while {$index < $last - 1 && [lindex $times [expr {$index + 1}]] <= $time} {
+            incr index
+        }
+        set t0 [lindex $times $index]
+        set t1 [lindex $times [expr {$index + 1}]]
+        set v0 [lindex $values $index]
+        set v1 [lindex $values [expr {$index + 1}]]
+        set share [expr {$t1 > $t0 ? ($time - $t0) / ($t1 - $t0) : 0.0}]
+        lappend grid $time
+        lappend samples [expr {$v0 + $share * ($v1 - $v0)}]
+    }
+    return [dft $grid $samples $frequency]
+}
+
+# Give the time after t0 from which every window stays within band of the
+# final value, with that value, as {time final}
+# The final value is the mean of the last count windows, which must all lie
+# within half the band of it, or the signal is still moving at the end.
+# The time is the start of the first window that stays inside, so a
+# window outside the band counts in whole.
+proc measure::settle_windows {name starts values band count t0} {
+    set total [llength $values]
+    if {$total != [llength $starts] || $total < $count + 1 || $count < 1} {
+        fail "$name has [llength $starts] windows and $total values, at least [expr {$count + 1}] are needed"
+    }
+    set tail [lrange $values end-[expr {$count - 1}] end]
+    set final [expr {[tcl::mathop::+ {*}$tail] / double($count)}]
+    foreach value $tail {
+        if {abs($value - $final) > 0.5 * $band} {
+            fail [format "%s never settles: the last %d windows span %.4g to %.4g about %.4g, more than half the band of %g" \
+                $name $count [tcl::mathfunc::min {*}$tail] [tcl::mathfunc::max {*}$tail] $final $band]
+        }
+    }
+    set inside 0
+    set index 0
+    foreach value $values {
+        if {abs($value - $final) > $band} {
+            set inside [expr {$index + 1}]
+        }
+        incr index
+    }
+    return [list [expr {max(0.0, double([lindex $starts $inside] - $t0))}] $final]
+}
