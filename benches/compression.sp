@@ -63,7 +63,7 @@ echo "core_low $&core_low $&core_low_design" >> bias.dat
 destroy all
 
 set mode = low
-set levels = ( -20 -14 -9 -6 -4 -2.5 -1 0.5 2 4 6 )
+set levels = ( -20 -14 -9 -6 -4 -2.5 -1 0.5 2 4 6 8 10 )
 set index = 0
 foreach dbm $levels
   let emf = sqrt(0.4*10^($dbm/10))
