@@ -3,34 +3,52 @@
 # Device sizes (um), as in the schematic
 set size(m1)    {w 160 l 0.13 nf 40}
 set size(mt)    {w 120 l 0.5 nf 40}
-set size(r1)    {w 4 l 3.28}
+set size(r1)    {w 4 l 3.45}
 set size(rt)    {w 10 l 1}
 set size(rtf)   {w 0.5 l 18}
 set size(ctf)   36.5
-set size(cg)    51.6
-set size(cc)    45
-set size(rb2)   $size(rtf)
-set size(m2)    {w 300 l 0.13 nf 100}
+set size(cg)    57.74
+set size(mcg)   {w 80 l 0.13 nf 20}
+set size(cca)   33.77
+set size(ccb)   29.33
+set size(rb2a)  {w 0.5 l 31.6}
+set size(rb2b)  {w 0.5 l 41.9}
+set size(m2a)   {w 171 l 0.13 nf 57}
+set size(m2b)   {w 129 l 0.13 nf 43}
 set size(mc2)   {w 440 l 0.13 nf 100}
-set size(ccc)   $size(cg)
+set size(ccc)   51.6
 set size(mb)    {w 64 l 0.5 nf 16}
+set size(shunt) {w 12 l 0.13 nf 3}
 set size(cd)    18.26
 set size(rd)    {w 1 l 3.85}
 set size(ctrim) 8.6
+set size(ctl)   14.14
+set size(csh)   51.64
+set size(trim)  {w 8 l 0.13 nf 2}
+set size(gl1n)  {w 2 l 0.13 nf 1}
+set size(gl1p)  {w 4 l 0.13 nf 1}
+set size(gl2n)  {w 1 l 0.13 nf 1}
+set size(gl2p)  {w 2 l 0.13 nf 1}
+set size(fn)    {w 1 l 0.13 nf 1}
+set size(fp)    {w 2 l 0.13 nf 1}
+set size(fd)    {w 1 l 0.13 nf 1}
 
 # Floorplan (um)
 set cs_left     26.0
-set lane        4.0
+set lane        6.0
+set split_gap   0.8
 set stack_gap   0.95
 set well_gap    1.0
 set strap       0.6
 set bleed_gap   1.0
+set shunt_gap   0.8
 set load_pitch  5.5
 set cap_gap     2.0
 set stack_size  1.6
 set cell_left   0.0
 set vss_top     -1.3
 set vss_bottom  -4.6
+set switch_row  8.2
 
 # Contact stripes cover 20% of each finger and the vias sit at opposite ends,
 # so drain and source M1 face each other over a fifth of the finger only.
@@ -66,11 +84,14 @@ proc device {kind args} {
 }
 
 # Place a cell by its lower left corner and return its extent
-proc place {name cell x y} {
+proc place {name cell x y {turn 0}} {
     box values 0 0 0 0
     getcell $cell child ll parent [format %.3f $x] [format %.3f $y]
     identify $name
     select cell $name
+    if {$turn} {
+        rotate $turn
+    }
     set extent [box values]
     select clear
     return $extent
@@ -116,18 +137,27 @@ proc get {part key} {
     return [dict get $part $key]
 }
 
+proc band {part key index} {
+    return [lindex [dict get $part $key] $index]
+}
+
 # Place a MOS row by the lower left corner of its diffusion, with the gate
 # contacts on one side, the drains at the top for NMOS and at the bottom for
 # PMOS. Returns the diffusion, the stripe span, the M2 plate bands and the
-# gate strap band.
-proc mos {name kind size gate x0 y0 {cover short}} {
+# gate strap band. Cover full with vias full puts vias along whole stripes,
+# for the small devices that are wired stripe by stripe.
+proc mos {name kind size gate x0 y0 {cover short} {vias ends}} {
     global pad extension well_surround stripe_inset bar_inset strap
     dict with size {}
     set finger [expr {double($w) / $nf}]
     set top [expr {$gate eq "top"}]
     set pmos [string match *pmos $kind]
     # A leading + or - anchors the vias at the bottom or top end of each stripe
-    lassign [expr {$pmos ? {+40 -40} : {-40 +40}}] drain source
+    if {$vias eq "full"} {
+        lassign {100 100} drain source
+    } else {
+        lassign [expr {$pmos ? {+40 -40} : {-40 +40}}] drain source
+    }
     set cell [device $kind w $finger l $l nf $nf guard 0 conn_gates 1 viagate 0 diffcov $::cover($cover) \
         viadrn $drain viasrc $source topc $top botc [expr {!$top}] doports 0]
     set well [expr {$pmos ? $well_surround : 0}]
@@ -149,6 +179,12 @@ proc mos {name kind size gate x0 y0 {cover short}} {
         gate [expr {$top ? [list $bar [expr {$bar + $strap}]] : [list [expr {$bar - $strap}] $bar]}]]
 }
 
+# Width of a MOS row's diffusion
+proc row_width {size} {
+    dict with size {}
+    return [expr {$nf * ($l + 0.38) + 0.3}]
+}
+
 # Place an rppd by its centre and return its terminal pads. The body and its
 # heads get an EXTBlock box the size of the pSD that the generator draws.
 proc rppd {name size cx cy} {
@@ -163,6 +199,22 @@ proc rppd {name size cx cy} {
     return [dict create x1 [expr {$cx - $half}] x2 [expr {$cx + $half}] \
         top [list [expr {$cy + $l / 2.0 + 0.055}] [expr {$cy + $l / 2.0 + 0.425}]] \
         bottom [list [expr {$cy - $l / 2.0 - 0.425}] [expr {$cy - $l / 2.0 - 0.055}]]]
+}
+
+# Place an rppd lying along x by its left end and centre line, and return
+# its pads as left and right spans with the pad band
+proc rppd_flat {name size x cy} {
+    global resistors
+    dict with size {}
+    set cell [device rppd w $w l $l bar 0 guard 0 doports 0]
+    set length [expr {$l + 0.86}]
+    place $name $cell $x [expr {$cy - $w / 2.0}] 90
+    lappend resistors [list [expr {$x - 0.18}] [expr {$cy - $w / 2.0 - 0.18}] \
+        [expr {$x + $length + 0.18}] [expr {$cy + $w / 2.0 + 0.18}]]
+    set half [expr {$w / 2.0 - 0.07}]
+    return [dict create y1 [expr {$cy - $half}] y2 [expr {$cy + $half}] \
+        left [list [expr {$x + 0.005}] [expr {$x + 0.375}]] \
+        right [list [expr {$x + $length - 0.375}] [expr {$x + $length - 0.005}]]]
 }
 
 # Place a MIM capacitor by its lower left corner and return its bottom plate
@@ -214,44 +266,68 @@ proc add_boxes {path top layer boxes} {
     close $channel
 }
 
-# Place the CS column: M2, MC2 over it, and the bleed row over MC2. Each
-# upper device has its gate strap inside the node that it shares with the
-# device below, so that no strap runs under OUTP or OUTN.
+# Place the CS column: M2A and M2B side by side, MC2 over them, and the
+# bleed row over MC2 with the four OUTN shunts at its left end. Each upper
+# device has its gate strap inside the node that it shares with the device
+# below, so that no strap runs under OUTP or OUTN.
 puts "placing devices"
-set m2 [mos xm2 sg13_lv_nmos $size(m2) bottom $cs_left 0 full]
-set mc2 [mos xmc2 sg13_lv_nmos $size(mc2) bottom $cs_left [expr {[get $m2 y2] + $stack_gap}]]
-set cs_right [get $m2 x2]
-set bleed_width [expr {[dict get $size(mb) nf] * ([dict get $size(mb) l] + 0.38) + 0.3}]
-set bleed_left [expr {($cs_left + $cs_right - 3 * $bleed_width - 2 * $bleed_gap) / 2.0}]
+set m2a [mos xm2a sg13_lv_nmos $size(m2a) bottom $cs_left 0 full]
+set m2b [mos xm2b sg13_lv_nmos $size(m2b) bottom [expr {[get $m2a x2] + $split_gap}] 0 full]
+set mc2 [mos xmc2 sg13_lv_nmos $size(mc2) bottom $cs_left [expr {[get $m2a y2] + $stack_gap}]]
+set cs_right [get $m2b x2]
+set bleed_width [row_width $size(mb)]
+set bleed_left [expr {($cs_left + [get $mc2 x2] - 3 * $bleed_width - 2 * $bleed_gap) / 2.0}]
+set row_bottom [expr {[get $mc2 y2] + $well_gap}]
 foreach unit {a b c} index {0 1 2} {
     set mb$unit [mos xmbn$unit sg13_lv_pmos $size(mb) top \
-        [expr {$bleed_left + $index * ($bleed_width + $bleed_gap)}] [expr {[get $mc2 y2] + $well_gap}]]
+        [expr {$bleed_left + $index * ($bleed_width + $bleed_gap)}] $row_bottom]
 }
+set shunt_width [row_width $size(shunt)]
+set shunts {}
+set index 0
+foreach unit {a b c d} {
+    set x [expr {$bleed_left - $bleed_gap - ($index + 1) * $shunt_width - $index * $shunt_gap}]
+    lappend shunts [mos xmsn$unit sg13_lv_pmos $size(shunt) top $x $row_bottom]
+    incr index
+}
+set shunt_first [lindex $shunts end]
+set shunt_last [lindex $shunts 0]
+set row_left [get $shunt_first x1]
 
 # Place the CG column: M1 in the row of M2, MT under it
 set cg_left [expr {$cs_right + $lane}]
-set mt_width [expr {[dict get $size(mt) nf] * ([dict get $size(mt) l] + 0.38) + 0.3}]
-set m1_width [expr {[dict get $size(m1) nf] * ([dict get $size(m1) l] + 0.38) + 0.3}]
+set mt_width [row_width $size(mt)]
+set m1_width [row_width $size(m1)]
 set m1 [mos xm1 sg13_lv_nmos $size(m1) bottom [expr {$cg_left + ($mt_width - $m1_width) / 2.0}] 0]
 set mt [mos xmt sg13_lv_nmos $size(mt) bottom $cg_left \
     [expr {[get $m1 y1] - $stack_gap - [dict get $size(mt) w] / double([dict get $size(mt) nf])}]]
 set cg_right [get $mt x2]
 
-set vdd_bottom [expr {[lindex [get $mba gate] 1] + 0.22}]
+set vdd_bottom [expr {[band $mba gate 1] + 0.22}]
 set vdd_top [expr {$vdd_bottom + 5.0}]
+set top_row [expr {$vdd_top + $switch_row}]
+
+# The gain lines run over the VDD strap, GLB on M4 and GLD on M5, with the
+# M4 part of the strap above GLB
+set glb_line [list [expr {$vdd_bottom + 0.3}] [expr {$vdd_bottom + 0.9}]]
+set gld_line [list [expr {$vdd_bottom + 1.3}] [expr {$vdd_bottom + 1.9}]]
+set vdd_m4_bottom [expr {[lindex $glb_line 1] + 0.7}]
 
 # Run each gate strap out to the place of its via stack
-lassign [get $m2 gate] y1 y2
-rect m1 [expr {$cs_left - 3.6}] $y1 [get $m2 g2] $y2
-set g2_stack [list [expr {$cs_left - 3.6}] $y1 [expr {$cs_left - 2.0}] [expr {$y1 + $stack_size}]]
+lassign [get $m2a gate] y1 y2
+rect m1 [expr {$cs_left - 3.6}] $y1 [get $m2a g2] $y2
+set g2a_stack [list [expr {$cs_left - 3.6}] $y1 [expr {$cs_left - 2.0}] [expr {$y1 + $stack_size}]]
+set g2b_stack [list [expr {$cs_right + 0.6}] $y1 [expr {$cs_right + 0.6 + $stack_size}] [expr {$y1 + $stack_size}]]
+rect m1 [get $m2b g1] $y1 [lindex $g2b_stack 2] $y2
+set lane_tap [expr {[lindex $g2b_stack 2] + 0.6}]
 
 lassign [get $mc2 gate] y1 y2
 rect m1 [expr {$cs_left - 5.2}] $y1 [get $mc2 g2] $y2
 set vbcc_stack [list [expr {$cs_left - 5.2}] $y1 [expr {$cs_left - 3.6}] [expr {$y1 + $stack_size}]]
 
 lassign [get $mba gate] y1 y2
-rect m1 [expr {$cs_left - 3.0}] $y1 [get $mbc g2] $y2
-set vbp_stack [list [expr {$cs_left - 3.0}] $y1 [expr {$cs_left - 1.4}] [expr {$y1 + $stack_size}]]
+set vbp_stack [list [lindex $g2b_stack 0] [expr {$y2 - 0.3 - $stack_size}] [lindex $g2b_stack 2] [expr {$y2 - 0.3}]]
+rect m1 [get $mba g1] $y1 [lindex $vbp_stack 2] $y2
 
 lassign [get $m1 gate] y1 y2
 set vbcg_stack [list [expr {[get $m1 x2] + 0.4}] $y1 [expr {[get $m1 x2] + 0.4 + $stack_size}] [expr {$y1 + $stack_size}]]
@@ -263,77 +339,100 @@ set vbtf_stack [list [expr {$cg_right + 0.5}] [expr {$y2 - $stack_size}] [expr {
 
 # Draw the CS VSS strap, its tap row under M2 and the M2 sources down to it
 puts "wiring the CS column"
-lassign [get $m2 source] y1 y2
-rect m2 [get $m2 s1] $vss_bottom [get $m2 s2] $y2
-rect m1 $cell_left $vss_bottom $cs_right [expr {[lindex [get $m2 gate] 0] - 0.6}]
-rect m2 $cell_left $vss_bottom $cs_right $vss_top
+lassign [get $m2a source] y1 y2
+rect m2 [get $m2a s1] $vss_bottom [get $m2b s2] $y2
+rect m1 $cell_left $vss_bottom $lane_tap [expr {[band $m2a gate 0] - 0.6}]
+rect m2 $cell_left $vss_bottom $lane_tap $vss_top
 rect m3 $cell_left $vss_bottom $cs_right $vss_top
-ptap [expr {$cs_left - 0.5}] [expr {$vss_top - 0.7}] [expr {$cs_right - 0.5}] [expr {$vss_top - 0.38}]
+ptap 2.5 [expr {$vss_top - 0.7}] [expr {$cs_right - 0.5}] [expr {$vss_top - 0.38}]
 via 1 $cs_left [expr {$vss_bottom + 0.3}] [expr {$cs_right - 0.3}] [expr {$vss_top - 1.0}]
 via 2 $cs_left [expr {$vss_bottom + 0.3}] [expr {$cs_right - 0.3}] [expr {$vss_top - 0.3}]
 
 # Join the M2 drains to the MC2 sources in CASC
-rect m2 [get $m2 s1] [lindex [get $m2 drain] 0] [get $m2 s2] [lindex [get $mc2 source] 1]
+rect m2 [get $m2a s1] [band $m2a drain 0] [get $m2b s2] [band $mc2 source 1]
 
-# Join the MC2 and bleed drains in OUTN, lifted to M3
-lassign [list [lindex [get $mc2 drain] 0] [lindex [get $mba drain] 1]] y1 y2
+# Join the MC2, bleed and shunt drains in OUTN, lifted to M3 over MC2
+lassign [list [band $mc2 drain 0] [band $mba drain 1]] y1 y2
 rect m2 [get $mc2 s1] $y1 [get $mc2 s2] $y2
+rect m2 [get $shunt_first s1] [band $mba drain 0] [get $mc2 s1] $y2
 rect m3 [get $mc2 s1] $y1 [get $mc2 s2] $y2
 via 2 [expr {[get $mc2 s1] + 0.2}] [expr {$y1 + 0.1}] [expr {[get $mc2 s2] - 0.2}] [expr {$y2 - 0.1}]
 
 # Draw the well of the bleed row, its tie and the sources up to the VDD strap
-rect nwell [expr {$bleed_left - 1.0}] [expr {[get $mc2 y2] + 0.5}] [expr {[get $mbc x2] + 1.0}] [expr {$vdd_bottom + 0.8}]
-ntap [expr {$bleed_left - 0.4}] [expr {$vdd_bottom + 0.07}] [expr {[get $mbc x2] + 0.4}] [expr {$vdd_bottom + 0.39}]
-rect m1 [expr {$bleed_left - 0.45}] [expr {$vdd_bottom + 0.07}] [expr {[get $mbc x2] + 0.45}] $vdd_top
-rect m2 [get $mba s1] [lindex [get $mba source] 0] [get $mbc s2] $vdd_top
-via 1 $bleed_left [expr {$vdd_bottom + 0.5}] [get $mbc x2] [expr {$vdd_top - 0.3}]
+rect nwell [expr {$row_left - 1.0}] [expr {[get $mc2 y2] + 0.5}] [expr {[get $mbc x2] + 1.0}] [expr {$vdd_bottom + 0.8}]
+ntap [expr {$row_left - 0.4}] [expr {$vdd_bottom + 0.07}] [expr {[get $mbc x2] + 0.4}] [expr {$vdd_bottom + 0.39}]
+rect m1 [expr {$row_left - 0.45}] [expr {$vdd_bottom + 0.07}] [expr {[get $mbc x2] + 0.45}] $vdd_top
+rect m2 [get $shunt_first s1] [band $mba source 0] [get $mbc s2] $vdd_top
+via 1 $row_left [expr {$vdd_bottom + 0.5}] [get $mbc x2] [expr {$vdd_top - 0.3}]
 
-# Draw the VDD strap over both columns
-foreach layer {m2 m3 m4} {
-    rect $layer [expr {$cs_left - 0.5}] $vdd_bottom $cg_right $vdd_top
+# Strap the shunt gates in GLB out to the control block
+lassign [get $mba gate] y1 y2
+set glb_strap [list $y1 $y2]
+rect m1 3.0 $y1 [get $shunt_last g2] $y2
+
+# Draw the VDD strap over both columns and the control block. Its M4 part
+# leaves a gap for the GLB riser to the CG switch.
+set vdd_left 2.5
+foreach layer {m2 m3} {
+    rect $layer $vdd_left $vdd_bottom $cg_right $vdd_top
 }
-via 2 $cs_left [expr {$vdd_bottom + 0.3}] [expr {$cg_right - 0.5}] [expr {$vdd_top - 0.3}]
-via 3 $cs_left [expr {$vdd_bottom + 0.3}] [expr {$cg_right - 0.5}] [expr {$vdd_top - 0.3}]
+via 2 $row_left [expr {$vdd_bottom + 0.3}] [expr {$cg_right - 0.5}] [expr {$vdd_top - 0.3}]
 
 # Join the M1 sources to the MT drains in RFIN, with a stack on the lane side
 puts "wiring the CG column"
-rect m2 [get $mt s1] [lindex [get $mt drain] 0] [get $mt s2] [lindex [get $mt drain] 1]
-rect m2 [get $mt s1] [lindex [get $mt drain] 0] [get $m1 s2] [lindex [get $m1 source] 1]
-set rfin_stack [list [expr {$cg_left + 0.3}] [expr {[lindex [get $mt drain] 0] + 0.1}] \
-    [expr {$cg_left + 2.3}] [expr {[lindex [get $m1 source] 1] - 0.1}]]
-stack 2 5 {*}$rfin_stack
+rect m2 [get $mt s1] [band $mt drain 0] [get $mt s2] [band $mt drain 1]
+rect m2 [get $mt s1] [band $mt drain 0] [get $m1 s2] [band $m1 source 1]
+set rfin_stack [list [expr {$cg_left + 0.3}] [expr {[band $mt drain 0] + 0.1}] \
+    [expr {$cg_left + 2.3}] [expr {[band $m1 source 1] - 0.1}]]
+stack 2 6 {*}$rfin_stack
 
 # Lift the M1 drains to OUTP on M3
 lassign [get $m1 drain] outp_y y2
 via 2 [expr {[get $m1 s1] + 0.2}] [expr {$outp_y + 0.1}] [expr {[get $m1 s2] - 0.2}] [expr {$y2 - 0.1}]
 
 # Place RT under MT and take the MT sources down to it in TAILS
-set rt [rppd xrt $size(rt) [expr {($cg_left + $cg_right) / 2.0}] [expr {[lindex [get $mt gate] 0] - 1.23}]]
-rect m2 [get $mt s1] [lindex [get $mt source] 0] [get $mt s2] [lindex [get $mt source] 1]
-rect m2 [get $rt x1] [lindex [get $rt top] 0] [get $rt x2] [lindex [get $mt source] 1]
+set rt [rppd xrt $size(rt) [expr {($cg_left + $cg_right) / 2.0}] [expr {[band $mt gate 0] - 1.23}]]
+rect m2 [get $mt s1] [band $mt source 0] [get $mt s2] [band $mt source 1]
+rect m2 [get $rt x1] [band $rt top 0] [get $rt x2] [band $mt source 1]
 
-# Place RTF from VBTF up to the VBT pin, and CTRIM beside it
+# Place RTF from VBTF up to the VBT pin, CTRIM beside it and CTL over CTRIM
 set rtf [rppd xrtf $size(rtf) [expr {$cg_right + 3.4}] \
-    [expr {[lindex [get $mt gate] 0] + [dict get $size(rtf) l] / 2.0 + 0.1}]]
-rect m1 [expr {[get $rtf x1] - 0.2}] [lindex [get $rtf bottom] 0] [expr {[get $rtf x2] + 0.2}] [lindex [get $mt gate] 1]
-rect m2 [expr {[get $rtf x1] - 0.3}] [lindex [get $rtf bottom] 0] [expr {[get $rtf x2] + 0.3}] [lindex [get $rtf bottom] 1]
+    [expr {[band $mt gate 0] + [dict get $size(rtf) l] / 2.0 + 0.1}]]
+rect m1 [expr {[get $rtf x1] - 0.2}] [band $rtf bottom 0] [expr {[get $rtf x2] + 0.2}] [band $mt gate 1]
+rect m2 [expr {[get $rtf x1] - 0.3}] [band $rtf bottom 0] [expr {[get $rtf x2] + 0.3}] [band $rtf bottom 1]
 set ctrim [mim xctrim $size(ctrim) [expr {[get $rtf x2] + 1.8}] 0.0]
-set cell_right [expr {[get $ctrim x2] + 2.8}]
+set ctl [mim xctl $size(ctl) [get $ctrim x1] [expr {[get $ctrim y2] + 1.2}]]
+
+# Place the low-gain trim switch beside CTL, TRIML up to CTL's bottom plate
+# and its source out to the VSS spine
+set mtl [mos xmtl sg13_lv_nmos $size(trim) bottom [expr {[get $ctl x2] + 0.8}] [expr {[get $ctl y1] + 2.0}] full]
+set triml_stack [list [get $mtl x1] [expr {[get $mtl y2] + 0.4}] [expr {[get $mtl x1] + $stack_size}] [expr {[get $mtl y2] + 0.4 + $stack_size}]]
+rect m2 [get $mtl s1] [band $mtl drain 0] [get $mtl s2] [lindex $triml_stack 3]
+rect m2 [get $mtl s1] [lindex $triml_stack 1] [lindex $triml_stack 2] [lindex $triml_stack 3]
+stack 2 5 {*}$triml_stack
+rect m5 [expr {[get $ctl x2] - 0.5}] [lindex $triml_stack 1] [lindex $triml_stack 2] [lindex $triml_stack 3]
+set mtl_vss [list [expr {[get $mtl x2] + 0.5}] [band $mtl source 0] [expr {[get $mtl x2] + 0.5 + $stack_size}] [expr {[band $mtl source 0] + $stack_size}]]
+rect m2 [get $mtl s1] [band $mtl source 0] [lindex $mtl_vss 2] [band $mtl source 1]
+stack 2 5 {*}$mtl_vss
+ptap [expr {[get $mtl x2] + 0.6}] [get $mtl y1] [expr {[get $mtl x2] + 0.92}] [expr {[get $mtl y2] - 1.0}]
+via 1 [expr {[get $mtl x2] + 0.56}] [get $mtl y1] [expr {[get $mtl x2] + 0.96}] [band $mtl source 1]
+set cell_right [expr {[lindex $mtl_vss 2] + 2.6}]
 set spine [expr {$cell_right - 2.0}]
+rect m5 [lindex $mtl_vss 0] [lindex $mtl_vss 1] $spine [lindex $mtl_vss 3]
 
 # Draw the CG VSS strap under RT, joined to the CS strap by a tap column in the lane
-set cg_vss_top [expr {[lindex [get $rt bottom] 0] - 0.6}]
+set cg_vss_top [expr {[band $rt bottom 0] - 0.6}]
 set cg_vss_bottom [expr {$cg_vss_top - 3.5}]
-rect m2 [get $rt x1] $cg_vss_top [get $rt x2] [lindex [get $rt bottom] 1]
+rect m2 [get $rt x1] $cg_vss_top [get $rt x2] [band $rt bottom 1]
 foreach layer {m1 m2 m3} {
     rect $layer [expr {$cs_right + 0.6}] $cg_vss_bottom $cell_right $cg_vss_top
 }
 ptap $cg_left [expr {$cg_vss_top - 0.6}] $cg_right [expr {$cg_vss_top - 0.28}]
 via 1 $cg_left [expr {$cg_vss_bottom + 0.3}] [expr {$cell_right - 0.3}] [expr {$cg_vss_top - 0.9}]
 via 2 $cg_left [expr {$cg_vss_bottom + 0.3}] [expr {$cell_right - 0.3}] [expr {$cg_vss_top - 0.3}]
-rect m1 [expr {$cs_right + 0.6}] $cg_vss_bottom [expr {$cg_left - 0.6}] [get $m1 y2]
-rect m2 [expr {$cs_right + 0.6}] $cg_vss_bottom [expr {$cg_left - 0.6}] $vss_top
-ptap [expr {$cs_right + 1.2}] [expr {$cg_vss_bottom + 0.5}] [expr {$cg_left - 1.2}] [expr {[get $m1 y2] - 0.3}]
+rect m1 $lane_tap $cg_vss_bottom [expr {$cg_left - 0.6}] [get $m1 y2]
+rect m2 $lane_tap $cg_vss_bottom [expr {$cg_left - 0.6}] $vss_top
+ptap [expr {$lane_tap + 0.6}] [expr {$cg_vss_bottom + 0.5}] [expr {$cg_left - 1.2}] [expr {[get $m1 y2] - 0.3}]
 
 # Place the load row over M1: a dummy, R2a to R2c, R1 and a dummy
 puts "wiring the loads"
@@ -342,73 +441,305 @@ foreach name {xrdum1 xr2a xr2b xr2c xr1 xrdum2} index {0 1 2 3 4 5} {
     lappend loads [rppd $name $size(r1) [expr {$cg_left + 2.5 + $index * $load_pitch}] [expr {$vdd_bottom - 1.8}]]
 }
 foreach load $loads {
-    rect m2 [get $load x1] [lindex [get $load top] 0] [get $load x2] $vdd_bottom
+    rect m2 [get $load x1] [band $load top 0] [get $load x2] $vdd_bottom
 }
 
 # Run OUTN on M3 to the R2 units
 set outn_pad [get [lindex $loads 1] bottom]
 rect m3 [get $mc2 s1] [expr {[lindex $outn_pad 0] - 0.4}] [get [lindex $loads 3] x2] [lindex $outn_pad 1]
 foreach load [lrange $loads 1 3] {
-    via 2 [expr {[get $load x1] + 0.1}] [expr {[lindex [get $load bottom] 0] + 0.045}] \
-        [expr {[get $load x2] - 0.1}] [expr {[lindex [get $load bottom] 1] - 0.045}]
+    via 2 [expr {[get $load x1] + 0.1}] [expr {[band $load bottom 0] + 0.045}] \
+        [expr {[get $load x2] - 0.1}] [expr {[band $load bottom 1] - 0.045}]
 }
 
 # Run OUTP on M3 up to R1 and over to CTRIM
 set r1 [lindex $loads 4]
 rect m3 [get $m1 s1] $outp_y [expr {[get $ctrim x1] - 1.6}] $y2
-rect m3 [expr {[get $r1 x1] - 0.2}] $outp_y [expr {[get $r1 x2] + 0.2}] [lindex [get $r1 bottom] 1]
-via 2 [expr {[get $r1 x1] + 0.1}] [expr {[lindex [get $r1 bottom] 0] + 0.045}] \
-    [expr {[get $r1 x2] - 0.1}] [expr {[lindex [get $r1 bottom] 1] - 0.045}]
+rect m3 [expr {[get $r1 x1] - 0.2}] $outp_y [expr {[get $r1 x2] + 0.2}] [band $r1 bottom 1]
+via 2 [expr {[get $r1 x1] + 0.1}] [expr {[band $r1 bottom 0] + 0.045}] \
+    [expr {[get $r1 x2] - 0.1}] [expr {[band $r1 bottom 1] - 0.045}]
 
 # Tie both ends of each dummy to VDD
 foreach load [list [lindex $loads 0] [lindex $loads 5]] side {-1 1} {
     set outer [expr {$side < 0 ? [get $load x1] - 0.8 : [get $load x2] + 0.8}]
     set inner [expr {$side < 0 ? [get $load x1] : [get $load x2]}]
-    rect m2 [expr {min($outer, $inner)}] [lindex [get $load bottom] 0] [expr {max($outer, $inner)}] $vdd_bottom
+    rect m2 [expr {min($outer, $inner)}] [band $load bottom 0] [expr {max($outer, $inner)}] $vdd_bottom
 }
 
-# Place RB2 from the VBCS pin down to the G2 stack
-set rb2 [rppd xrb2 $size(rb2) [expr {$cs_left - 9.0}] \
-    [expr {[lindex $g2_stack 1] + [dict get $size(rb2) l] / 2.0 + 0.43}]]
-rect m2 [get $rb2 x1] [lindex [get $rb2 bottom] 0] [lindex $g2_stack 0] [lindex [get $rb2 bottom] 1]
+# Place the OUTP shunt between M1 and the last dummy, its drains down to the
+# OUTP bar, its sources up to the dummy's VDD pad, its gate out to GLB
+set dummy [lindex $loads 5]
+set msp [mos xmsp sg13_lv_pmos $size(shunt) bottom [expr {[get $dummy x2] - $shunt_width + 0.3}] [expr {[get $m1 y2] + 0.9}]]
+rect nwell [expr {[get $msp x1] - 0.8}] [expr {[get $msp y1] - 0.6}] [expr {[get $msp x2] + 0.8}] [expr {[get $msp y2] + 1.05}]
+ntap [get $msp x1] [expr {[get $msp y2] + 0.4}] [get $msp x2] [expr {[get $msp y2] + 0.72}]
+rect m2 [get $msp s1] [band $msp drain 0] [get $msp s2] [band $msp drain 1]
+rect m3 [get $msp s1] $outp_y [get $msp s2] [band $msp drain 1]
+via 2 [expr {[get $msp s1] + 0.2}] [expr {[band $msp drain 0] + 0.1}] [expr {[get $msp s2] - 0.2}] [expr {[band $msp drain 1] - 0.1}]
+rect m2 [get $msp s1] [band $msp source 0] [expr {[get $dummy x2] + 0.8}] [band $dummy bottom 1]
+via 1 [expr {[get $msp s1] + 0.1}] [expr {[get $msp y2] + 0.4}] [expr {[get $msp s2] - 0.1}] [expr {[get $msp y2] + 0.72}]
+lassign [get $msp gate] y1 y2
+set msp_stack [list [expr {$cg_right - 0.6}] $y1 [expr {$cg_right + 1.0}] [expr {$y1 + $stack_size}]]
+rect m1 [get $msp g1] $y1 [lindex $msp_stack 2] $y2
+stack 1 4 {*}$msp_stack
+
+# Place the gain control block left of the bleed row: the inverter pair and
+# the part B feed switches, NMOS gates up and PMOS gates down so that each
+# pair meets in the channel between the rows
+puts "placing the gain control"
+set n_top 4.0
+set p_bottom 8.0
+set column {}
+foreach name {gl1 gl2 f fd} index {0 1 2 3} {
+    lappend column [expr {3.0 + 3.0 * $index}]
+}
+lassign $column x_gl1 x_gl2 x_f x_fd
+set mgl1n [mos xmgl1n sg13_lv_nmos $size(gl1n) top $x_gl1 [expr {$n_top - 2.0}] full full]
+set mgl2n [mos xmgl2n sg13_lv_nmos $size(gl2n) top $x_gl2 [expr {$n_top - 1.0}] full full]
+set mfn [mos xmfn sg13_lv_nmos $size(fn) top $x_f [expr {$n_top - 1.0}] full full]
+set mfd [mos xmfd sg13_lv_nmos $size(fd) top $x_fd [expr {$n_top - 1.0}] full full]
+set mgl1p [mos xmgl1p sg13_lv_pmos $size(gl1p) bottom $x_gl1 $p_bottom full full]
+set mgl2p [mos xmgl2p sg13_lv_pmos $size(gl2p) bottom $x_gl2 $p_bottom full full]
+set mfp [mos xmfp sg13_lv_pmos $size(fp) bottom $x_f $p_bottom full full]
+
+# Stripe spans of the single-finger devices: drain on the left, source on the right
+proc drain_of {x} {return [list [expr {$x + 0.005}] [expr {$x + 0.295}]]}
+proc source_of {x} {return [list [expr {$x + 0.515}] [expr {$x + 0.805}]]}
+set n_gate [list [expr {$n_top + 0.14}] [expr {$n_top + 0.74}]]
+set p_gate [list [expr {$p_bottom - 0.74}] [expr {$p_bottom - 0.14}]]
+set glb_row {5.0 5.4}
+set gld_row {6.2 6.6}
+
+# Draw the gate straps
+foreach x $column {
+    rect m1 [expr {$x + 0.15}] [lindex $n_gate 0] [expr {$x + 0.66}] [lindex $n_gate 1]
+}
+foreach x [lrange $column 0 2] {
+    rect m1 [expr {$x + 0.15}] [lindex $p_gate 0] [expr {$x + 0.66}] [lindex $p_gate 1]
+}
+
+# Draw the rails: NMOS sources down to the VSS strap, PMOS sources up to VDD
+rect nwell 2.4 [expr {$p_bottom - 0.5}] [expr {$x_f + 1.4}] [expr {[get $mgl1p y2] + 1.3}]
+set tie_row [list [expr {[get $mgl1p y2] + 0.6}] [expr {[get $mgl1p y2] + 0.92}]]
+ntap [expr {$x_gl1 + 0.1}] [lindex $tie_row 0] [expr {$x_f + 0.7}] [lindex $tie_row 1]
+foreach x [list $x_gl1 $x_gl2 $x_fd] {
+    lassign [source_of $x] x1 x2
+    rect m2 $x1 [expr {$vss_top - 0.2}] $x2 [expr {$n_top - 0.1}]
+}
+foreach x [list $x_gl1 $x_gl2] {
+    lassign [source_of $x] x1 x2
+    rect m2 $x1 [expr {$p_bottom + 0.1}] $x2 [expr {$vdd_bottom + 0.2}]
+    via 1 [expr {$x1 + 0.045}] [lindex $tie_row 0] [expr {$x2 - 0.045}] [lindex $tie_row 1]
+}
+
+# Join the inverter drains: GLB in the first column, GLD in the second
+lassign [drain_of $x_gl1] x1 x2
+rect m2 $x1 [expr {[get $mgl1n y1] + 0.1}] $x2 [expr {[lindex $glb_strap 1] - 0.1}]
+via 1 [expr {$x1 + 0.045}] [expr {[lindex $glb_strap 0] + 0.1}] [expr {$x2 - 0.045}] [expr {[lindex $glb_strap 1] - 0.1}]
+via 2 [expr {$x1 + 0.045}] [lindex $glb_row 0] [expr {$x2 - 0.045}] [lindex $glb_row 1]
+lassign [drain_of $x_gl2] x1 x2
+rect m2 $x1 [expr {[get $mgl2n y1] + 0.1}] $x2 [expr {[get $mgl2p y2] - 0.1}]
+via 2 [expr {$x1 + 0.045}] [lindex $gld_row 0] [expr {$x2 - 0.045}] [lindex $gld_row 1]
+
+# Join the inverter gates: GL in the first column, GLB in the second
+rect m1 [expr {$x_gl1 + 0.15}] [lindex $n_gate 0] [expr {$x_gl1 + 0.66}] [lindex $p_gate 1]
+rect m1 [expr {$x_gl2 + 0.15}] [lindex $n_gate 0] [expr {$x_gl2 + 0.66}] [lindex $p_gate 1]
+rect m1 [expr {$x_gl2 + 0.15}] [lindex $glb_row 0] [expr {$x_gl2 + 1.85}] [lindex $glb_row 1]
+set glb_riser [list [expr {$x_gl2 + 1.2}] [expr {$x_gl2 + 1.8}]]
+stack 1 4 [lindex $glb_riser 0] [lindex $glb_row 0] [lindex $glb_riser 1] [lindex $glb_row 1]
+
+# Take the feed switch gates to their lines
+rect m1 [expr {$x_f + 0.15}] [lindex $n_gate 0] [expr {$x_f + 1.6}] [lindex $n_gate 1]
+stack 1 3 [expr {$x_f + 1.2}] [lindex $n_gate 0] [expr {$x_f + 1.6}] [lindex $n_gate 1]
+rect m3 [expr {$x_f + 1.2}] [lindex $n_gate 0] [expr {$x_f + 1.6}] [lindex $glb_row 1]
+rect m1 [expr {$x_f + 0.15}] [lindex $p_gate 0] [expr {$x_f + 1.6}] [lindex $p_gate 1]
+stack 1 3 [expr {$x_f + 1.2}] [lindex $p_gate 0] [expr {$x_f + 1.6}] [lindex $p_gate 1]
+rect m3 [expr {$x_f + 1.2}] [lindex $gld_row 0] [expr {$x_f + 1.6}] [lindex $p_gate 1]
+rect m1 [expr {$x_fd + 0.15}] [lindex $n_gate 0] [expr {$x_fd + 1.6}] [lindex $n_gate 1]
+stack 1 3 [expr {$x_fd + 1.2}] [lindex $n_gate 0] [expr {$x_fd + 1.6}] [lindex $n_gate 1]
+rect m3 [expr {$x_fd + 1.2}] [lindex $n_gate 0] [expr {$x_fd + 1.6}] [lindex $gld_row 1]
+
+# Run GLB and GLD across the block on M3 and up to their lines
+set gld_riser {4.4 5.0}
+rect m3 [lindex $glb_riser 0] [lindex $glb_row 0] [expr {$x_f + 1.6}] [lindex $glb_row 1]
+rect m3 $x_gl1 [lindex $glb_row 0] [lindex $glb_riser 1] [lindex $glb_row 1]
+rect m3 [lindex $gld_riser 0] [lindex $gld_row 0] [expr {$x_fd + 1.6}] [lindex $gld_row 1]
+via 3 [lindex $gld_riser 0] [lindex $gld_row 0] [lindex $gld_riser 1] [lindex $gld_row 1]
+rect m4 [lindex $gld_riser 0] [lindex $gld_row 0] [lindex $gld_riser 1] [lindex $gld_line 1]
+via 4 [lindex $gld_riser 0] [lindex $gld_line 0] [lindex $gld_riser 1] [lindex $gld_line 1]
+rect m4 [lindex $glb_riser 0] [lindex $glb_row 0] [lindex $glb_riser 1] [lindex $glb_line 1]
+
+# Join the feed switches: VBCS on the drains, FEEDB on the sources and on
+# the VSS switch's drain
+lassign [drain_of $x_f] x1 x2
+rect m2 $x1 0.2 $x2 [expr {[get $mfp y2] - 0.1}]
+rect m2 [expr {$x1 - 0.6}] 0.2 $x2 0.8
+set vbcs_riser [list [expr {$x1 - 0.6}] $x2]
+stack 2 4 [lindex $vbcs_riser 0] 0.25 [lindex $vbcs_riser 1] 0.75
+lassign [source_of $x_f] x1 x2
+rect m2 $x1 1.2 $x2 [expr {[get $mfp y2] - 0.1}]
+rect m2 $x1 1.2 [lindex [drain_of $x_fd] 1] 1.7
+lassign [drain_of $x_fd] x1 x2
+rect m2 $x1 1.2 $x2 [expr {$n_top - 0.1}]
+set feedb_riser [list [expr {$x_f + 1.4}] [expr {$x_f + 2.2}]]
+stack 2 4 [lindex $feedb_riser 0] 1.2 [lindex $feedb_riser 1] 1.7
+
+# Place RB2B and RB2A along x under the CS VSS strap, each with its gate end
+# under the gate stack of its part, RB2B's feed end and RB2A's bias end
+# reached from the control block on M4
+set rb2b_y [expr {$vss_bottom - 1.5}]
+set rb2a_y [expr {$rb2b_y - 1.6}]
+set rb2b [rppd_flat xrb2b $size(rb2b) [expr {[lindex $g2b_stack 0] - [dict get $size(rb2b) l] - 0.86}] $rb2b_y]
+set rb2a [rppd_flat xrb2a $size(rb2a) [expr {[lindex $g2a_stack 2] - 0.35}] $rb2a_y]
+set g2b_foot [list [expr {[lindex $g2b_stack 0] + 0.2}] [expr {$rb2b_y - 0.8}] [expr {[lindex $g2b_stack 2] + 0.2}] [expr {$rb2b_y + 0.8}]]
+rect m1 [band $rb2b right 0] [get $rb2b y1] [lindex $g2b_foot 2] [get $rb2b y2]
+rect m1 {*}$g2b_foot
+rect m2 [band $rb2b right 0] [expr {$rb2b_y - 0.2}] [lindex $g2b_foot 2] [expr {$rb2b_y + 0.2}]
+stack 1 6 {*}$g2b_foot
+set g2a_foot [list [expr {[lindex $g2a_stack 0] - 0.55}] [expr {$rb2a_y - 0.8}] [expr {[lindex $g2a_stack 2] - 0.55}] [expr {$rb2a_y + 0.8}]]
+rect m1 [lindex $g2a_foot 0] [get $rb2a y1] [band $rb2a left 1] [get $rb2a y2]
+rect m1 {*}$g2a_foot
+rect m2 [lindex $g2a_foot 0] [expr {$rb2a_y - 0.2}] [band $rb2a left 1] [expr {$rb2a_y + 0.2}]
+stack 1 6 {*}$g2a_foot
+
+set feedb_line [list [expr {$rb2b_y - 0.25}] [expr {$rb2b_y + 0.25}]]
+lassign [get $rb2b left] x1 x2
+via 1 [expr {$x1 + 0.08}] [expr {$rb2b_y - 0.1}] [expr {$x2 - 0.08}] [expr {$rb2b_y + 0.1}]
+rect m2 [expr {$x1 - 0.1}] [lindex $feedb_line 0] [expr {$x2 + 0.1}] [lindex $feedb_line 1]
+stack 2 4 [expr {$x1 - 0.1}] [lindex $feedb_line 0] [expr {$x2 + 0.1}] [lindex $feedb_line 1]
+rect m4 [lindex $feedb_riser 0] [lindex $feedb_line 0] [expr {$x2 + 0.1}] [lindex $feedb_line 1]
+rect m4 [lindex $feedb_riser 0] [lindex $feedb_line 0] [lindex $feedb_riser 1] 1.7
+
+set vbcs_line [list [expr {$rb2a_y - 1.95}] [expr {$rb2a_y - 1.45}]]
+lassign [get $rb2a right] x1 x2
+via 1 [expr {$x1 + 0.08}] [expr {$rb2a_y - 0.1}] [expr {$x2 - 0.08}] [expr {$rb2a_y + 0.1}]
+rect m2 [expr {$x1 - 0.1}] [lindex $vbcs_line 0] [expr {$x2 + 0.1}] [expr {$rb2a_y + 0.2}]
+stack 2 4 [expr {$x1 - 0.1}] [lindex $vbcs_line 0] [expr {$x2 + 0.1}] [lindex $vbcs_line 1]
+rect m4 [lindex $vbcs_riser 0] [lindex $vbcs_line 0] [expr {$x2 + 0.1}] [lindex $vbcs_line 1]
+rect m4 [lindex $vbcs_riser 0] [lindex $vbcs_line 0] [lindex $vbcs_riser 1] 0.75
 
 # Stack the gate lines up to the metal that they leave on
-stack 1 6 {*}$g2_stack
+stack 1 6 {*}$g2a_stack
+stack 1 6 {*}$g2b_stack
 stack 1 6 {*}$vbcc_stack
 stack 1 3 {*}$vbp_stack
 stack 1 6 {*}$vbcg_stack
 stack 1 6 {*}$vbtf_stack
 
-# Place the capacitors: decoupling and dummy loads over the band, CC under
-# the CS column with its bottom plate on RFIN, CTF under the CG column
+# Place the capacitors: decoupling and dummy loads over the band, the gate
+# couplings in a column at the lower left with their bottom plates on RFIN,
+# the input shunt beside them and CTF under the CG column
 puts "placing capacitors"
-set top_row [expr {$vdd_top + 2.2}]
 set ccc [mim xccc $size(ccc) $cell_left $top_row]
 set cd1 [mim xcd1 $size(cd) [expr {[get $ccc x2] + 4.2}] $top_row]
 set cd2 [mim xcd2 $size(cd) [get $cd1 x1] [expr {[get $cd1 y2] + $cap_gap}]]
 set cg [mim xcg $size(cg) [expr {[get $cd1 x2] + $cap_gap}] $top_row]
-set cc [mim xcc $size(cc) [expr {$cs_left - 4.0}] [expr {$vss_bottom - $cap_gap - $size(cc) - 1.2}]]
+set ccb_side [expr {$size(ccb) + 1.2}]
+set cca_side [expr {$size(cca) + 1.2}]
+set ccb [mim xccb $size(ccb) 6.0 [expr {$vss_bottom - 8.0 - $ccb_side}]]
+set cca [mim xcca $size(cca) 6.0 [expr {[get $ccb y1] - $cap_gap - $cca_side}]]
+set csh_side [expr {$size(csh) + 1.2}]
+set csh [mim xcsh $size(csh) [expr {[get $cca x2] + 5.0}] [expr {$vss_bottom - 11.6 - $csh_side}]]
 set ctf_side [expr {$size(ctf) + 1.2}]
-set ctf [mim xctf $size(ctf) [expr {[lindex $vbtf_stack 2] + 0.8 - $ctf_side}] \
-    [expr {$cg_vss_bottom - $cap_gap - $ctf_side}]]
+set ctf [mim xctf $size(ctf) [expr {[get $csh x2] + 7.0}] [expr {$cg_vss_bottom - $cap_gap - $ctf_side}]]
+
+# Place the CG gate switch under CG: CGSW up to the bottom plate, the
+# sources down to the VSS band, the gate up from GLB
+set band_bottom [expr {$vdd_top + 0.1}]
+set band_top [expr {$vdd_top + 1.4}]
+set mcg [mos xmcg sg13_lv_nmos $size(mcg) bottom [expr {[get $cg x1] + 1.0}] [expr {$band_top + 1.9}]]
+rect m2 [get $mcg s1] [band $mcg drain 0] [get $mcg s2] [band $mcg drain 1]
+stack 2 5 [expr {[get $mcg s1] + 0.2}] [expr {[band $mcg drain 0] + 0.1}] [expr {[get $mcg s2] - 0.2}] [expr {[band $mcg drain 1] - 0.1}]
+rect m5 [get $mcg s1] [band $mcg drain 0] [get $mcg s2] [expr {$top_row + 0.5}]
+set mcg_vss [list [expr {[get $mcg x1] - 1.8}] [expr {$band_bottom + 0.2}] [expr {[get $mcg x1] - 0.2}] [expr {$band_top - 0.1}]]
+rect m2 [lindex $mcg_vss 0] [band $mcg source 0] [get $mcg s2] [band $mcg source 1]
+rect m2 {*}[lrange $mcg_vss 0 2] [band $mcg source 1]
+stack 2 5 {*}$mcg_vss
+set mcg_tie [list [expr {$band_top + 0.3}] [expr {$band_top + 0.62}]]
+ptap [get $mcg x1] [lindex $mcg_tie 0] [get $mcg x2] [lindex $mcg_tie 1]
+rect m1 [lindex $mcg_vss 0] [lindex $mcg_tie 0] [get $mcg x1] [lindex $mcg_tie 1]
+via 1 [expr {[lindex $mcg_vss 0] + 0.1}] [lindex $mcg_tie 0] [expr {[lindex $mcg_vss 2] - 0.1}] [lindex $mcg_tie 1]
+lassign [get $mcg gate] y1 y2
+set mcg_stack [list [expr {[get $mcg x2] + 0.5}] $y1 [expr {[get $mcg x2] + 0.5 + $stack_size}] [expr {$y1 + $stack_size}]]
+rect m1 [get $mcg g1] $y1 [lindex $mcg_stack 2] $y2
+stack 1 4 {*}$mcg_stack
+set glb_up [list [lindex $mcg_stack 0] [expr {[lindex $mcg_stack 0] + 0.6}]]
+rect m4 [lindex $glb_up 0] [lindex $glb_line 0] [lindex $glb_up 1] [lindex $mcg_stack 3]
+
+# Draw the M4 part of the VDD strap around the GLB riser
+rect m4 $row_left $vdd_m4_bottom [expr {[lindex $glb_up 0] - 0.6}] $vdd_top
+rect m4 [expr {[lindex $glb_up 1] + 0.6}] $vdd_m4_bottom $cg_right $vdd_top
+via 3 $row_left [expr {$vdd_m4_bottom + 0.3}] [expr {[lindex $glb_up 0] - 1.0}] [expr {$vdd_top - 0.3}]
+via 3 [expr {[lindex $glb_up 1] + 1.0}] [expr {$vdd_m4_bottom + 0.3}] [expr {$cg_right - 0.5}] [expr {$vdd_top - 0.3}]
+
+# Run GLB on M4 to the OUTP shunt, and GLD on M5 and then M4 past CTL to
+# the trim switch and down the right side to the input shunt switch
+rect m4 [lindex $glb_riser 0] [lindex $glb_line 0] [lindex $msp_stack 2] [lindex $glb_line 1]
+rect m4 [expr {[lindex $msp_stack 2] - 0.6}] [lindex $msp_stack 1] [lindex $msp_stack 2] [lindex $glb_line 1]
+set gld_turn [list [expr {$cg_right + 1.4}] [expr {$cg_right + 2.0}]]
+rect m5 [lindex $gld_riser 0] [lindex $gld_line 0] [lindex $gld_turn 1] [lindex $gld_line 1]
+via 4 [lindex $gld_turn 0] [lindex $gld_line 0] [lindex $gld_turn 1] [lindex $gld_line 1]
+set gld_drop [list [expr {[get $ctl x2] - 1.0}] [expr {[get $ctl x2] - 0.4}]]
+set gld_low [list [expr {[get $ctf y2] + 0.4}] [expr {[get $ctf y2] + 1.0}]]
+rect m4 [lindex $gld_turn 0] [lindex $gld_line 0] [lindex $gld_drop 1] [lindex $gld_line 1]
+rect m4 [lindex $gld_drop 0] [lindex $gld_low 0] [lindex $gld_drop 1] [lindex $gld_line 1]
+lassign [get $mtl gate] y1 y2
+set mtl_stack [list [lindex $gld_drop 0] [expr {$y2 - $stack_size}] [expr {[lindex $gld_drop 0] + $stack_size}] $y2]
+rect m1 [lindex $mtl_stack 0] $y1 [get $mtl g2] $y2
+stack 1 4 {*}$mtl_stack
+
+# Place the input shunt switch between CSH and CTF: SHUNT over to the CSH
+# bottom plate, the source over to the CTF bottom plate (VSS)
+set msh [mos xmsh sg13_lv_nmos $size(trim) top [expr {[get $csh x2] + 2.6}] [expr {[get $csh y2] - 6.0}] full]
+set shunt_stack [list [expr {[get $csh x2] + 0.4}] [band $msh drain 0] [expr {[get $csh x2] + 0.4 + $stack_size}] [band $msh drain 1]]
+rect m2 [lindex $shunt_stack 0] [band $msh drain 0] [get $msh s2] [band $msh drain 1]
+stack 2 5 {*}$shunt_stack
+rect m5 [expr {[get $csh x2] - 0.5}] [lindex $shunt_stack 1] [lindex $shunt_stack 2] [lindex $shunt_stack 3]
+set msh_vss [list [expr {[get $ctf x1] - 0.4 - $stack_size}] [band $msh source 0] [expr {[get $ctf x1] - 0.4}] [band $msh source 1]]
+rect m2 [get $msh s1] [band $msh source 0] [lindex $msh_vss 2] [band $msh source 1]
+stack 2 5 {*}$msh_vss
+rect m5 [lindex $msh_vss 0] [lindex $msh_vss 1] [expr {[get $ctf x1] + 0.5}] [lindex $msh_vss 3]
+lassign [get $msh gate] y1 y2
+set msh_stack [list [expr {[get $msh x2] + 0.4}] $y1 [expr {[get $msh x2] + 0.4 + 0.8}] [expr {$y1 + $stack_size}]]
+rect m1 [get $msh g1] $y1 [lindex $msh_stack 2] $y2
+stack 1 4 {*}$msh_stack
+rect m4 [lindex $msh_stack 0] $y1 [lindex $msh_stack 2] [lindex $gld_low 1]
+rect m4 [lindex $msh_stack 0] [lindex $gld_low 0] [lindex $gld_drop 1] [lindex $gld_low 1]
 
 # Draw the VSS ring on M5 that ties the decoupling bottom plates
-rect m5 $cell_left [expr {$vdd_top + 0.1}] $cell_right [expr {$top_row - 0.8}]
-rect m5 [get $ccc x1] [expr {$top_row - 0.8}] [get $ccc x2] $top_row
-rect m5 [get $cg x1] [expr {$top_row - 0.8}] [get $cg x2] $top_row
-rect m5 $cell_left $vss_bottom [expr {$cell_left + 2.0}] [expr {$vdd_top + 0.1}]
+set band_right [expr {[get $ctl x1] - 1.0}]
+rect m5 $cell_left $band_bottom $band_right $band_top
+rect m5 [get $ccc x1] $band_top [get $ccc x2] [expr {$top_row + 0.5}]
+rect m5 $cell_left $vss_bottom [expr {$cell_left + 2.0}] $band_top
 stack 3 5 [expr {$cell_left + 0.2}] [expr {$vss_bottom + 0.3}] [expr {$cell_left + 1.8}] [expr {$vss_top - 0.3}]
-rect m5 $spine $cg_vss_bottom $cell_right [expr {$vdd_top + 0.1}]
+rect m5 $spine $cg_vss_bottom $cell_right [lindex $mtl_vss 3]
 stack 3 5 [expr {$spine + 0.2}] [expr {$cg_vss_bottom + 0.3}] [expr {$cell_right - 0.2}] [expr {$cg_vss_top - 0.3}]
-rect m5 [get $cg x2] [get $cg y1] $spine [expr {[get $cg y1] + 10.0}]
 rect m5 [get $ctrim x2] [get $ctrim y1] $spine [get $ctrim y2]
 set ctf_tie [list [expr {[get $ctf x1] + 6.0}] [expr {$cg_vss_bottom + 0.3}] [expr {[get $ctf x1] + 20.0}] [expr {$cg_vss_top - 0.3}]]
 rect m5 [lindex $ctf_tie 0] [get $ctf y2] [lindex $ctf_tie 2] [lindex $ctf_tie 3]
 stack 3 5 {*}$ctf_tie
 
-# Run the gate lines to the top plates on TopMetal1
-lassign $g2_stack x1 y1 x2 y2
-rect m6 [expr {$x1 - 0.32}] [expr {[get $cc u2] - 2.0}] [expr {$x2 + 0.32}] [expr {$y2 + 0.32}]
+# Join the gate coupling bottom plates and bridge them to the CSH top plate
+rect m5 [get $cca x1] [expr {[get $cca y2] - 0.5}] [get $ccb x2] [expr {[get $ccb y1] + 0.5}]
+set bridge_y [expr {[get $csh y1] + 12.0}]
+set bridge [list [expr {[get $cca x2] + 1.4}] $bridge_y [expr {[get $cca x2] + 1.4 + $stack_size}] [expr {$bridge_y + $stack_size}]]
+rect m5 [expr {[get $cca x2] - 0.5}] $bridge_y [lindex $bridge 2] [lindex $bridge 3]
+via 5 {*}$bridge
+rect m6 [expr {[lindex $bridge 0] - 0.32}] [expr {$bridge_y - 0.32}] [expr {[get $csh t1] + 2.0}] [expr {[lindex $bridge 3] + 0.32}]
+
+# Run the gate lines to the top plates on TopMetal1: G2A round the left of
+# CCB down to CCA, G2B over to CCB, both past the RB2 gate ends
+set coupling_run [list [expr {[get $ccb y2] + 1.0}] [expr {[get $ccb y2] + 3.2}]]
+lassign $g2a_stack x1 y1 x2 y2
+rect m6 [expr {$x1 - 0.32}] [lindex $coupling_run 0] [expr {$x2 + 0.32}] [expr {$y2 + 0.32}]
+rect m6 2.0 [lindex $coupling_run 0] [expr {$x2 + 0.32}] [lindex $coupling_run 1]
+rect m6 [expr {[lindex $g2a_foot 0] - 0.32}] [lindex $coupling_run 0] [expr {$x2 + 0.32}] [expr {[lindex $g2a_foot 3] + 0.32}]
+rect m6 2.0 [expr {[get $cca u2] - 6.0}] 4.24 [lindex $coupling_run 1]
+rect m6 2.0 [expr {[get $cca u2] - 6.0}] [expr {[get $cca t1] + 2.0}] [expr {[get $cca u2] - 3.76}]
+lassign $g2b_stack x1 y1 x2 y2
+rect m6 [expr {$x1 - 0.32}] [lindex $coupling_run 0] [expr {$x2 + 0.32}] [expr {$y2 + 0.32}]
+set g2b_drop [expr {[get $ccb t2] - 8.0}]
+rect m6 $g2b_drop [lindex $coupling_run 0] [expr {$x2 + 0.32}] [lindex $coupling_run 1]
+rect m6 $g2b_drop [expr {[get $ccb u2] - 2.0}] [expr {$g2b_drop + 2.24}] [lindex $coupling_run 1]
 lassign $vbcc_stack x1 y1 x2 y2
 rect m6 [expr {$x1 - 0.32}] [expr {$y1 - 0.32}] [expr {$x2 + 0.32}] [expr {[get $ccc u1] + 2.0}]
 lassign $vbcg_stack x1 y1 x2 y2
@@ -416,24 +747,24 @@ rect m6 [expr {$x1 - 0.32}] [expr {$y1 - 0.32}] [expr {$x2 + 0.32}] [expr {[get 
 lassign $vbtf_stack x1 y1 x2 y2
 rect m6 [expr {$x1 - 0.32}] [expr {[get $ctf u2] - 2.0}] [expr {$x2 + 0.32}] [expr {$y2 + 0.32}]
 
+# Run RFIN down from its stack to the CSH top plate
+lassign $rfin_stack x1 y1 x2 y2
+rect m6 [expr {$x1 - 0.32}] [expr {[get $csh u2] - 2.0}] [expr {$x2 + 0.32}] [expr {$y2 + 0.32}]
+
 # Run OUTN up to the dummy load capacitors
 set outn_x [expr {([get $cd1 x1] + [get $cd1 x2]) / 2.0}]
-set outn_stack [list [expr {$outn_x - 1.5}] [expr {[lindex [get $mc2 drain] 0] + 0.4}] \
-    [expr {$outn_x + 1.5}] [expr {[lindex [get $mba drain] 1] - 0.4}]]
+set outn_stack [list [expr {$outn_x - 1.5}] [expr {[band $mc2 drain 0] + 0.4}] \
+    [expr {$outn_x + 1.5}] [expr {[band $mba drain 1] - 0.4}]]
 stack 3 6 {*}$outn_stack
 lassign $outn_stack x1 y1 x2 y2
 rect m6 [expr {$x1 - 0.32}] [expr {$y1 - 0.32}] [expr {$x2 + 0.32}] [expr {[get $cd2 u1] + 2.0}]
 
-# Run OUTP up to the CTRIM top plate
+# Run OUTP up to the CTRIM top plate and on to CTL
 set outp_stack [list [expr {[get $ctrim x1] - 3.2}] $outp_y [expr {[get $ctrim x1] - 1.6}] [expr {$outp_y + $stack_size}]]
 stack 3 6 {*}$outp_stack
 lassign $outp_stack x1 y1 x2 y2
 rect m6 [expr {$x1 - 0.32}] [expr {$y1 - 0.32}] [expr {[get $ctrim t1] + 2.0}] [expr {$y2 + 0.32}]
-
-# Run RFIN on M5 from the CC bottom plate to the RFIN stack
-lassign $rfin_stack x1 y1 x2 y2
-rect m5 [expr {[get $cc x2] - 4.0}] [expr {[get $cc y2] - 1.0}] [get $cc x2] $y2
-rect m5 [expr {[get $cc x2] - 4.0}] $y1 $x2 $y2
+rect m6 [get $ctrim t1] [expr {[get $ctrim u2] - 2.0}] [expr {[get $ctrim t1] + 4.0}] [expr {[get $ctl u1] + 2.0}]
 
 # Place RD1 and RD2 between the CD bottom plates and the CCC bottom plate
 foreach name {xrd1 xrd2} cap [list $cd1 $cd2] {
@@ -451,14 +782,15 @@ foreach name {xrd1 xrd2} cap [list $cd1 $cd2] {
 # Label the ports
 pin VDD m3 [expr {$cs_left + 20.0}] $vdd_bottom [expr {$cs_left + 22.0}] $vdd_top
 pin VSS m3 [expr {$cs_left + 20.0}] $vss_bottom [expr {$cs_left + 22.0}] $vss_top
-pin OUTN m3 [expr {$cs_left + 20.0}] [lindex [get $mc2 drain] 0] [expr {$cs_left + 22.0}] [lindex [get $mba drain] 1]
-pin OUTP m3 [expr {[get $m1 x2] + 2.5}] $outp_y [expr {[get $m1 x2] + 4.5}] [lindex [get $m1 drain] 1]
-pin RFIN m5 {*}$rfin_stack
+pin OUTN m3 [expr {$cs_left + 20.0}] [band $mc2 drain 0] [expr {$cs_left + 22.0}] [band $mba drain 1]
+pin OUTP m3 [expr {[get $m1 x2] + 2.5}] $outp_y [expr {[get $m1 x2] + 4.5}] [band $m1 drain 1]
+pin RFIN m6 [expr {[lindex $rfin_stack 0] - 0.32}] [expr {[lindex $rfin_stack 1] - 3.0}] [expr {[lindex $rfin_stack 2] + 0.32}] [expr {[lindex $rfin_stack 1] - 1.0}]
 pin VBCG m6 {*}$vbcg_stack
 pin VBCC m6 {*}$vbcc_stack
 pin VBP m3 {*}$vbp_stack
-pin VBT m2 [expr {[get $rtf x1] - 0.3}] [lindex [get $rtf top] 0] [expr {[get $rtf x2] + 0.3}] [lindex [get $rtf top] 1]
-pin VBCS m2 [expr {[get $rb2 x1] - 0.3}] [lindex [get $rb2 top] 0] [expr {[get $rb2 x2] + 0.3}] [lindex [get $rb2 top] 1]
+pin VBT m2 [expr {[get $rtf x1] - 0.3}] [band $rtf top 0] [expr {[get $rtf x2] + 0.3}] [band $rtf top 1]
+pin VBCS m4 [lindex $vbcs_riser 0] -3.0 [lindex $vbcs_riser 1] -2.0
+pin GL m1 [expr {$x_gl1 + 0.15}] [expr {[lindex $glb_row 0] - 0.3}] [expr {$x_gl1 + 0.66}] [expr {[lindex $gld_row 1] + 0.3}]
 
 # Write the GDS. Magic leaves EXTBlock out of the rppd cells, and neither the
 # kit's DRC nor LVS finds an rppd without it, so it is added to the top cell.
