@@ -185,6 +185,10 @@ proc row_width {size} {
     return [expr {$nf * ($l + 0.38) + 0.3}]
 }
 
+# M2 spans of a single-finger device's stripes, drain on the left
+proc drain_of {x} {return [list [expr {$x + 0.005}] [expr {$x + 0.295}]]}
+proc source_of {x} {return [list [expr {$x + 0.515}] [expr {$x + 0.805}]]}
+
 # Place an rppd by its centre and return its terminal pads. The body and its
 # heads get an EXTBlock box the size of the pSD that the generator draws.
 proc rppd {name size cx cy} {
@@ -370,8 +374,7 @@ lassign [get $mba gate] y1 y2
 set glb_strap [list $y1 $y2]
 rect m1 3.0 $y1 [get $shunt_last g2] $y2
 
-# Draw the VDD strap over both columns and the control block. Its M4 part
-# leaves a gap for the GLB riser to the CG switch.
+# Draw the VDD strap on M2 and M3 over both columns and the control block
 set vdd_left 2.5
 foreach layer {m2 m3} {
     rect $layer $vdd_left $vdd_bottom $cg_right $vdd_top
@@ -488,10 +491,7 @@ stack 1 4 {*}$msp_stack
 puts "placing the gain control"
 set n_top 4.0
 set p_bottom 8.0
-set column {}
-foreach name {gl1 gl2 f fd} index {0 1 2 3} {
-    lappend column [expr {3.0 + 3.0 * $index}]
-}
+set column {3.0 6.0 9.0 12.0}
 lassign $column x_gl1 x_gl2 x_f x_fd
 set mgl1n [mos xmgl1n sg13_lv_nmos $size(gl1n) top $x_gl1 [expr {$n_top - 2.0}] full full]
 set mgl2n [mos xmgl2n sg13_lv_nmos $size(gl2n) top $x_gl2 [expr {$n_top - 1.0}] full full]
@@ -501,9 +501,6 @@ set mgl1p [mos xmgl1p sg13_lv_pmos $size(gl1p) bottom $x_gl1 $p_bottom full full
 set mgl2p [mos xmgl2p sg13_lv_pmos $size(gl2p) bottom $x_gl2 $p_bottom full full]
 set mfp [mos xmfp sg13_lv_pmos $size(fp) bottom $x_f $p_bottom full full]
 
-# Stripe spans of the single-finger devices: drain on the left, source on the right
-proc drain_of {x} {return [list [expr {$x + 0.005}] [expr {$x + 0.295}]]}
-proc source_of {x} {return [list [expr {$x + 0.515}] [expr {$x + 0.805}]]}
 set n_gate [list [expr {$n_top + 0.14}] [expr {$n_top + 0.74}]]
 set p_gate [list [expr {$p_bottom - 0.74}] [expr {$p_bottom - 0.14}]]
 set glb_row {5.0 5.4}
@@ -627,7 +624,7 @@ stack 1 6 {*}$vbtf_stack
 
 # Place the capacitors: decoupling and dummy loads over the band, the gate
 # couplings in a column at the lower left with their bottom plates on RFIN,
-# the input shunt beside them and CTF under the CG column
+# the input shunt beside them and CTF at the lower right
 puts "placing capacitors"
 set ccc [mim xccc $size(ccc) $cell_left $top_row]
 set cd1 [mim xcd1 $size(cd) [expr {[get $ccc x2] + 4.2}] $top_row]
