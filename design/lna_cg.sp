@@ -14,9 +14,9 @@ xm1 OUTP VBCG RFIN VSS sg13_lv_nmos w=160u l=0.13u ng=40
 xr1 VDD OUTP VSS rppd w=4u l=3.45u b=0
 
 * low-gain load shunt
-* 12 um PMOS, about 190 ohm on at tt, 12 fF off at OUTP
-xmsp OUTP GLB VDD VDD sg13_lv_pmos w=12u l=0.13u ng=3
-+ as=2.88p ad=2.88p ps=17.44u pd=17.44u
+* 16 um PMOS, about 140 ohm on at tt, 16 fF off at OUTP
+xmsp OUTP GLB VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4
++ as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
 * tail source
 * L = 0.5 um for output resistance. 40 fingers of 3 um hold Vdsat near
@@ -32,13 +32,13 @@ xrtf VBT VBTF VSS rppd w=0.5u l=18u b=0
 xctf VBTF VSS cap_cmim w=36.5u l=36.5u
 
 * CG gate decoupling, switched
-* 5 pF through an 80 um switch holds the gate at AC ground in high gain. In
+* 5 pF through a 48 um switch holds the gate at AC ground in high gain. In
 * low gain the switch opens, the gate follows the source through Cgs, and
-* M1's transconductance falls by about 8.7 dB with no change of its DC bias,
-* so RFIN keeps its level. The off switch's drain is the gate's main load
-* then, which sets the switch no wider than the high-gain loss allows.
+* M1's transconductance falls by about 9 dB with no change of its DC bias.
+* The off switch's drain is then the gate's main load, so the switch is no
+* wider than the high-gain loss at 2.5 GHz needs (about 13 ohm on at tt).
 xcg VBCG CGSW cap_cmim w=57.74u l=57.74u
-xmcg CGSW GLB VSS VSS sg13_lv_nmos w=80u l=0.13u ng=20
-+ as=16.4p ad=15.2p ps=96.2u pd=87.6u
+xmcg CGSW GLB VSS VSS sg13_lv_nmos w=48u l=0.13u ng=12
++ as=10.32p ad=9.12p ps=61.16u pd=52.56u
 
 .ends lna_cg

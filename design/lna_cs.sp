@@ -4,15 +4,18 @@
 
 * gate coupling
 * 3 pF in all, about 8 times the CS gate, split with M2 into its always-on
-* part A (57 fingers) and its switched part B (43 fingers). The bottom plates
+* part A (68 fingers) and its switched part B (32 fingers). The bottom plates
 * sit on RFIN, where their capacitance to the substrate comes from the
 * extracted layout.
-xcca G2A RFIN cap_cmim w=33.77u l=33.77u
-xccb G2B RFIN cap_cmim w=29.33u l=29.33u
-* gate feeds, 17.5 and 23.3 kohm, 10 kohm in parallel as before, so the
-* feed noise divided down by CC is unchanged
+xcca G2A RFIN cap_cmim w=36.88u l=36.88u
+xccb G2B RFIN cap_cmim w=25.3u l=25.3u
+* gate feeds, 17.5 and 13 kohm
+* RB2B sets how fast part B's gate returns when low gain ends (about 15 ns
+* with CCB). The feed noise divided down by CC grows with the two feeds'
+* conductance, 0.13 mS against 0.1 mS for one 10 kohm feed, a share of F - 1
+* under 0.01 at 2.5 GHz.
 xrb2a VBCS G2A VSS rppd w=0.5u l=31.6u b=0
-xrb2b FEEDB G2B VSS rppd w=0.5u l=41.9u b=0
+xrb2b FEEDB G2B VSS rppd w=0.5u l=23.4u b=0
 
 * part B gate feed switch
 * In low gain the feed end goes from VBCS to VSS and part B turns off. The
@@ -26,12 +29,14 @@ xmfd FEEDB GLD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * CS device
 * 100 fingers of 3 um at 6.4 mA: gm/Id about 10, fT near 25 GHz. Part A
-* alone carries 57 % of I2 in low gain at the same density, so the replica
-* and VBCC need no change between the modes.
-xm2a CASC G2A VSS VSS sg13_lv_nmos w=171u l=0.13u ng=57
-+ as=32.94p ad=32.94p ps=196u pd=196u
-xm2b CASC G2B VSS VSS sg13_lv_nmos w=129u l=0.13u ng=43
-+ as=24.96p ad=24.96p ps=148.6u pd=148.6u
+* alone carries 68 % of I2 in low gain at the same density, so the replica
+* and VBCC need no change between the modes. The split was set on the
+* extracted core, where the CG gate's step is 1.4 dB weaker than on the
+* schematic.
+xm2a CASC G2A VSS VSS sg13_lv_nmos w=204u l=0.13u ng=68
++ as=39.66p ad=38.76p ps=236.4u pd=229.8u
+xm2b CASC G2B VSS VSS sg13_lv_nmos w=96u l=0.13u ng=32
++ as=19.14p ad=18.24p ps=114.8u pd=108.2u
 
 * cascode
 * 100 fingers of 4.4 um beside M2's 100 of 3 um: the lower density cuts its Vgs,
@@ -51,14 +56,14 @@ xr2c VDD OUTN VSS rppd w=4u l=3.45u b=0
 * four units of the OUTP shunt. A 4:1 ratio against the 3:1 of the loads
 * shortens OUTN's time constant in low gain, where MC2 carries part A's
 * current only and the cascode node lags more.
-xmsna OUTN GLB VDD VDD sg13_lv_pmos w=12u l=0.13u ng=3
-+ as=2.88p ad=2.88p ps=17.44u pd=17.44u
-xmsnb OUTN GLB VDD VDD sg13_lv_pmos w=12u l=0.13u ng=3
-+ as=2.88p ad=2.88p ps=17.44u pd=17.44u
-xmsnc OUTN GLB VDD VDD sg13_lv_pmos w=12u l=0.13u ng=3
-+ as=2.88p ad=2.88p ps=17.44u pd=17.44u
-xmsnd OUTN GLB VDD VDD sg13_lv_pmos w=12u l=0.13u ng=3
-+ as=2.88p ad=2.88p ps=17.44u pd=17.44u
+xmsna OUTN GLB VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4
++ as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmsnb OUTN GLB VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4
++ as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmsnc OUTN GLB VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4
++ as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmsnd OUTN GLB VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4
++ as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
 * bleed sources
 * Three units carry 1.2 mA of I2 beside R2, so the I2 R2 drop leaves M2 and

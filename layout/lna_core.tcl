@@ -8,17 +8,17 @@ set size(rt)    {w 10 l 1}
 set size(rtf)   {w 0.5 l 18}
 set size(ctf)   36.5
 set size(cg)    57.74
-set size(mcg)   {w 80 l 0.13 nf 20}
-set size(cca)   33.77
-set size(ccb)   29.33
+set size(mcg)   {w 48 l 0.13 nf 12}
+set size(cca)   36.88
+set size(ccb)   25.3
 set size(rb2a)  {w 0.5 l 31.6}
-set size(rb2b)  {w 0.5 l 41.9}
-set size(m2a)   {w 171 l 0.13 nf 57}
-set size(m2b)   {w 129 l 0.13 nf 43}
+set size(rb2b)  {w 0.5 l 23.4}
+set size(m2a)   {w 204 l 0.13 nf 68}
+set size(m2b)   {w 96 l 0.13 nf 32}
 set size(mc2)   {w 440 l 0.13 nf 100}
 set size(ccc)   51.6
 set size(mb)    {w 64 l 0.5 nf 16}
-set size(shunt) {w 12 l 0.13 nf 3}
+set size(shunt) {w 16 l 0.13 nf 4}
 set size(cd)    18.26
 set size(rd)    {w 1 l 3.85}
 set size(ctrim) 8.6
