@@ -12,10 +12,11 @@ xrtr TRS VSS VSS rppd w=0.5u l=1u b=0
 * VBCG hangs just under VDD on rppd, because a PMOS source there has
 * no headroom at the slow corner. A second tail copy sets the current, so
 * the M1 copy and the tail copy see the core's terminal voltages.
-* 1.6 kohm with the switch carries the tail copy's 75 uA: 0.12 V under VDD
-* at tt splits the stack between M1 at fast (high I1 R1) and MT at fast_low
-* (low VDD)
-xrg CGT CGR VSS rppd w=0.5u l=2.69u b=0
+* 1.4 kohm with the switch carries the tail copy's 75 uA: 0.115 V under VDD
+* at tt splits the stack between M1 at fast (high I1 R1) and the tail copy
+* at sf, 1.08 V, 85 C with bcs passives, where M1's Vgs and the I R drop are
+* both high. Shorter still, the balance at fast leaves its limit.
+xrg CGT CGR VSS rppd w=0.5u l=2.5u b=0
 * The switch opens in power-down so that VBCG can go to VSS. Left at VDD,
 * VBCG holds M1 on over the off tail, which charges the off-chip DC block
 * through M1 and reads as about 1 uA of supply current at tt for tens of us.
