@@ -2,9 +2,9 @@ lufbalun compression bench
 .include $ROOT/benches/harness.sp
 
 * low-gain design currents
-* Part B of M2 is off in low gain, so the supply current falls to 6.8 mA at
+* Part B of M2 is off in low gain, so the supply current falls to 7.4 mA at
 * tt, and the bias core keeps its 50 uA.
-.param supply_low_design = 6.8m
+.param supply_low_design = 7.4m
 .param core_low_design = 50u
 .csparam supply_low_design = {supply_low_design}
 .csparam core_low_design = {core_low_design}

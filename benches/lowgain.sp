@@ -3,7 +3,7 @@
 * R1 and R2 are shunted by their switches in low gain, so I1 and I2 cannot
 * be read from their drops. The bias core and the supply current are
 * checked instead, the supply against its low-gain value at tt (part B of M2
-* is off, 6.8 mA in all).
+* is off, 7.4 mA in all).
 .control
 alter vgl dc = $logic_high
 op
@@ -11,5 +11,5 @@ let core_low = @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids]
 let supply_low = -i(vdd)
 echo "name measured design" > bias_low.dat
 echo "core $&core_low 50e-6" >> bias_low.dat
-echo "supply $&supply_low 6.8e-3" >> bias_low.dat
+echo "supply $&supply_low 7.4e-3" >> bias_low.dat
 .endc

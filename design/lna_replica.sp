@@ -32,11 +32,11 @@ xrtr2 TRS2 VSS VSS rppd w=0.5u l=1u b=0
 * low-gain VBCG step
 * In low gain OUTP rises by 0.1 to 0.3 V, and M1's DIBL then lifts RFIN by
 * 6 to 26 mV, which the off-chip DC block would follow over about 100 ns.
-* A 0.55 um tail-copy finger, about 11 uA, joins xrg's current in low gain
-* and lowers VBCG by about 16 mV at tt, in proportion to the bias current
+* A 0.65 um tail-copy finger, about 13 uA, joins xrg's current in low gain
+* and lowers VBCG by about 19 mV at tt, in proportion to the bias current
 * as the DIBL shift is.
-xmgs CGR IT GSINK VSS sg13_lv_nmos w=0.55u l=0.5u ng=1
-+ as=0.187p ad=0.187p ps=1.78u pd=1.78u
+xmgs CGR IT GSINK VSS sg13_lv_nmos w=0.65u l=0.5u ng=1
++ as=0.221p ad=0.221p ps=1.98u pd=1.98u
 xmgsw GSINK gldrv VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
