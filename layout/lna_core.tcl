@@ -734,7 +734,7 @@ rect m6 2.0 [expr {[get $cca u2] - 6.0}] 4.24 [lindex $coupling_run 1]
 rect m6 2.0 [expr {[get $cca u2] - 6.0}] [expr {[get $cca t1] + 2.0}] [expr {[get $cca u2] - 3.76}]
 lassign $g2b_stack x1 y1 x2 y2
 rect m6 [expr {$x1 - 0.32}] [lindex $coupling_run 0] [expr {$x2 + 0.32}] [expr {$y2 + 0.32}]
-set g2b_drop [expr {[get $ccb t2] - 8.0}]
+set g2b_drop [expr {[get $ccb t2] - 4.0}]
 rect m6 $g2b_drop [lindex $coupling_run 0] [expr {$x2 + 0.32}] [lindex $coupling_run 1]
 rect m6 $g2b_drop [expr {[get $ccb u2] - 2.0}] [expr {$g2b_drop + 2.24}] [lindex $coupling_run 1]
 lassign $vbcc_stack x1 y1 x2 y2
