@@ -9,7 +9,7 @@ vgl GL 0 dc 0
 vsrc EMF 0 dc 0
 
 .control
-save v(VCM) @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] v(VDD) v(OUTP) v(OUTN) v(RULER) v(RFIN) v(xdut.xcore.xcg_tails) v(xdut.xcore.xcs_casc) @n.xdut.xrep.xmbr.nsg13_lv_pmos[ids]
+save v(VCM) @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] v(VDD) i(vdd) v(OUTP) v(OUTN) v(RULER) v(RFIN) v(xdut.xcore.xcg_tails) v(xdut.xcore.xcs_casc) @n.xdut.xrep.xmbr.nsg13_lv_pmos[ids]
 * start the transient from a dead supply, not from the operating point
 alter vdd dc = 0
 tran 10n 8u

@@ -9,9 +9,10 @@ xm1 OUTP VBCG RFIN VSS sg13_lv_nmos w=160u l=0.13u ng=40
 + as=31.6p ad=30.4p ps=183.8u pd=175.2u
 
 * CG load
-* 245 ohm, one rppd unit of 4 x 3.45 um shared with R2, 5 % above the first
-* cut to lift the gain at the slow corner
-xr1 VDD OUTP VSS rppd w=4u l=3.45u b=0
+* 250 ohm, one rppd unit of 4 x 3.55 um shared with R2, 8 % above the first
+* cut to lift the gain at 2.5 GHz at the slow corner. M1 keeps about 8 mV
+* over its Vdsat at fast, where I1 R1 is largest.
+xr1 VDD OUTP VSS rppd w=4u l=3.55u b=0
 
 * low-gain load shunt
 * 16 um PMOS, about 140 ohm on at tt, 16 fF off at OUTP

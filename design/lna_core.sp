@@ -18,15 +18,16 @@ xcg VDD VSS RFIN OUTP VBCG VBT GLB lna_cg
 xcs VDD VSS RFIN OUTN VBCS VBCC VBP GLB GLD lna_cs
 
 * phase trim
-* 111 fF at OUTP delays it by the cascode node's lag on OUTN, set on the
-* extracted core
-xctrim OUTP VSS cap_cmim w=8.6u l=8.6u
+* 84 fF at OUTP delays it by the cascode node's lag on OUTN, set on the
+* extracted core. It is the least that holds the phase at fast, because
+* every femtofarad at OUTP costs gain at 2.5 GHz at the slow corner.
+xctrim OUTP VSS cap_cmim w=7.5u l=7.5u
 
 * low-gain phase trim
 * The shunted loads cut the trim's delay while the cascode node's lag stays,
-* so 300 fF more joins OUTP in low gain. Its 8 um switch adds about 8 fF in
+* so 350 fF more joins OUTP in low gain. Its 8 um switch adds about 8 fF in
 * high gain.
-xctl OUTP TRIML cap_cmim w=14.14u l=14.14u
+xctl OUTP TRIML cap_cmim w=15.28u l=15.28u
 xmtl TRIML GLD VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
 + as=2.72p ad=1.52p ps=17.36u pd=8.76u
 

@@ -48,9 +48,9 @@ xccc VBCC VSS cap_cmim w=51.6u l=51.6u
 
 * CS load
 * three R1 units in parallel, R2 = R1/3
-xr2a VDD OUTN VSS rppd w=4u l=3.45u b=0
-xr2b VDD OUTN VSS rppd w=4u l=3.45u b=0
-xr2c VDD OUTN VSS rppd w=4u l=3.45u b=0
+xr2a VDD OUTN VSS rppd w=4u l=3.55u b=0
+xr2b VDD OUTN VSS rppd w=4u l=3.55u b=0
+xr2c VDD OUTN VSS rppd w=4u l=3.55u b=0
 
 * low-gain load shunt
 * four units of the OUTP shunt. A 4:1 ratio against the 3:1 of the loads

@@ -3,7 +3,7 @@
 # Device sizes (um), as in the schematic
 set size(m1)    {w 160 l 0.13 nf 40}
 set size(mt)    {w 120 l 0.5 nf 40}
-set size(r1)    {w 4 l 3.45}
+set size(r1)    {w 4 l 3.55}
 set size(rt)    {w 10 l 1}
 set size(rtf)   {w 0.5 l 18}
 set size(ctf)   36.5
@@ -21,8 +21,8 @@ set size(mb)    {w 64 l 0.5 nf 16}
 set size(shunt) {w 16 l 0.13 nf 4}
 set size(cd)    18.26
 set size(rd)    {w 1 l 3.85}
-set size(ctrim) 8.6
-set size(ctl)   14.14
+set size(ctrim) 7.5
+set size(ctl)   15.28
 set size(csh)   51.64
 set size(trim)  {w 8 l 0.13 nf 2}
 set size(gl1n)  {w 2 l 0.13 nf 1}
