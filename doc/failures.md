@@ -82,3 +82,18 @@ With only the diode nodes pulled low, VBCG rose to VDD through its rppd feed and
 
 ## The VBCG feed switch moved VBCG
 The 20 um series switch dropped 5 to 10 mV when on (tt -7.4 mV, slow -5.4, fast -8.9, fast_low -9.6), which moved the split of the CG stack. The rppd above VBCG was shortened from 2.9 to 2.69 um. VBCG now lies within 0.5 mV of its old value at tt, slow and fast_low, and 2.2 mV higher at fast.
+
+## Low-gain balance after extraction
+The split of M2 (57:43) and the 80 um CG switch were set on the schematic, where the low-gain imbalance at 2.5 GHz spread from -0.74 dB (slow) to +0.72 dB (fast). On the extracted core it read +0.69 dB at slow to +2.21 dB at fast (`signoff run signoff/lna.toml`), because the wiring at M1's gate and at CGSW weakens the CG gate's step by about 1.4 dB. The split was moved to 68:32, the switch cut to 48 um, and the five shunt units widened from 12 to 16 um, chosen with runs of the ac bench on the extracted netlist with those devices changed. The imbalance in low gain now spreads from -0.8 to +0.7 dB over the four corners.
+
+## Gain step settling at slow
+The step from low to high gain settled within 0.5 dB in 210 ns at slow (the modes bench, against 200 ns), while the opposite step took 6 ns. Part B of M2 must bring its gate back from VSS through RB2B (23.3 kohm) and CCB. RB2B is now 13 kohm and CCB 0.96 pF, and the step takes 138 ns at slow. The rest of that time is VBCC's recovery through its 10 kohm feed after the cascode node moves.
+
+## High gain at slow after the gain step
+The gain step's switches took back the 5 % longer load units: the extracted core gave 13.06 dB at slow (least in the band), and the 30-sample mismatch run at slow 12.80 to 13.41 dB, with 8 samples under 13 dB. Load units 10 % longer gave 13.23 dB but an imbalance of -0.98 dB at fast, because M1's output resistance at its small Vds there takes more of the CG gain than the cascode takes of the CS gain. The phase trim alone at 71 fF gave 13.31 dB at slow and 187.0 degrees at fast. The kept mix is load units 8 % longer (4 x 3.55 um), the trim at 84 fF and the low-gain trim at 350 fF. These were run on the extracted netlist with those devices changed before the layout was drawn to them.
+
+## Tail copy short of headroom at sf and 85 C
+At sf, 1.08 V, 85 C with bcs passives, the tail copy had 43.5 mV against the specification's 50 mV (the replica block bench). The slow NMOS raises M1's Vgs and the bcs passives raise the constant-gm current, so the drop across the VBCG feed grows as well. The feed rppd was shortened from 2.69 to 2.5 um, which lifts VBCG by 7 mV at tt, and the tail copy now has 50.9 mV. At 2.2 um the tail copy kept 50.8 mV at ss, 85 C with bcs passives too, but the balance at fast fell to -1.23 dB over mismatch on the schematic.
+
+## M2 copy short of headroom at fs and -40 C
+The M2 copies keep 45.7 mV (wcs) and 49.1 mV (bcs) at fs, 1.08 V, -40 C in the replica block bench. Their Vdsat there is 10 mV higher than at ss at equal current, because the kit's fast NMOS has less velocity saturation at L = 0.13 um, and the triode-lifted cascode bias follows the overdrive, not that Vdsat. A triode device of 0.575 um gave 51.2 mV, but left the IC output 14 mV at sf, 85 C with bcs passives and in triode at ss, 85 C with bcs passives, so it was not kept.
