@@ -14,7 +14,7 @@ xloadn OUTN VCM VDD 0 mixer_load
 * of the R1 unit on 1 mA gives the unit's value at the run's corner. I2 adds
 * the bleed current, 24 times the bleed copy's (three units of eight).
 iruler 0 RULER dc 1m
-xruler RULER 0 0 rppd w=4u l=3.28u b=0
+xruler RULER 0 0 rppd w=4u l=3.55u b=0
 
 * check the bias at the operating point
 .control
