@@ -1,7 +1,7 @@
 # lufbalun
 CORNER ?= tt
 CONFIG := signoff/lna.toml
-MAIN_BENCHES := ac noise psrr power function startup wideband headroom
+MAIN_BENCHES := ac noise psrr power function startup wideband headroom modes compression
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 SHELL := /bin/bash

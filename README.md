@@ -1,79 +1,126 @@
 # lufbalun
 
-lufbalun is an inductorless wideband balun LNA for the shared receiver of a multi-band radio on IHP SG13G2. It takes a single-ended 50 ohm input and drives a passive mixer differentially from 0.3 to 2.5 GHz at 1.2 V. A common-gate (CG) stage matches the input with its own transconductance and gives OUTP. A common-source (CS) stage senses the same input node and gives OUTN. The CG channel noise leaves the two outputs in phase while the signal leaves them in antiphase, so the noise cancels in OUTP - OUTN (Andriesei, "Noise cancellation techniques used in CMOS low noise amplifiers", section IV). The circuit uses sg13_lv MOS, rppd resistors and cap_cmim capacitors only, and has no coil.
+lufbalun is an inductorless wideband balun LNA for the shared receiver of a multi-band radio on IHP SG13G2. It takes a single-ended 50 ohm input and drives a passive mixer differentially from 0.3 to 2.5 GHz at 1.2 V. A common-gate (CG) stage matches the input with its own transconductance and gives OUTP. A common-source (CS) stage senses the same input node and gives OUTN. The CG channel noise leaves the two outputs in phase while the signal leaves them in antiphase, so the noise cancels in OUTP - OUTN (Andriesei, "Noise cancellation techniques used in CMOS low noise amplifiers", section IV). A low-gain mode (GL high) takes about 12 dB of gain away for strong signals, and PD high turns every current off. The circuit uses sg13_lv MOS, rppd resistors and cap_cmim capacitors only, and has no coil.
 
 ```
-            VDD                                   VDD     VDD
-             |                                     |       |
-            R1 230                        R2 = R1/3 |     MBN bleed (3 x 0.4 mA) --| VBP
-             |                                     |       |
-   OUTP -----+--- CTRIM 111 fF                     +-------+----- OUTN --- 2 dummy mixer loads to VSS
-             |                                     |
-   VBCG --| M1 (CG)                      VBCC --| MC2 (cascode)
-             |                                     |
-   RFIN -----+-------- CC 3 pF ---+--------| M2 (CS)
-   (50 ohm   |                    |           |
-    port)  MT tail + RT       RB2 10k        VSS
-             |                    |
-            VSS                  VBCS
+            VDD                                       VDD        VDD        VDD
+             |                                         |          |          |
+       +-----+------+                           +------+-----+    |          |
+      R1 250    shunt --| GLB                  R2 = R1/3   4 shunts --| GLB  bleed 3 x 0.4 mA --| VBP
+       |            |                           |            |    |          |
+ OUTP -+------------+-- CTRIM 84 fF             +------------+----+----------+-- OUTN -- 2 dummy mixer loads
+       +-- CTL 350 fF --| GLD switch            |
+       |                                        |
+ VBCG -| M1 (CG)                       VBCC --| MC2 (cascode)
+ CG gate 5 pF --| GLB switch                    |
+       |                                        +--------------+
+ RFIN -+---- CCA 2.04 pF ---- G2A --| M2A (68)  |              |
+ (50   |---- CCB 0.96 pF ---- G2B --| M2B (32)  +  (G2B fed from VBCS, or VSS in low gain)
+ ohm)  |                               |
+       +-- CSH 4 pF --| GLD switch     VSS
+       |
+     MT tail + RT
 
-   lna_bias (constant-gm, start-up) --IT IS IC IF IP IL--> lna_replica --VBT VBCG VBCS VBCC VBP--> lna_core
-                                                    IF --> lna_cm --> VCM (mixer common mode)
+   GL --> inverter pair --> GLB (high in high gain), GLD
+   lna_bias (constant-gm, start-up) --IT IS IC IP IL--> lna_replica --VBT VBCG VBCS VBCC VBP--> lna_core
+   lna_cm (rppd divider, source follower) --> VCM (mixer common mode)
+   PD --> an inverter pair in each of lna_bias, lna_replica and lna_cm
 ```
+
+## Modes and pins
+
+| mode | PD | GL | what is on |
+|---|---|---|---|
+| off | 1 | x | nothing but leakage, the start-up held off |
+| high gain | 0 | 0 | the full CG-CS core |
+| low gain | 0 | 1 | the switches of the gain step |
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| RFIN | input | 50 ohm RF input, through an off-chip DC block (the pin sits near 0.5 V) |
+| OUTP, OUTN | output | differential output into the mixer, OUTP in phase with RFIN |
+| VCM | output | common-mode level for the mixer's load resistors |
+| PD | input | 1.2 V logic, high turns the LNA off |
+| GL | input | 1.2 V logic, high selects low gain |
 
 ## Blocks
 
 | file | block | ports |
 |---|---|---|
-| design/lna_cg.sp | CG stage: M1, tail MT with RT, R1, gate decoupling, tail gate filter | VDD VSS RFIN OUTP VBCG VBT |
-| design/lna_cs.sp | CS stage: CC, RB2, M2 under MC2, R2, bleed sources, two dummy loads | VDD VSS RFIN OUTN VBCS VBCC VBP |
-| design/lna_core.sp | both stages and the 111 fF phase trim at OUTP, the drawn cell | VDD VSS RFIN OUTP OUTN VBCG VBT VBCS VBCC VBP |
-| design/lna_bias.sp | constant-gm beta multiplier, start-up, PMOS current outputs, NMOS sinks | VDD VSS IT IS IC IF IP IL |
-| design/lna_replica.sp | tail, M1, CS and bleed copies at the core's terminal voltages, cascode bias | VDD VSS IT IS IC IP IL VBT VBCG VBCS VBCC VBP |
-| design/lna_cm.sp | rppd divider with a diode copy, source follower, VCM decoupling | VDD VSS IF VCM |
-| design/lna.sp | top | VDD VSS RFIN OUTP OUTN VCM |
+| design/lna_cg.sp | CG stage: M1, tail MT with RT, R1, switched gate decoupling, OUTP shunt, tail gate filter | VDD VSS RFIN OUTP VBCG VBT GLB |
+| design/lna_cs.sp | CS stage: CCA and CCB, RB2A and RB2B with part B's feed switches, M2A and M2B under MC2, R2, OUTN shunts, bleed sources, two dummy loads | VDD VSS RFIN OUTN VBCS VBCC VBP GLB GLD |
+| design/lna_core.sp | both stages, the GL inverter pair, the phase trims and the input shunt, the drawn cell | VDD VSS RFIN OUTP OUTN VBCG VBT VBCS VBCC VBP GL |
+| design/lna_bias.sp | constant-gm beta multiplier, start-up, PMOS current outputs, NMOS sinks, power-down switches | VDD VSS IT IS IC IP IL PD |
+| design/lna_replica.sp | tail, M1, CS and bleed copies at the core's terminal voltages, cascode bias, low-gain VBCG step, power-down switches | VDD VSS IT IS IC IP IL VBT VBCG VBCS VBCC VBP PD GL |
+| design/lna_cm.sp | rppd divider with a diode in its lower leg, source follower, VCM decoupling, power-down switches | VDD VSS VCM PD |
+| design/lna.sp | top | VDD VSS RFIN OUTP OUTN VCM PD GL |
 | design/cg_plain.sp | plain CG stage at equal current, for comparison only (not part of the IP) | VDD VSS RFIN OUT IREF |
-| model/lna.sv | real-number SystemVerilog model of the whole LNA | VDD VSS RFIN OUTP OUTN VCM (reals) |
+| model/lna.sv | real-number SystemVerilog model of the whole LNA in high gain | VDD VSS RFIN OUTP OUTN VCM (reals) |
 | layout/lna_core.tcl | Magic script that draws lna_core from the kit's device generators | |
 
 The constant-gm bias holds gm R constant, but its current runs from 0.61 (slow) to 1.56 (fast) of typical, so every I R drop in the core grows by about 1.3 at 85 C. Three PMOS bleed sources therefore carry 1.2 mA of I2 beside R2. They sit at OUTN only, where their noise reaches the output through R2 = R1/3. M1 runs at a low density (160 um at 1.5 mA) to keep I1 R1 small, and VBCG hangs about 0.12 V under VDD on an rppd that carries a tail copy's current. VBCC comes from one MC2 finger at MC2's density over a triode device that shares its gate, so M2's Vds follows its Vdsat, with MC2's body effect, over the corners. The CS copy of the replica is ten single-finger instances of M2 and MC2 (1:10), and a 50 uA level shift lifts the MC2 copy's drain above VBCS.
 
+## The gain step
+
+M1 clips once its signal current reaches its bias current, whatever the loads do, so the step must cut what the input devices see. In low gain the switch under the CG gate's 5 pF decoupling opens. The gate then follows the source through Cgs, and M1's transconductance falls by about 9 dB with no change of its DC bias. Part B of M2 (32 of its 100 fingers) has its own coupling capacitor and gate feed, and in low gain its feed goes from VBCS to VSS, so part A carries its share of I2 at the same density and the replica needs no change. PMOS shunts across R1 and R2 take the rest of the step, a 350 fF trim joins OUTP to hold the phase, and a 4 pF capacitor with an 8 um switch brings the input back to the match. In low gain OUTP rises, and M1's drain-induced barrier lowering would lift RFIN by up to 26 mV, so the replica steps VBCG down in proportion to the bias current. RFIN moves by -2.5 to +6.2 mV between the modes over the four corners (operating points of the schematic). Every switch sits on the VSS or VDD side of its element, and the wiring that the step added to the extracted layout is 15 fF at RFIN, 5 fF at OUTP and 6 fF at OUTN, beside the switches' own junctions (the 8 um input shunt switch behind its capacitor at RFIN, 16 and 8 um at OUTP, 64 um at OUTN). The alternatives that were tried are in doc/failures.md.
+
+In power-down the beta multiplier's gates go to their off rails, the start-up's pull-up is switched off and its sense node pulled low, the replica's diode nodes and VBCG go to VSS with VBCG's feed opened, VBP goes to VDD, and the common-mode divider is cut with the follower's gate at VSS. PD falling lets the start-up bring the bias back.
+
 ## Results
 
-Every figure below comes from one run, `signoff run signoff/lna.toml` at commit a4ca39e (SIGNOFF PASS), in which lna_core is its extracted layout (Magic, capacitance only) and the bias blocks are their schematics. signoff labels these rows "on the schematic" because the bias blocks are not drawn. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives), fast (ff, 1.32 V, 85 C, bcs) and fast_low (ff, 1.08 V, 85 C, bcs).
+Every figure below comes from one run, `signoff run signoff/lna.toml` at commit 4172002 (SIGNOFF PASS), in which lna_core is its extracted layout (Magic, capacitance only) and the bias blocks are their schematics. signoff labels these rows "on the schematic" because the bias blocks are not drawn. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives), fast (ff, 1.32 V, 85 C, bcs) and fast_low (ff, 1.08 V, 85 C, bcs). The gain is the differential output over the input-pin voltage.
 
-| row | limit | tt | slow | fast | fast_low | bench |
+| high gain | limit | tt | slow | fast | fast_low | bench |
 |---|---|---|---|---|---|---|
-| gain (dB, least over the band) | at least 13 | 14.63 | 13.21 | 15.34 | 14.83 | ac |
-| nf (dB, greatest over the band) | at most 4.5 | 3.41 | 2.98 | 3.86 | 3.88 | noise |
-| s11 (dB, greatest over the band) | at most -8 | -9.39 | -8.96 | -8.99 | -9.14 | ac |
-| balance_gain (dB at 2.5 GHz) | within 1 | -0.02 | -0.18 | -0.22 | 0.28 | ac |
-| balance_phase (deg at 2.5 GHz) | 180 +- 8 | 184.0 | 182.7 | 186.7 | 186.4 | ac |
-| function (dB, transient at 1 GHz) | at least 13 | 15.54 | 14.41 | 16.02 | 15.54 | function |
-| startup (us after a 1 us ramp) | at most 5 | 2.97 | 3.67 | 2.43 | 2.56 | startup |
-| startup_slow_ramp (us, 10 ms ramp) | at most 10005 | 9870 | 9905 | 9835 | 9858 | startup_ramp |
-| stability (least Re(Zin), ohm) | at least 0 | 4.03 | 3.56 | 4.32 | 4.18 | wideband |
-| headroom (mV, bias blocks) | at least 50 | 62.5 | 57.7 | 75.2 | 60.8 | headroom |
-| core_headroom (mV, M1 MT M2 MC2 and bleed) | at least 0 | 66.6 | 61.2 | 51.0 | 52.0 | headroom |
-| cg_suppression (dB at 1 GHz, stretch) | none | 11.0 | 7.8 | 14.2 | 11.8 | noise |
-| input at 2.5 GHz (ohm in parallel with pF) | | 52.8, 0.89 | 64.1, 0.81 | 47.6, 0.99 | 48.5, 0.96 | ac |
-| VCM (V, end of the function transient) | | 0.301 | 0.223 | 0.379 | 0.348 | function |
-| model_gain (dB, model less transistors at 1 GHz) | within 0.5 | -0.001 | 0.000 | -0.002 | -0.003 | model |
-| model_gain_0g3 and model_gain_2g5 (dB, same at 0.3 and 2.5 GHz) | within 0.5 | 0.002, -0.017 | 0.012, -0.032 | -0.009, -0.009 | -0.008, -0.008 | model |
+| gain (dB, least over the band) | at least 13 | 14.79 | 13.34 | 15.29 | 14.80 | ac |
+| gain at 1 GHz (dB) | | 15.99 | 14.90 | 16.15 | 15.76 | ac |
+| nf (dB, greatest over the band) | at most 4.5 | 3.41 | 3.00 | 3.86 | 3.88 | noise |
+| s11 (dB, greatest over the band) | at most -8 | -9.34 | -8.87 | -8.62 | -9.00 | ac |
+| balance_gain (dB at 2.5 GHz) | within 1 | -0.09 | -0.26 | -0.74 | -0.04 | ac |
+| balance_phase (deg at 2.5 GHz) | 180 +- 8 | 183.0 | 181.8 | 186.8 | 185.3 | ac |
+| function (dB, transient at 1 GHz) | at least 13 | 15.92 | 14.82 | 16.10 | 15.69 | function |
+| startup (us after a 1 us ramp) | at most 5 | 2.57 | 3.13 | 2.15 | 2.17 | startup |
+| startup_slow_ramp (us, 10 ms ramp) | at most 10005 | 9903 | 9911 | 9898 | 9898 | startup_ramp |
+| stability (least Re(Zin), ohm) | at least 0 | 3.80 | 3.35 | 4.12 | 3.98 | wideband |
+| headroom (mV, bias blocks) | at least 50 | 62.5 | 57.7 | 75.2 | 60.7 | headroom |
+| core_headroom (mV, M1 MT M2 MC2 and bleed) | at least 0 | 65.1 | 60.4 | 7.7 | 25.0 | headroom |
+| cg_suppression (dB at 1 GHz, stretch) | none | 10.5 | 7.6 | 13.5 | 11.2 | noise |
+| s11_pad (dB, 150 fF at RFIN, stretch) | at most -8 | -8.17 | -7.63 | -7.69 | -8.02 | ac_pad |
+| input at 2.5 GHz (ohm in parallel with pF) | | 52.8, 0.90 | 64.4, 0.82 | 49.9, 1.02 | 49.7, 0.97 | ac |
+| VCM (V, end of the function transient) | | 0.293 | 0.241 | 0.339 | 0.278 | function |
+| model_gain (dB, model less transistors at 1 GHz) | within 0.5 | -0.007 | -0.006 | -0.009 | -0.012 | model |
+| model_gain_0g3 and model_gain_2g5 (dB, same at 0.3 and 2.5 GHz) | within 0.5 | -0.001, -0.001 | 0.006, -0.011 | -0.010, 0.002 | -0.008, 0.009 | model |
 | nf_plain_cg (dB, plain CG stage at equal current, stretch) | none | 3.95 | 3.77 | 4.16 | 4.27 | plaincg |
 
-The rows held at typical alone, from the same run: power 11.26 mW (at most 16 mW), function_tt 15.54 dB, nf_typical 3.41 dB (stretch, at most 3.5 dB), iip3 +11.9 dBm (stretch, at least -8 dBm, IM3 slope 3.24), and psrr 32.3 dB as the worst of the 10 fixed-seed mismatch samples (32.3 to 35.5 dB, at least 25 dB). The ss, 1.08 V, 85 C crossing is held as the project's rows headroom_slow_hot (60.8 mV, at least 50 mV) and core_headroom_slow_hot (62.3 mV, at least 0 mV).
+| low gain and the modes | limit | tt | slow | fast | fast_low | bench |
+|---|---|---|---|---|---|---|
+| gain_step (dB at 1 GHz, high less low) | 10 to 14 | 12.18 | 11.76 | 12.25 | 10.99 | ac |
+| gain in low gain at 1 GHz (dB) | | 3.81 | 3.14 | 3.90 | 4.77 | ac |
+| s11_low (dB, greatest over the band) | at most -8 | -9.73 | -9.97 | -9.64 | -9.88 | ac |
+| balance_gain_low (dB at 2.5 GHz) | within 1 | -0.06 | -0.82 | 0.74 | 0.30 | ac |
+| balance_phase_low (deg at 2.5 GHz) | 180 +- 8 | 183.8 | 186.6 | 183.3 | 184.4 | ac |
+| nf_low (dB, greatest over the band) | at most 12 | 8.96 | 8.38 | 9.37 | 8.80 | noise |
+| core_headroom_low (mV, M1 MT M2 MC2) | at least 0 | 108.4 | 89.9 | 134.5 | 87.3 | headroom |
+| wake (us, PD falling to gain within 1 dB) | at most 5 | 0.80 | 1.20 | 0.60 | 0.60 | modes |
+| step_settle (ns, GL edge to gain within 0.5 dB, worse edge) | at most 200 | 70 | 138 | 44 | 46 | modes |
+| GL rising, GL falling (ns) | | 8, 70 | 6, 138 | 8, 44 | 8, 46 | modes |
+| off_current (uA, PD high) | at most 1 at tt, 10 at fast | 0.069 | 0.0006 | 2.87 | 2.58 | modes |
 
-The balance is held at every sample of a 10-sample fixed-seed mismatch run at tt and at slow, in the project's rows balance_gain_mismatch and balance_phase_mismatch. The gain row is judged at the nominal corners only, and the same mismatch run puts the least gain over the band at slow between 12.86 and 13.39 dB, so one sample in ten falls under 13 dB there.
+The rows held at typical alone, from the same run: power 11.15 mW (at most 16 mW), function_tt 15.92 dB, nf_typical 3.41 dB (stretch, at most 3.5 dB), iip3 +10.0 dBm (stretch, at least -8 dBm), psrr 30.5 dB as the worst of the 10 fixed-seed mismatch samples (30.5 to 34.0 dB, at least 25 dB), p1db_low +5.5 dBm (at least -4 dBm) and p1db_high -9.8 dBm (stretch, a record). The compression points are input power available from the 50 ohm port where the gain over the pin has fallen 1 dB at 1 GHz. The wake is seen in 10 ns tone bursts every 200 ns, so it reads in steps of 0.2 us. The ss, 1.08 V, 85 C crossing is held as the project's rows headroom_slow_hot and core_headroom_slow_hot.
+
+The gain is held at every sample of a 30-sample fixed-seed mismatch run at slow in the project's row gain_mismatch_slow: the least in-band gain spreads from 13.13 to 13.72 dB (sigma 0.16 dB). The balance is held at every sample of a 10-sample fixed-seed mismatch run at tt and at slow, in the project's rows balance_gain_mismatch and balance_phase_mismatch.
 
 | corner | imbalance over the samples (dB) | sigma (dB) | phase over the samples (deg) | sigma (deg) |
 |---|---|---|---|---|
-| tt | -0.21 to 0.19 | 0.126 | 183.9 to 184.2 | 0.124 |
-| slow | -0.44 to 0.09 | 0.162 | 182.5 to 183.1 | 0.210 |
+| tt | -0.19 to 0.13 | 0.098 | 182.7 to 183.2 | 0.144 |
+| slow | -0.37 to 0.05 | 0.136 | 181.1 to 182.1 | 0.268 |
 
-At 1 GHz and tt the noise factor splits as follows (part of F - 1): CS devices 0.27, R1 0.25, tail MT 0.23 and its RT 0.14, R2 0.08, bleed sources 0.07, M1 after cancelling 0.014, the other devices under 0.01 each. The noise figure counts every device of the LNA and the mixer load's switches, but not the load's 2 kohm rppd resistors, and the source resistor is held at 290 K. The kit's rppd makes thermal noise in ngspice: `benches/blocks/rppd_noise.sp` gives 4.3747e-17 V^2/Hz for a 2639 ohm rppd at tt against 4.3747e-17 V^2/Hz from 4kTR.
+The tightest rows are the gain at slow (13.34 dB, and 13.13 dB over the mismatch samples), S11 at fast (-8.62 dB), the phase at fast (186.8 degrees), the low-gain balance at slow (-0.82 dB) and the stack headroom at fast (M1, 7.7 mV). With 150 fF of pad capacitance at RFIN, S11 misses -8 dB at slow and fast (stretch row s11_pad).
 
-The block benches were also run at the crossings that the specification's ranges allow, on the extracted core. Their commands and figures are kept in doc/design_review.rst. Every row holds there except the bias headroom at ss, 1.08 V, 85 C with bcs passives (6.2 mV, every device still saturated), which stands in `signoff/pending` with its three attempts.
+At 1 GHz and tt the noise factor splits as follows (part of F - 1): CS devices 0.27, R1 0.24, tail MT 0.23 and its RT 0.14, R2 0.08, bleed sources 0.07, M1 after cancelling 0.015, the other devices under 0.011 each. The noise figure counts every device of the LNA and the mixer load's switches, but not the load's 2 kohm rppd resistors, and the source resistor is held at 290 K. The kit's rppd makes thermal noise in ngspice: `benches/blocks/rppd_noise.sp` gives 4.3747e-17 V^2/Hz for a 2639 ohm rppd at tt against 4.3747e-17 V^2/Hz from 4kTR.
+
+The block benches were also run at the crossings that the specification's ranges allow, on the extracted core. Their commands and figures are kept in doc/design_review.rst, section Crossings. The misses there stand in `signoff/pending`.
 
 ## Noise against a plain CG stage
 
@@ -81,16 +128,16 @@ design/cg_plain.sp is a plain CG stage at the CG-CS core's supply current (I1 + 
 
 | corner | LNA NF (dB) | plain CG NF (dB) | CG share of F - 1 at 1 GHz, LNA | same, plain CG | plain CG current (mA) | LNA I1 + I2 (mA) |
 |---|---|---|---|---|---|---|
-| tt | 3.41 | 3.95 | 0.014 | 0.51 | 8.01 | 8.0 |
-| slow | 2.98 | 3.77 | 0.031 | 0.56 | 4.90 | 4.8 |
+| tt | 3.41 | 3.95 | 0.015 | 0.51 | 8.01 | 8.0 |
+| slow | 3.00 | 3.77 | 0.033 | 0.56 | 4.90 | 4.8 |
 | fast | 3.86 | 4.16 | 0.006 | 0.46 | 12.10 | 12.2 |
-| fast_low | 3.88 | 4.27 | 0.012 | 0.51 | 10.81 | 11.0 |
+| fast_low | 3.88 | 4.27 | 0.013 | 0.51 | 10.81 | 11.0 |
 
-The cancelling removes nearly all of the CG device's share, and the LNA's NF lies 0.3 to 0.8 dB under the plain stage's. These figures come from the same sign-off run, the LNA's on its extracted core and the plain stage's on its schematic.
+The cancelling removes nearly all of the CG device's share, and the LNA's NF lies 0.3 to 0.8 dB under the plain stage's. These figures come from the same sign-off run, the LNA's NF on its extracted core and the plain stage's on its schematic. The LNA's I1 + I2 comes from an ac run of the same tree (`signoff sim signoff/lna.toml ac --samples 0`) after the load unit's copy in the harness was given the unit's new length.
 
 ## Real-number model
 
-model/lna.sv gives the differential gain over the pin voltage as the CG path less the CS path. Each path is a transconductance into its output's load, which is a conductance and a capacitance in parallel with a series branch for the mixer input (and at OUTN the dummies). The CS path adds the CC-RB2 high-pass and a pole at the cascode node. White noise at the pin gives the band's worst NF. Its parameters come from the model bench (`benches/model/model.tcl`), which runs the CG and CS paths of the drawn core with the schematic bias blocks at the same corner, writes a parameter set, runs the model in Icarus with tones at 0.3, 1 and 2.5 GHz, and compares it with the whole LNA's own ac run. The model lies within 0.04 dB of the transistors at every corner. `make model-params` keeps the generated sets in model/params. The datasheet (doc/datasheet.md) gives the parameters, band edges and NF at each corner and the model's use.
+model/lna.sv gives the differential gain over the pin voltage in high gain as the CG path less the CS path. Each path is a transconductance into its output's load, which is a conductance and a capacitance in parallel with a series branch for the mixer input (and at OUTN the dummies). The CS path adds the CC-RB2 high-pass and a pole at the cascode node. White noise at the pin gives the band's worst NF. Its parameters come from the model bench (`benches/model/model.tcl`), which runs the CG and CS paths of the drawn core with the schematic bias blocks at the same corner, writes a parameter set, runs the model in Icarus with tones at 0.3, 1 and 2.5 GHz, and compares it with the whole LNA's own ac run. The model lies within 0.02 dB of the transistors at every corner. It has no PD or GL input yet, so the low-gain mode is judged on the transistors alone. `make model-params` keeps the generated sets in model/params. The datasheet (doc/datasheet.md) gives the parameters, band edges and NF at each corner and the model's use.
 
 ## Planted faults
 
@@ -98,15 +145,16 @@ Each fault is a patch in tests/faults that signoff applies to a copy of the proj
 
 | fault | slip | caught by |
 |---|---|---|
-| startup_injector_open | the start-up injector's source is wired to a net of its own | startup: 12 us at tt (the core stays at 2 nA, counted as the run's length), and at one more corner |
-| cascode_bias_two_fingers | the cascode bias's triode device is drawn with two fingers | balance_gain: 1.73 dB at fast_low. The model's CS gain at tt falls from 9.46 to 8.51 dB (g_cs 51.4 to 46.8 mS) |
+| startup_injector_open | the start-up injector's source is wired to a net of its own | startup: 12 us at tt (the core stays at a few nA, counted as the run's length), and at one more corner |
+| cascode_bias_two_fingers | the cascode bias's triode device is drawn with two fingers | balance_gain: 1.41 dB at fast_low |
+| gain_step_shunt_missing | one of the four OUTN shunt units is left out of the schematic and the layout alike | balance_gain_low: -2.27 dB at slow, and outside 1 dB at two more corners |
 | layout_r2_open | one R2 unit's OUTN via is left out (signoff/lna_core.toml) | lvs |
 
 ## Layout
 
 ![lna_core layout](doc/lna_core_layout.png)
 
-lna_core is drawn by `layout/lna_core.tcl`, which places the kit's Magic device generators and wires them by hand. The cell is 147.4 x 165.6 um. M2 is drawn as its parts A and B side by side under MC2, with the cascode node as one Metal2 plate, and M1 sits in the same row with MT below it. R1 and the three R2 units form one row of equal rppd units with a dummy unit at both ends. The four OUTN shunts sit at the left end of the bleed row and the OUTP shunt beside the last dummy. The gain control (the inverter pair and the part B feed switches) is placed at the left edge, and GLB runs from it on Metal4 and GLD on Metal5 over the VDD strap. RB2A and RB2B lie along the CS VSS strap, CCA and CCB form a column at the lower left with their bottom plates on RFIN, and a TopMetal1 bridge joins them to the top plate of CSH beside them. The CG switch sits under CG, and the low-gain trim CTL above CTRIM. `signoff run signoff/lna_core.toml` finds zero DRC errors, an LVS match and a capacitance-only extraction, simulates the gain on the extracted core at the four corners, and catches the planted layout fault (one R2 unit left open). The project's own script `layout/rules.tcl` measures LU.b (farthest N+ point 14.1 um from a substrate tie, 0 violations) and the wide-line spacing rules (0 violations) on the GDS in every CI run. The picture is generated by `layout/plot_layout.py` from build/layout/lna_core.gds.
+lna_core is drawn by `layout/lna_core.tcl`, which places the kit's Magic device generators and wires them by hand. The cell is 148.6 x 165.6 um. M2 is drawn as its parts A and B side by side under MC2, with the cascode node as one Metal2 plate, and M1 sits in the same row with MT below it. R1 and the three R2 units form one row of equal rppd units with a dummy unit at both ends. The four OUTN shunts sit at the left end of the bleed row and the OUTP shunt beside the last dummy. The gain control (the inverter pair and the part B feed switches) is placed at the left edge, and GLB runs from it on Metal4 and GLD on Metal5 over the VDD strap. RB2A and RB2B lie along the CS VSS strap, CCA and CCB form a column at the lower left with their bottom plates on RFIN, and a TopMetal1 bridge joins them to the top plate of CSH beside them. The CG switch sits under CG, and the low-gain trim CTL above CTRIM. `signoff run signoff/lna_core.toml` finds zero DRC errors, an LVS match and a capacitance-only extraction, simulates the gain on the extracted core at the four corners, and catches the planted layout fault (one R2 unit left open). The project's own script `layout/rules.tcl` measures LU.b (farthest N+ point 14.1 um from a substrate tie, 0 violations) and the wide-line spacing rules (0 violations) on the GDS in every CI run. The picture is generated by `layout/plot_layout.py` from build/layout/lna_core.gds.
 
 ## Using it
 

@@ -1,6 +1,6 @@
 # lufbalun datasheet
 
-lufbalun is an inductorless wideband balun LNA for IHP SG13G2. It takes a single-ended 50 ohm input and drives a passive mixer differentially from 0.3 to 2.5 GHz at 1.2 V. A common-gate stage matches the input and gives OUTP, and a common-source stage senses the same input and gives OUTN. The CG device's channel noise reaches both outputs in phase and cancels in OUTP - OUTN, while the signal adds. The block has its own constant-gm bias with start-up, a replica bias for the core, and a common-mode output (VCM) that biases the mixer. It uses sg13_lv MOS devices, rppd resistors and cap_cmim capacitors, and no inductor.
+lufbalun is an inductorless wideband balun LNA for IHP SG13G2. It takes a single-ended 50 ohm input and drives a passive mixer differentially from 0.3 to 2.5 GHz at 1.2 V. A common-gate stage matches the input and gives OUTP, and a common-source stage senses the same input and gives OUTN. The CG device's channel noise reaches both outputs in phase and cancels in OUTP - OUTN, while the signal adds. The block has its own constant-gm bias with start-up, a replica bias for the core, and a common-mode output (VCM) that biases the mixer. A low-gain mode takes about 12 dB of gain away for strong signals, and a power-down input turns every current off. It uses sg13_lv MOS devices, rppd resistors and cap_cmim capacitors, and no inductor.
 
 ## Pins
 
@@ -8,12 +8,22 @@ lufbalun is an inductorless wideband balun LNA for IHP SG13G2. It takes a single
 |---|---|---|---|
 | VDD | supply | 1.08 to 1.32 V | 1.2 V |
 | VSS | ground | | 0 V |
-| RFIN | input | 50 ohm RF input. Connect it through a DC block, because the pin sits at its own bias. | 0.49 V |
-| OUTP | output | CG output, the non-inverting half of the differential output | 0.85 V |
-| OUTN | output | CS output, the inverting half | 0.80 V |
+| RFIN | input | 50 ohm RF input. Connect it through a DC block, because the pin sits at its own bias. | 0.50 V |
+| OUTP | output | CG output, the non-inverting half of the differential output | 0.83 V (1.07 V in low gain) |
+| OUTN | output | CS output, the inverting half | 0.77 V (1.11 V in low gain) |
 | VCM | output | common-mode level for the mixer's load resistors, a source follower with 10 pF of decoupling | 0.30 V |
+| PD | input | 1.2 V logic. High turns the LNA off. | |
+| GL | input | 1.2 V logic. High selects low gain. | |
 
-The DC levels of OUTP, OUTN and VCM are the model bench's operating point in the sign-off run named below. RFIN's level comes from an operating-point run of the same tree at tt made while the model bench was set up, outside that run.
+The DC levels of OUTP, OUTN and VCM in high gain are the model bench's operating point in the sign-off run named below. RFIN's level and the low-gain levels come from operating-point runs of the schematic core at tt made while the gain step was centred, outside that run.
+
+| mode | PD | GL | supply current at tt |
+|---|---|---|---|
+| off | 1 | x | 0.07 uA |
+| high gain | 0 | 0 | 9.3 mA |
+| low gain | 0 | 1 | 7.4 mA |
+
+After PD falls, the gain is within 1 dB of its final value in 1.2 us at the slowest corner. After a GL edge it is within 0.5 dB in 138 ns at the slowest corner. A change of mode moves RFIN's DC level by less than 7 mV, so the off-chip DC block is not recharged.
 
 ## Operating conditions
 
@@ -30,60 +40,79 @@ The results below hold at four corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 
 
 ## Results
 
-Every figure in this section comes from one run, `signoff run signoff/lna.toml` on this tree (commit a4ca39e), in which lna_core is its extracted layout (Magic, capacitance only) and the bias blocks are their schematics with estimated wire loads. The gain is the differential output over the input-pin voltage.
+Every figure in this section comes from one run, `signoff run signoff/lna.toml` on this tree (commit 4172002), in which lna_core is its extracted layout (Magic, capacitance only) and the bias blocks are their schematics with estimated wire loads. The gain is the differential output over the input-pin voltage.
 
 | row | limit | tt | slow | fast | fast_low |
 |---|---|---|---|---|---|
-| gain, least from 0.3 to 2.5 GHz (dB) | at least 13 | 14.63 | 13.21 | 15.34 | 14.83 |
-| gain at 1 GHz (dB) | | 15.60 | 14.49 | 16.06 | 15.59 |
-| NF, greatest from 0.3 to 2.5 GHz (dB) | at most 4.5 | 3.41 | 2.98 | 3.86 | 3.88 |
-| NF at 1 GHz (dB) | | 3.20 | 2.73 | 3.68 | 3.69 |
-| S11, greatest from 0.3 to 2.5 GHz (dB) | at most -8 | -9.39 | -8.96 | -8.99 | -9.14 |
-| input at 2.5 GHz (ohm in parallel with pF) | | 52.8, 0.89 | 64.1, 0.81 | 47.6, 0.99 | 48.5, 0.96 |
-| amplitude balance at 2.5 GHz (dB) | -1 to 1 | -0.02 | -0.18 | -0.22 | 0.28 |
-| phase balance at 2.5 GHz (deg) | 172 to 188 | 184.0 | 182.7 | 186.7 | 186.4 |
-| gain from a 1 GHz transient after power-up (dB) | at least 13 | 15.54 | 14.41 | 16.02 | 15.54 |
-| start-up after a 1 us supply ramp (us) | at most 5 | 2.97 | 3.67 | 2.43 | 2.56 |
-| start-up after a 10 ms supply ramp (us from its start) | at most 10005 | 9870 | 9905 | 9835 | 9858 |
-| least Re(Zin) from 10 MHz to 20 GHz (ohm) | at least 0 | 4.03 | 3.56 | 4.32 | 4.18 |
-| bias blocks, least Vds - Vdsat (mV) | at least 50 | 62.5 | 57.7 | 75.2 | 60.8 |
-| signal stacks, least Vds - Vdsat (mV) | at least 0 | 66.6 | 61.2 | 51.0 | 52.0 |
-| CG noise suppression at 1 GHz (dB) | | 11.0 | 7.8 | 14.2 | 11.8 |
-| VCM at the end of the transient (V) | | 0.301 | 0.223 | 0.379 | 0.348 |
+| gain, least from 0.3 to 2.5 GHz (dB) | at least 13 | 14.79 | 13.34 | 15.29 | 14.80 |
+| gain at 1 GHz (dB) | | 15.99 | 14.90 | 16.15 | 15.76 |
+| NF, greatest from 0.3 to 2.5 GHz (dB) | at most 4.5 | 3.41 | 3.00 | 3.86 | 3.88 |
+| NF at 1 GHz (dB) | | 3.17 | 2.71 | 3.65 | 3.66 |
+| S11, greatest from 0.3 to 2.5 GHz (dB) | at most -8 | -9.34 | -8.87 | -8.62 | -9.00 |
+| input at 2.5 GHz (ohm in parallel with pF) | | 52.8, 0.90 | 64.4, 0.82 | 49.9, 1.02 | 49.7, 0.97 |
+| amplitude balance at 2.5 GHz (dB) | -1 to 1 | -0.09 | -0.26 | -0.74 | -0.04 |
+| phase balance at 2.5 GHz (deg) | 172 to 188 | 183.0 | 181.8 | 186.8 | 185.3 |
+| gain from a 1 GHz transient after power-up (dB) | at least 13 | 15.92 | 14.82 | 16.10 | 15.69 |
+| start-up after a 1 us supply ramp (us) | at most 5 | 2.57 | 3.13 | 2.15 | 2.17 |
+| start-up after a 10 ms supply ramp (us from its start) | at most 10005 | 9903 | 9911 | 9898 | 9898 |
+| least Re(Zin) from 10 MHz to 20 GHz (ohm) | at least 0 | 3.80 | 3.35 | 4.12 | 3.98 |
+| bias blocks, least Vds - Vdsat (mV) | at least 50 | 62.5 | 57.7 | 75.2 | 60.7 |
+| signal stacks, least Vds - Vdsat (mV) | at least 0 | 65.1 | 60.4 | 7.7 | 25.0 |
+| CG noise suppression at 1 GHz (dB) | | 10.5 | 7.6 | 13.5 | 11.2 |
+| S11 with 150 fF at RFIN (dB) | stretch, at most -8 | -8.17 | -7.63 | -7.69 | -8.02 |
+| VCM at the end of the transient (V) | | 0.293 | 0.241 | 0.339 | 0.278 |
 
-At tt alone the same run gives a supply power of 11.26 mW (at most 16 mW) and a supply rejection at 100 MHz of 32.3 dB, the worst of 10 mismatch samples (32.3 to 35.5 dB, at least 25 dB). At ss, 1.08 V and 85 C the bias blocks keep 60.8 mV and the signal stacks 62.3 mV.
+At tt alone the same run gives a supply power of 11.15 mW (at most 16 mW) and a supply rejection at 100 MHz of 30.5 dB, the worst of 10 mismatch samples (30.5 to 34.0 dB, at least 25 dB). At ss, 1.08 V and 85 C with wcs passives the bias blocks and the signal stacks keep their headroom (rows headroom_slow_hot and core_headroom_slow_hot).
 
-The tightest rows are the gain at slow (13.21 dB against 13 dB) and S11 at slow and fast (-8.96 and -8.99 dB against -8 dB). Note that the gain is held at the nominal corners only. In the 10-sample mismatch run of the ac bench at slow the least gain over the band spreads from 12.86 to 13.39 dB, so one sample in ten falls under 13 dB there. At tt it spreads from 14.39 to 14.75 dB.
+The tightest rows are the gain at slow (13.34 dB against 13 dB), S11 at fast (-8.62 dB against -8 dB), the phase balance at fast (186.8 against 188 degrees) and M1's headroom at fast (7.7 mV). Note that with 150 fF of pad and ESD capacitance at RFIN, S11 misses -8 dB at slow and at fast.
 
-The plots below were made by `doc/plot_curves.py` from the ac and noise runs of the same sign-off run. The grey band is the specified band, and the dashed lines are the limits.
+The plots below were made by `doc/plot_curves.py` from the ac and noise runs of the same sign-off run, in high gain. The grey band is the specified band, and the dashed lines are the limits.
 
 ![gain, NF and S11 at the corners](gain_nf_s11.png)
 
 ![amplitude and phase balance at the corners](balance.png)
 
+### Low gain and the modes
+
+The ac and noise benches run each analysis a second time with GL high, and the modes bench runs one transient through power-up with PD high, PD falling, and a GL rise and fall, with a 1 GHz tone behind the 50 ohm port and its 1 nF DC block.
+
+| row | limit | tt | slow | fast | fast_low |
+|---|---|---|---|---|---|
+| gain step at 1 GHz, high less low (dB) | 10 to 14 | 12.18 | 11.76 | 12.25 | 10.99 |
+| gain in low gain, least from 0.3 to 2.5 GHz (dB) | | 2.99 | 2.00 | 3.32 | 4.05 |
+| gain in low gain at 1 GHz (dB) | | 3.81 | 3.14 | 3.90 | 4.77 |
+| S11 in low gain, greatest from 0.3 to 2.5 GHz (dB) | at most -8 | -9.73 | -9.97 | -9.64 | -9.88 |
+| amplitude balance in low gain at 2.5 GHz (dB) | -1 to 1 | -0.06 | -0.82 | 0.74 | 0.30 |
+| phase balance in low gain at 2.5 GHz (deg) | 172 to 188 | 183.8 | 186.6 | 183.3 | 184.4 |
+| NF in low gain, greatest from 0.3 to 2.5 GHz (dB) | at most 12 | 8.96 | 8.38 | 9.37 | 8.80 |
+| signal stacks in low gain, least Vds - Vdsat (mV) | at least 0 | 108.4 | 89.9 | 134.5 | 87.3 |
+| supply current with PD high (uA) | at most 1 at tt, 10 at fast | 0.069 | 0.0006 | 2.87 | 2.58 |
+| PD falling to gain within 1 dB (us) | at most 5 | 0.80 | 1.20 | 0.60 | 0.60 |
+| GL edge to gain within 0.5 dB, worse edge (ns) | at most 200 | 70 | 138 | 44 | 46 |
+
+The wake is seen in 10 ns tone bursts every 200 ns, so it reads in steps of 0.2 us. GL rising settles in 6 to 8 ns. GL falling takes longer, because part B of M2 must bring its gate back through its feed and VBCC must recover after the cascode node moves. The low-gain balance spreads over 1.6 dB across the corners, because the PMOS shunts' resistance moves against the rppd loads.
+
+### Compression
+
+The compression bench runs short 1 GHz transients at rising input levels from the operating point of each mode, and takes the available input power at which the gain over the pin has fallen 1 dB, at tt.
+
+| figure | high gain | low gain |
+|---|---|---|
+| input 1 dB compression point (dBm available) | -9.8 (stretch record) | +5.5 (at least -4) |
+| small-signal gain at 1 GHz (dB) | 15.96 | 3.81 |
+
 ### Mismatch
 
-The ac bench is run with 10 fixed-seed mismatch samples at tt and at slow. Every sample holds the balance limits.
+The ac bench is run with 10 fixed-seed mismatch samples at tt and at slow, and with 30 at slow for the gain. Every sample holds the balance limits, and every one of the 30 samples at slow holds the gain (13.13 to 13.72 dB, sigma 0.16 dB).
 
 | corner | amplitude balance over the samples (dB) | sigma (dB) | phase balance over the samples (deg) | sigma (deg) |
 |---|---|---|---|---|
-| tt | -0.21 to 0.19 | 0.126 | 183.9 to 184.2 | 0.124 |
-| slow | -0.44 to 0.09 | 0.162 | 182.5 to 183.1 | 0.210 |
+| tt | -0.19 to 0.13 | 0.098 | 182.7 to 183.2 | 0.144 |
+| slow | -0.37 to 0.05 | 0.136 | 181.1 to 182.1 | 0.268 |
 
 ### Crossings
 
-The block benches were also run at the crossings of the specification's ranges, on the extracted core, with `signoff sim benches/blocks/blocks.toml BENCH --corner CORNER`. These runs are not part of CI, and their full table is in the design review, section Crossings.
-
-| crossing | gain (dB) | S11 (dB) | imbalance (dB) | phase (deg) | bias headroom (mV) | stack headroom (mV) |
-|---|---|---|---|---|---|---|
-| ss, 1.08 V, 85 C, wcs | 14.60 | -9.12 | -0.19 | 183.9 | 60.8 | 62.3 |
-| ff, 1.32 V, -40 C, bcs | 14.48 | -9.75 | 0.46 | 183.8 | 63.1 | 75.8 |
-| ss, 1.08 V, -40 C, bcs | 13.48 | -9.87 | 0.56 | 183.8 | 61.5 | 62.8 |
-| ff, 1.08 V, 85 C, wcs | 14.76 | -8.68 | -0.31 | 185.4 | 51.3 | 48.3 |
-| ss, 1.08 V, 85 C, bcs | 14.77 | -9.63 | 0.55 | 185.1 | 6.2 | 20.6 |
-| tt, 1.08 V, 85 C | 14.71 | -9.15 | 0.10 | 185.2 | 62.1 | 54.2 |
-
-Note that at ss, 1.08 V, 85 C with bcs passives the bias blocks keep only 6.2 mV over Vdsat (IC output) against the 50 mV that the headroom row asks. Every device is still saturated and the gain and match hold there. This case is listed as not met.
+The block benches were also run at the crossings of the specification's ranges, on the extracted core, with `signoff sim benches/blocks/blocks.toml BENCH --corner CORNER`. These runs are not part of CI, and their table is in the design review, section Crossings, with the cases that are not met.
 
 ## Noise against a plain CG stage
 
@@ -91,41 +120,41 @@ A plain CG stage (design/cg_plain.sp) at the same supply current shows what the 
 
 | corner | LNA NF (dB) | plain CG NF (dB) | CG device's share of F - 1 at 1 GHz, LNA | same, plain CG | plain CG stage current (mA) | LNA I1 + I2 (mA) | plain CG S11 (dB) | plain CG gain at 1 GHz (dB) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3.41 | 3.95 | 0.014 | 0.51 | 8.01 | 8.0 | -12.5 | 10.9 |
-| slow | 2.98 | 3.77 | 0.031 | 0.56 | 4.90 | 4.8 | -12.8 | 10.5 |
+| tt | 3.41 | 3.95 | 0.015 | 0.51 | 8.01 | 8.0 | -12.5 | 10.9 |
+| slow | 3.00 | 3.77 | 0.033 | 0.56 | 4.90 | 4.8 | -12.8 | 10.5 |
 | fast | 3.86 | 4.16 | 0.006 | 0.46 | 12.10 | 12.2 | -11.4 | 10.8 |
-| fast_low | 3.88 | 4.27 | 0.012 | 0.51 | 10.81 | 11.0 | -11.8 | 10.7 |
+| fast_low | 3.88 | 4.27 | 0.013 | 0.51 | 10.81 | 11.0 | -11.8 | 10.7 |
 
-The cancelling removes nearly all of the CG device's noise (its share of F - 1 falls from about 0.5 to 0.01), and the LNA's NF is 0.3 to 0.8 dB under the plain stage's at equal current. The gain in this table is at the plain stage's single output, and the LNA's is differential (15.6 dB at 1 GHz at tt). The LNA's I1 + I2 is taken from the drops across R1 and R2 in the same run. The plain stage's figures come from its schematic.
+The cancelling removes nearly all of the CG device's noise (its share of F - 1 falls from about 0.5 to 0.01), and the LNA's NF is 0.3 to 0.8 dB under the plain stage's at equal current. The gain in this table is at the plain stage's single output, and the LNA's is differential (16.0 dB at 1 GHz at tt). The LNA's I1 + I2 is taken from the drops across R1 and R2 in an ac run of the same tree (`signoff sim signoff/lna.toml ac --samples 0`). The plain stage's figures come from its schematic.
 
 ## Linearity
 
-The two-tone bench (`make iip3`, the iip3 bench at tt) drives two equal tones at 1.00 and 1.02 GHz from the 50 ohm source at -35, -30 and -25 dBm of available power per tone, and reads the fundamentals and the products at 0.98 and 1.04 GHz at the differential output over a 50 ns window. The larger product and the weaker fundamental are used.
+The two-tone bench (`make iip3`, the iip3 bench at tt) drives two equal tones at 1.00 and 1.02 GHz from the 50 ohm source at -35, -30 and -25 dBm of available power per tone, and reads the fundamentals and the products at 0.98 and 1.04 GHz at the differential output over a 50 ns window. The larger product and the weaker fundamental are used. The figures are from the same sign-off run, in high gain.
 
 | figure | value at tt |
 |---|---|
-| IIP3, from the lowest level (dBm, available power per tone) | 11.9 |
-| IM3 slope over the three levels (dB/dB) | 3.24 (3.11 and 3.37 between neighbouring levels) |
+| IIP3, from the lowest level (dBm, available power per tone) | 10.0 |
+| IM3 slope over the three levels (dB/dB) | 3.20 (3.10 and 3.31 between neighbouring levels) |
 | fundamental slope (dB/dB) | 0.999 |
-| IM3 at -35 dBm per tone (dBc) | -94.5 and -93.8 |
-| gain at the lowest level (dB) | 15.59 |
+| IM3 at -35 dBm per tone (dBc) | -90.3 and -90.0 |
+| gain at the lowest level (dB) | 15.98 |
 
-The specification's stretch aim is at least -8 dBm, which is met. Above -25 dBm per tone the IM3 slope grows past 3.5 (3.85 between -25 and -20 dBm in a run made while the bench was set up), so the levels stay under that. The bench runs from the operating point, and the bias is checked at the end of the last run. A 10 ps and a 5 ps time step gave IIP3 within 0.06 dB of the bench's 20 ps step in runs made while the bench was set up.
+The specification's stretch aim is at least -8 dBm, which is met. The bench runs from the operating point, and the bias is checked at the end of the last run. The low-gain mode's linearity is given by its compression point above.
 
 ## Power, start-up and VCM
 
 | figure | tt | slow | fast | fast_low |
 |---|---|---|---|---|
-| supply power (mW) | 11.26 | | | |
-| start-up after a 1 us ramp (us) | 2.97 | 3.67 | 2.43 | 2.56 |
-| VCM (V) | 0.301 | 0.223 | 0.379 | 0.348 |
-| VCM's 1 GHz residue (mV) | 0.012 | 0.020 | 0.029 | 0.025 |
+| supply power (mW) | 11.15 | | | |
+| start-up after a 1 us ramp (us) | 2.57 | 3.13 | 2.15 | 2.17 |
+| VCM (V) | 0.293 | 0.241 | 0.339 | 0.278 |
+| VCM's 1 GHz residue (mV) | 0.013 | 0.018 | 0.054 | 0.021 |
 
-The start-up time is measured from the start of the ramp until the bias core current, I1, I2 and VCM stay within 1 % of their operating-point values. A self-biased core that never starts counts as the whole run and fails. VCM moves from 0.22 V at slow to 0.38 V at fast. Of the 9.4 mA supply current at tt, I1 and I2 take 8.0 mA and the bias, replica and common-mode blocks the rest.
+The start-up time is measured from the start of the ramp until the bias core current, I1, I2 and VCM stay within 1 % of their operating-point values. A self-biased core that never starts counts as the whole run and fails. VCM comes from an rppd divider whose lower leg holds a diode copy of the follower, so it moves from 0.24 V at slow to 0.34 V at fast. Of the 9.3 mA supply current at tt, I1 and I2 take 8.0 mA and the bias, replica and common-mode blocks the rest.
 
 ## Real-number model
 
-model/lna.sv is a real-number SystemVerilog model with the ports of the LNA (VDD, VSS, RFIN, OUTP, OUTN and VCM as reals). The differential gain over the pin voltage is the sum of the two paths:
+model/lna.sv is a real-number SystemVerilog model of the LNA in high gain, with its analog ports (VDD, VSS, RFIN, OUTP, OUTN and VCM as reals). It has no PD or GL input yet. The differential gain over the pin voltage is the sum of the two paths:
 
     A(s) = A_p(s) - A_n(s)
     A_p(s) = g_cg / Y_p(s)
@@ -147,46 +176,46 @@ The parameter sets in model/params are generated by the model bench (`make model
 
 | parameter | unit | tt | slow | fast | fast_low |
 |---|---|---|---|---|---|
-| g_cg | mS | 22.70 | 16.69 | 29.70 | 27.33 |
-| 1/g_load_p | ohm | 155.5 | 194.5 | 117.6 | 125.5 |
-| c_load_p | fF | 268 | 279 | 259 | 257 |
-| c_branch_p | fF | 464 | 507 | 420 | 422 |
-| r_branch_p | ohm | 1225 | 1350 | 1126 | 1174 |
-| g_cs | mS | 51.45 | 40.79 | 61.81 | 57.31 |
-| 1/g_load_n | ohm | 69.8 | 77.5 | 62.5 | 61.7 |
-| c_load_n | fF | 508 | 507 | 509 | 526 |
-| c_branch_n | fF | 1559 | 1670 | 1471 | 1474 |
-| r_branch_n | ohm | 369 | 405 | 337 | 340 |
-| f_cs | GHz | 15.7 | 11.8 | 19.7 | 18.7 |
-| f_hp | MHz | 3.82 | 3.23 | 4.58 | 4.57 |
-| g_in | mS | 17.75 | 14.74 | 19.61 | 19.29 |
-| c_in | fF | 921 | 834 | 1025 | 996 |
-| noise_factor |  | 2.195 | 1.987 | 2.432 | 2.446 |
+| g_cg | mS | 22.96 | 16.81 | 30.24 | 27.71 |
+| 1/g_load_p | ohm | 163.2 | 206.9 | 113.0 | 125.2 |
+| c_load_p | fF | 291 | 295 | 290 | 292 |
+| c_branch_p | fF | 457 | 502 | 412 | 411 |
+| r_branch_p | ohm | 1202 | 1331 | 1096 | 1113 |
+| g_cs | mS | 51.10 | 40.54 | 61.32 | 56.79 |
+| 1/g_load_n | ohm | 74.8 | 83.2 | 66.7 | 65.6 |
+| c_load_n | fF | 547 | 546 | 548 | 570 |
+| c_branch_n | fF | 1571 | 1678 | 1488 | 1483 |
+| r_branch_n | ohm | 366 | 403 | 333 | 334 |
+| f_cs | GHz | 15.7 | 11.8 | 19.8 | 18.8 |
+| f_hp | MHz | 4.08 | 3.18 | 5.21 | 4.99 |
+| g_in | mS | 17.72 | 14.73 | 18.43 | 18.63 |
+| c_in | fF | 932 | 841 | 1060 | 1009 |
+| noise_factor |  | 2.195 | 1.994 | 2.433 | 2.444 |
 | f_noise | GHz | 2.5 | 2.5 | 2.5 | 2.5 |
-| v_outp | V | 0.853 | 0.860 | 0.828 | 0.649 |
-| v_outn | V | 0.800 | 0.814 | 0.765 | 0.576 |
-| v_vcm | V | 0.309 | 0.242 | 0.382 | 0.351 |
+| v_outp | V | 0.826 | 0.843 | 0.791 | 0.615 |
+| v_outn | V | 0.770 | 0.794 | 0.725 | 0.540 |
+| v_vcm | V | 0.297 | 0.249 | 0.340 | 0.279 |
 
-The model bench runs the model in Icarus with a tone at 0.3, 1 and 2.5 GHz and compares its gain with the whole LNA's transistor gain from its own ac run. It stops if the model's tone gain and its own equations differ by more than 0.05 dB. The model's band edges are the 3 dB points of its pin gain around its peak, searched from 100 kHz to 10 THz. An edge outside that range is reported as missing, not as the range's end. Every figure below is from the model bench of the same sign-off run (commit a4ca39e).
+The model bench runs the model in Icarus with a tone at 0.3, 1 and 2.5 GHz and compares its gain with the whole LNA's transistor gain from its own ac run. It stops if the model's tone gain and its own equations differ by more than 0.05 dB. The model's band edges are the 3 dB points of its pin gain around its peak, searched from 100 kHz to 10 THz. An edge outside that range is reported as missing, not as the range's end. Every figure below is from the model bench of the same sign-off run (commit 4172002).
 
 | figure | tt | slow | fast | fast_low |
 |---|---|---|---|---|
-| model gain at 1 GHz (dB) | 15.598 | 14.492 | 16.056 | 15.588 |
-| transistor gain at 1 GHz (dB) | 15.599 | 14.492 | 16.058 | 15.591 |
-| model less transistors at 1 GHz (dB, limit 0.5) | -0.001 | 0.000 | -0.002 | -0.003 |
-| model less transistors at 0.3 GHz (dB) | 0.002 | 0.012 | -0.009 | -0.008 |
-| model less transistors at 2.5 GHz (dB) | -0.017 | -0.032 | -0.009 | -0.008 |
-| CG path gain at 1 GHz (dB) | 9.69 | 8.67 | 9.91 | 9.71 |
-| CS path gain at 1 GHz (dB) | 9.46 | 8.27 | 10.17 | 9.43 |
-| peak gain (dB) | 16.99 | 16.07 | 17.27 | 16.80 |
-| lower 3 dB edge (MHz) | 2.67 | 2.20 | 3.32 | 3.21 |
-| upper 3 dB edge (GHz) | 3.24 | 2.60 | 4.08 | 3.94 |
-| NF (dB) | 3.41 | 2.98 | 3.86 | 3.88 |
+| model gain at 1 GHz (dB) | 15.979 | 14.895 | 16.141 | 15.745 |
+| transistor gain at 1 GHz (dB) | 15.986 | 14.901 | 16.149 | 15.757 |
+| model less transistors at 1 GHz (dB, limit 0.5) | -0.007 | -0.006 | -0.009 | -0.012 |
+| model less transistors at 0.3 GHz (dB) | -0.001 | 0.006 | -0.010 | -0.008 |
+| model less transistors at 2.5 GHz (dB) | -0.001 | -0.011 | 0.002 | 0.009 |
+| CG path gain at 1 GHz (dB) | 10.08 | 9.09 | 9.71 | 9.73 |
+| CS path gain at 1 GHz (dB) | 9.83 | 8.65 | 10.52 | 9.72 |
+| peak gain (dB) | 17.51 | 16.65 | 17.44 | 17.07 |
+| lower 3 dB edge (MHz) | 2.85 | 2.17 | 3.90 | 3.57 |
+| upper 3 dB edge (GHz) | 2.79 | 2.24 | 3.63 | 3.42 |
+| NF (dB) | 3.41 | 3.00 | 3.86 | 3.88 |
 
-The peak gain lies below the band, where the mixer input draws little current, so the upper edge at slow (2.60 GHz) lies just above the band. The lower edge is set by CC with RB2 in the CS path. Below it the CS path drops out and the CG path alone is left.
+The peak gain lies below the band, where the mixer input draws little current, so the upper edge, taken 3 dB under that peak, lies at 2.24 GHz at slow, inside the band, while the least in-band gain there is 13.34 dB. The lower edge is set by CC with RB2 in the CS path. Below it the CS path drops out and the CG path alone is left.
 
 ## Layout
 
 ![lna_core layout](lna_core_layout.png)
 
-The CG-CS core (lna_core) is drawn by `layout/lna_core.tcl` with the kit's Magic device generators and is 134.8 x 127.1 um. The picture is made by `layout/plot_layout.py` from build/layout/lna_core.gds. `signoff run signoff/lna_core.toml` finds zero DRC errors and an LVS match, extracts its capacitance, and simulates the gain on the extracted core at the four corners. The bias generator, the replica bias and the common-mode network are not drawn yet, so they are simulated from their schematics.
+The CG-CS core (lna_core) is drawn by `layout/lna_core.tcl` with the kit's Magic device generators and is 148.6 x 165.6 um, with the gain step's switches and capacitors. The picture is made by `layout/plot_layout.py` from build/layout/lna_core.gds. `signoff run signoff/lna_core.toml` finds zero DRC errors and an LVS match, extracts its capacitance, and simulates the gain on the extracted core at the four corners. The bias generator, the replica bias and the common-mode network are not drawn yet, so they are simulated from their schematics.
