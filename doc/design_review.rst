@@ -30,8 +30,9 @@ Benches are named as in ``signoff/lna.toml``; a row named there is judged by
      - The cascode node and the Cgd feed-forward of the CS stage lag OUTN by
        7 to 15 degrees at 2.5 GHz, against 3 to 7 degrees of lead on OUTP.
      - serious
-     - A cap_cmim phase trim at OUTP in ``lna_core``, 111 fF since it was
-       set on the extracted core.
+     - A cap_cmim phase trim at OUTP in ``lna_core``, set on the extracted
+       core (111 fF in release 1, 84 fF since D1), and 350 fF more in low
+       gain.
      - ``ac`` row balance_phase at every corner.
    * - R3
      - M1's output resistance sets Rin to 64 to 81 ohm and moves the
@@ -55,8 +56,10 @@ Benches are named as in ``signoff/lna.toml``; a row named there is judged by
      - Ripple current through ro1 is cancelled only against a real 50 ohm
        source, so a 100 pF DC block left 22.5 to 27 dB of rejection.
      - serious
-     - The bench's DC block is 1 nF. The CG gate is decoupled to VSS with
-       4 pF behind 20 kohm, because CG gate ripple is only partly cancelled.
+     - The bench's DC block is 1 nF. The CG gate is decoupled to VSS
+       behind 20 kohm, because CG gate ripple is only partly cancelled (4 pF
+       in release 1, 5 pF through the high-gain switch since the gain
+       step).
      - ``psrr`` row psrr at tt over the 10-sample mismatch run.
    * - R6
      - At ff, 85 C and 1.08 V the CG stack leaves M1 in triode.
@@ -210,9 +213,10 @@ extracted core unless the row says otherwise.
      - serious
      - The balance was centred on the extracted core: imbalance -0.22 to
        0.28 dB and phase 182.7 to 186.7 deg over the corners, with a
-       111 fF trim and a 5 % longer load unit. Gain at slow is 13.21 dB
-       and S11 -8.96 dB there, which are now the tightest rows. The phase
-       at fast misses the design aim of 180 +- 5 deg by 1.7 deg.
+       111 fF trim and a 5 % longer load unit. Gain at slow was 13.21 dB
+       and S11 -8.96 dB there in release 1, the tightest rows then (see D1
+       for the gain since). The phase at fast missed the design aim of
+       180 +- 5 deg by 1.7 deg.
      - Every row on the extracted core at every corner.
    * - C5
      - VCM spread from 0.23 to 0.35 V while the notes gave a stale block
@@ -389,85 +393,368 @@ kept here.
        and 1.00 V too, where the IC output is in triode and the figure is
        -3.4 mV, so a device in triode reads negative.
 
+Review of release 1 and of the gain-step plan
+---------------------------------------------
+
+Release 1 was read again against the specification with runs of
+``signoff run`` and ``signoff sim`` on a clean clone (cases D1 to D5), and
+the plan for the gain step, the power-down input and the control block was
+reviewed by hand (cases P1 to P5). The figures in the last column come from
+``signoff run signoff/lna.toml`` at commit 4172002 on the extracted core
+unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The least in-band gain at slow was 13.21 dB after a 2.7 dB tilt, and
+       a 30-sample mismatch run at slow put three samples under 13 dB.
+     - serious
+     - The load units are 8 % longer (4 x 3.55 um) and the phase trim is
+       84 fF instead of 111 fF, both set on the extracted core with the
+       gain step's switches in place. The gain at slow is 13.34 dB, and the
+       30 samples spread from 13.13 to 13.72 dB. The longer loads cost M1's
+       headroom at fast (7.7 mV) and the trim the phase there (186.8 deg).
+       Load units 10 % longer were tried and left the balance at fast at
+       -0.98 dB (doc/failures.md).
+     - Row gain_mismatch_slow (30 samples at slow); rows gain, balance_phase
+       and core_headroom.
+   * - D2
+     - With 150 fF of pad and ESD capacitance at RFIN, S11 missed -8 dB at
+       slow and at fast.
+     - minor
+     - Not mended. The gain step adds 15 fF of wiring at RFIN, and CCA and
+       CCB together keep CC's 3 pF. S11 with the allowance is -8.17, -7.63,
+       -7.69 and -8.02 dB (tt, slow, fast, fast_low). Lowering C_in further
+       needs a smaller M2 at a higher density, which costs the headroom
+       that the stacks have at fast.
+     - Stretch row s11_pad, bench ac_pad, every corner.
+   * - D3
+     - The two-tone figure came from levels where IM3 sits on a
+       third-order sweet spot, and at slow the slope check stopped the
+       bench.
+     - minor
+     - Not built yet. The bench still runs at tt, where the slope is 3.20
+       (3.10 and 3.31 between levels) and IIP3 +10.0 dBm.
+     - Stretch row iip3 at tt; listed in ``signoff/pending`` as
+       iip3_corners.
+   * - D4
+     - The common-mode network set its tap with IF through one rppd and a
+       diode, while the specification asks for an rppd divider buffered by
+       a source follower.
+     - minor
+     - The tap is now an rppd divider from VDD with a diode copy of the
+       follower in its lower leg, buffered by the existing follower. It
+       carries 20 to 40 uA, saves the 100 uA IF output, and holds VCM
+       between 0.24 V (slow) and 0.34 V (fast), against 0.22 to 0.38 V
+       before. VCM follows VDD at about 0.25 V/V. In power-down the divider
+       is cut and the follower's gate goes to VSS.
+     - VCM in the function bench at every corner; the cm block bench and
+       the headroom row (XMD and XMF) at the crossings below.
+   * - D5
+     - The block configuration held ss and ff crossings only, while the
+       bias blocks must keep their headroom at 1.08 V and -40 C at every
+       process corner.
+     - serious
+     - sf and fs at 1.08 V, -40 and 85 C, with wcs and bcs passives, were
+       added to ``benches/blocks/blocks.toml`` and run (section Crossings).
+       The tail copy's miss at sf, 85 C, bcs was mended by a shorter VBCG
+       feed. The M2 copies at fs and -40 C (45.7 and 49.1 mV) and the IC
+       output at sf, 85 C, bcs (23.9 mV) are not mended.
+     - Recorded runs below; the misses stand in ``signoff/pending``.
+   * - P1
+     - A capacitive divider at the CS gate would add about 0.55 pF at RFIN
+       and put S11 in low gain near -6 dB.
+     - serious
+     - No capacitor sits behind CC. Part B of M2 has its own coupling
+       capacitor, and in low gain its gate feed goes to VSS, so C_in falls.
+       The CG step comes from switching out M1's gate decoupling, which
+       leaves the gate to follow the source through Cgs. A 4 pF capacitor
+       with an 8 um switch brings the input back to the match.
+     - Row s11_low at every corner (-9.64 to -9.97 dB).
+   * - P2
+     - A higher Vov in M1 would lower RFIN by 0.12 to 0.16 V and recharge
+       the off-chip DC block through about 145 ohm.
+     - serious
+     - M1's bias does not change between the modes. Its gate decoupling is
+       switched instead, so no finger changes its density. OUTP rises in
+       low gain, and M1's drain-induced barrier lowering lifts RFIN by up
+       to 26 mV, so the replica steps VBCG down by a tail-copy current in
+       low gain. RFIN moves by -2.5 to +6.2 mV between the modes at the
+       four corners (operating points of the schematic).
+     - Rows step_settle (at most 138 ns) and core_headroom_low at every
+       corner.
+   * - P3
+     - A PMOS load shunt sized for 10 % of its resistor adds about 60 fF at
+       OUTP and leaves about 12.5 dB of gain at slow.
+     - serious
+     - The shunts are sized for the step, not for a fixed fraction: 16 um
+       at OUTP and four 16 um units at OUTN, about 140 ohm and 35 ohm at
+       tt. The gain at slow was re-centred with the switches in place (D1).
+       The wiring that the step added is 15 fF at RFIN, 5 fF at OUTP and
+       6 fF at OUTN.
+     - Rows gain and gain_mismatch_slow at slow.
+   * - P4
+     - The start-up's always-on pull-up draws 1.3 to 2.1 uA in power-down,
+       and a high sense node joins pgate to ngate.
+     - serious
+     - PD turns the pull-up off and pulls the sense node low. Each block
+       takes PD through its own inverter pair, and the replica also pulls
+       its diode nodes and VBCG low and opens VBCG's feed. The off current
+       is 0.069 uA at tt and 2.87 uA at fast, and its largest part at fast
+       is the follower XMF (1.4 uA) in ``benches/blocks/powerdown.sp``.
+     - Rows off_current (tt) and off_current_fast.
+   * - P5
+     - If gl stays at its reset value until ready rises, the step settles
+       while ready is high.
+     - serious
+     - Answered by the control block, which is not built yet.
+     - Listed in ``signoff/pending`` as lna_ctrl and ready_margin.
+
 Crossings
 ---------
 
 Each block's shortest bench was run once at the crossings that the
-specification's ranges allow, on the extracted core, with
+specification's ranges allow, on the extracted core at commit 4172002, with
 ``signoff sim benches/blocks/blocks.toml BENCH --corner CORNER`` for BENCH in
-bias, replica, cm, rppd_noise, ac and headroom. The last two crossings were
-added by the review of the bias change.
+bias, replica, cm, rppd_noise, ac and headroom. The ac and headroom benches
+run both modes. The bias column is the headroom bench's least margin over
+the bias blocks in the whole LNA, and the replica column the replica block
+bench's least margin, with the replica fed by its own bias generator. The
+rppd noise check gave the ratio 1.000 at every crossing.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 10 10 10 10 10 10 9 9
+   :widths: 20 6 6 6 6 6 6 6 6 6 6 6 7 6
 
    * - Corner
      - gain dB
      - S11 dB
      - imbalance dB
      - phase deg
+     - step dB
+     - S11 low dB
+     - imbalance low dB
+     - phase low deg
      - bias mV
      - stacks mV
-     - VCM V (cm bench)
-     - rppd noise ratio
-   * - ss, 1.08 V, 85 C, wcs (slow_hot)
-     - 14.60
-     - -9.12
-     - -0.19
-     - 183.9
-     - 60.8
-     - 62.3
-     - 0.329
-     - 1.000
-   * - ff, 1.32 V, -40 C, bcs (fast_cold)
-     - 14.48
-     - -9.75
-     - 0.46
-     - 183.8
-     - 63.1
-     - 75.8
-     - 0.283
-     - 1.000
-   * - ss, 1.08 V, -40 C, bcs (slow_cold_bcs)
-     - 13.48
-     - -9.87
-     - 0.56
-     - 183.8
-     - 61.5
-     - 62.8
+     - stacks low mV
+     - replica block mV
+     - VCM V
+   * - sf, 1.08 V, -40 C, wcs (sf_cold_wcs)
+     - 13.54
+     - -8.90
+     - -0.26
+     - 181.8
+     - 13.10
+     - -10.08
+     - -0.06
+     - 186.2
+     - 57.3
+     - 60.2
+     - 91.8
+     - 57.3
+     - 0.255
+   * - sf, 1.08 V, -40 C, bcs (sf_cold_bcs)
+     - 13.84
+     - -9.86
+     - 0.44
+     - 181.8
+     - 12.17
+     - -10.00
+     - 0.39
+     - 185.5
+     - 61.0
+     - 61.6
+     - 95.5
+     - 61.0
      - 0.252
-     - 1.000
-   * - ff, 1.08 V, 85 C, wcs (fast_low_wcs)
-     - 14.76
-     - -8.68
-     - -0.31
+   * - sf, 1.08 V, 85 C, wcs (sf_hot_wcs)
+     - 14.79
+     - -9.03
+     - -0.38
+     - 183.0
+     - 11.88
+     - -10.03
+     - -0.45
+     - 185.2
+     - 67.0
+     - 57.4
+     - 90.2
+     - 67.0
+     - 0.271
+   * - sf, 1.08 V, 85 C, bcs (sf_hot_bcs)
+     - 14.94
+     - -9.60
+     - 0.32
+     - 183.2
+     - 10.85
+     - -9.88
+     - -0.07
+     - 184.8
+     - 23.9
+     - 30.1
+     - 30.0
+     - 50.9
+     - 0.266
+   * - fs, 1.08 V, -40 C, wcs (fs_cold_wcs)
+     - 13.39
+     - -8.73
+     - -0.13
+     - 182.7
+     - 12.05
+     - -9.89
+     - -0.43
+     - 186.0
+     - 45.7
+     - 51.6
+     - 83.4
+     - 45.7
+     - 0.264
+   * - fs, 1.08 V, -40 C, bcs (fs_cold_bcs)
+     - 13.68
+     - -9.66
+     - 0.54
+     - 182.6
+     - 11.16
+     - -9.75
+     - 0.04
+     - 185.4
+     - 49.1
+     - 52.4
+     - 86.4
+     - 49.1
+     - 0.261
+   * - fs, 1.08 V, 85 C, wcs (fs_hot_wcs)
+     - 14.62
+     - -8.74
+     - -0.38
+     - 184.2
+     - 10.70
+     - -9.81
+     - -0.95
      - 185.4
      - 51.3
-     - 48.3
-     - 0.336
-     - 1.000
-   * - ss, 1.08 V, 85 C, bcs (slow_hot_bcs)
-     - 14.77
-     - -9.63
-     - 0.55
-     - 185.1
-     - 6.2
-     - 20.6
-     - 0.343
-     - 1.000
-   * - tt, 1.08 V, 85 C (typical_hot_low)
-     - 14.71
-     - -9.15
-     - 0.10
+     - 45.7
+     - 96.1
+     - 51.3
+     - 0.279
+   * - fs, 1.08 V, 85 C, bcs (fs_hot_bcs)
+     - 14.76
+     - -9.32
+     - 0.22
+     - 184.3
+     - 9.69
+     - -9.64
+     - -0.58
      - 185.2
+     - 60.4
+     - 49.0
+     - 74.3
+     - 60.4
+     - 0.274
+   * - ss, 1.08 V, -40 C, bcs (slow_cold_bcs)
+     - 13.66
+     - -9.88
+     - 0.46
+     - 181.8
+     - 10.89
+     - -9.90
+     - -0.30
+     - 185.8
+     - 61.5
+     - 61.9
+     - 93.7
+     - 61.5
+     - 0.246
+   * - ss, 1.08 V, 85 C, wcs (slow_hot)
+     - 14.65
+     - -9.16
+     - -0.34
+     - 182.6
+     - 10.53
+     - -9.82
+     - -1.30
+     - 186.2
+     - 60.8
+     - 60.2
+     - 78.2
+     - 69.5
+     - 0.266
+   * - ss, 1.08 V, 85 C, bcs (slow_hot_bcs)
+     - 14.83
+     - -9.78
+     - 0.38
+     - 182.7
+     - 9.59
+     - -9.68
+     - -0.87
+     - 185.7
+     - 6.2
+     - 21.4
+     - 18.2
+     - 39.7
+     - 0.261
+   * - ff, 1.32 V, -40 C, bcs (fast_cold)
+     - 14.70
+     - -9.68
+     - 0.42
+     - 182.6
+     - 14.11
+     - -9.21
+     - 1.28
+     - 184.2
+     - 63.1
+     - 74.7
+     - 111.9
+     - 63.1
+     - 0.329
+   * - ff, 1.08 V, 85 C, wcs (fast_low_wcs)
+     - 14.76
+     - -8.52
+     - -0.57
+     - 185.0
+     - 12.14
+     - -10.04
+     - -0.04
+     - 184.7
+     - 51.3
+     - 32.0
+     - 98.8
+     - 51.3
+     - 0.284
+   * - tt, 1.08 V, 85 C (typical_hot_low)
+     - 14.77
+     - -9.16
+     - -0.07
+     - 183.7
+     - 10.74
+     - -9.85
+     - -0.54
+     - 185.1
      - 62.1
-     - 54.2
-     - 0.339
-     - 1.000
+     - 51.7
+     - 84.7
+     - 62.1
+     - 0.273
 
-Every row holds at the crossings but one: at slow_hot_bcs the bias blocks
-keep 6.2 mV (IC output) against 50 mV, and the tail MT 20.6 mV, with every
-device saturated. Three attempts are recorded in ``doc/failures.md`` and
-the case stands in ``signoff/pending``. The slow_hot case is kept as rows of
-the project's own at the slow corner with its temperature at 85 C.
+Every locked row holds at every crossing, in high gain. The misses are:
+
+- bias headroom under 50 mV at ss, 85 C, bcs (6.2 mV, the IC output), at
+  sf, 85 C, bcs (23.9 mV, the IC output) and at fs, -40 C (45.7 mV with wcs
+  and 49.1 mV with bcs passives, the M2 copies);
+- a low-gain step under 10 dB at fs, 85 C, bcs (9.69 dB) and at ss, 85 C,
+  bcs (9.59 dB);
+- a low-gain imbalance outside 1 dB at ss, 85 C, wcs (-1.30 dB) and at ff,
+  1.32 V, -40 C (+1.28 dB).
+
+The stacks keep a positive margin in both modes at every crossing. The
+misses stand in ``signoff/pending``, with their attempts in
+``doc/failures.md``. The ss, 1.08 V, 85 C crossing with wcs passives is kept
+as rows of the project's own at the slow corner with its temperature at 85 C.
