@@ -31,35 +31,12 @@ foreach device xbias.xmp1.nsg13_lv_pmos xbias.xmp2.nsg13_lv_pmos xbias.xmn1.nsg1
   echo "$device $&vds $&vdsat" >> headroom.dat
 end
 
-* list the signal stacks
-* The drawn core's devices are renumbered by extraction, so each stack
-* device's Vds comes from its nodes, and its Vdsat from the replica copy that
-* runs at its density. The inner nets carry their extracted names
-* (xcg_tails, xcs_casc), so the bench needs the drawn core.
-let last = length(v(VDD)) - 1
-let vdd_end = v(VDD)[last]
-let outp_end = v(OUTP)[last]
-let outn_end = v(OUTN)[last]
-let rfin_end = v(RFIN)[last]
-let tails_end = v(xdut.xcore.xcg_tails)[last]
-let casc_end = v(xdut.xcore.xcs_casc)[last]
-echo "device vds vdsat" > core_headroom.dat
-unlet vds vdsat
-let vds = outp_end - rfin_end
-let vdsat = abs(@n.xdut.xrep.xm1r.nsg13_lv_nmos[vdss])
-echo "m1 $&vds $&vdsat" >> core_headroom.dat
-unlet vds vdsat
-let vds = rfin_end - tails_end
-let vdsat = abs(@n.xdut.xrep.xmtr2.nsg13_lv_nmos[vdss])
-echo "mt $&vds $&vdsat" >> core_headroom.dat
-unlet vds vdsat
-let vds = casc_end
-let vdsat = abs(@n.xdut.xrep.xm2r0.nsg13_lv_nmos[vdss])
-echo "m2 $&vds $&vdsat" >> core_headroom.dat
-unlet vds vdsat
-let vds = outn_end - casc_end
-let vdsat = abs(@n.xdut.xrep.xmc2r0.nsg13_lv_nmos[vdss])
-echo "mc2 $&vds $&vdsat" >> core_headroom.dat
+* list the signal stacks, with the bleed sources in high gain
+set stack_file = core_headroom.dat
+.endc
+.include $ROOT/benches/stacks.sp
+
+.control
 unlet vds vdsat
 let vds = vdd_end - outn_end
 let vdsat = abs(@n.xdut.xrep.xmbr.nsg13_lv_pmos[vdss])
@@ -76,28 +53,7 @@ alter vdd dc = $logic_high
 * carry their current.
 alter vdd dc = 0
 tran 10n 8u
-let last = length(v(VDD)) - 1
-let outp_end = v(OUTP)[last]
-let outn_end = v(OUTN)[last]
-let rfin_end = v(RFIN)[last]
-let tails_end = v(xdut.xcore.xcg_tails)[last]
-let casc_end = v(xdut.xcore.xcs_casc)[last]
-echo "device vds vdsat" > core_headroom_low.dat
-unlet vds vdsat
-let vds = outp_end - rfin_end
-let vdsat = abs(@n.xdut.xrep.xm1r.nsg13_lv_nmos[vdss])
-echo "m1 $&vds $&vdsat" >> core_headroom_low.dat
-unlet vds vdsat
-let vds = rfin_end - tails_end
-let vdsat = abs(@n.xdut.xrep.xmtr2.nsg13_lv_nmos[vdss])
-echo "mt $&vds $&vdsat" >> core_headroom_low.dat
-unlet vds vdsat
-let vds = casc_end
-let vdsat = abs(@n.xdut.xrep.xm2r0.nsg13_lv_nmos[vdss])
-echo "m2 $&vds $&vdsat" >> core_headroom_low.dat
-unlet vds vdsat
-let vds = outn_end - casc_end
-let vdsat = abs(@n.xdut.xrep.xmc2r0.nsg13_lv_nmos[vdss])
-echo "mc2 $&vds $&vdsat" >> core_headroom_low.dat
+set stack_file = core_headroom_low.dat
 .endc
+.include $ROOT/benches/stacks.sp
 .end
