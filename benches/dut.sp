@@ -28,6 +28,7 @@ echo "core $&core 50e-6" >> bias.dat
 echo "i1 $&i1 1.5e-3" >> bias.dat
 echo "i2 $&i2 6.4e-3" >> bias.dat
 
-* keep the logic high level for benches that switch GL
+* keep the logic high level and RFIN's level for benches that switch GL
 set logic_high = "$&v(VDD)"
+set rfin_high = "$&v(RFIN)"
 .endc

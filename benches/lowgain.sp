@@ -12,4 +12,9 @@ let supply_low = -i(vdd)
 echo "name measured design" > bias_low.dat
 echo "core $&core_low 50e-6" >> bias_low.dat
 echo "supply $&supply_low 7.4e-3" >> bias_low.dat
+
+* keep RFIN's move between the modes, which the off-chip DC block follows
+let rfin_shift_mv = 1000*(v(RFIN) - $rfin_high)
+echo "name value" > lowgain.dat
+echo "rfin_shift_mv $&rfin_shift_mv" >> lowgain.dat
 .endc

@@ -486,10 +486,10 @@ unless the row names another run.
        switched instead, so no finger changes its density. OUTP rises in
        low gain, and M1's drain-induced barrier lowering lifts RFIN by up
        to 26 mV, so the replica steps VBCG down by a tail-copy current in
-       low gain. RFIN moves by -2.5 to +6.2 mV between the modes at the
-       four corners (operating points of the schematic).
-     - Rows step_settle (at most 138 ns) and core_headroom_low at every
-       corner.
+       low gain. RFIN moves by -2.2 to +7.7 mV between the modes at the
+       four corners.
+     - Rows rfin_shift (within 10 mV), step_settle (at most 138 ns) and
+       core_headroom_low at every corner.
    * - P3
      - A PMOS load shunt sized for 10 % of its resistor adds about 60 fF at
        OUTP and leaves about 12.5 dB of gain at slow.

@@ -389,13 +389,21 @@ section "ac post script" {
     write_table [file join $directory ac.dat] $ac_header [ac_rows]
     write_table [file join $directory ac_low.dat] $ac_header [ac_low_rows]
     write_file [file join $directory bias_low.dat] $low_bias
+    write_file [file join $directory lowgain.dat] "name value\nrfin_shift_mv -3.25\n"
     post_figures ac_low ac $directory {--low ac_low.dat} [dict create gain_db 9.542425 gain_low_db 3.521825 \
         gain_low_db_1g 6.020600 gain_step_db 6.020600 s11_low_db -9.542425 imbalance_low_db -6.020600 \
-        phase_low_deg 170 imbalance_low_db_1g 0]
+        phase_low_deg 170 imbalance_low_db_1g 0 rfin_shift_mv -3.25]
+    file delete [file join $directory lowgain.dat]
+    post_fails ac_low_no_shift ac $directory {--low ac_low.dat} "*missing file*lowgain.dat*"
+    write_file [file join $directory lowgain.dat] "name value\nsupply_mv 2\n"
+    post_fails ac_low_shift_row ac $directory {--low ac_low.dat} "*no row rfin_shift_mv*"
+    write_file [file join $directory lowgain.dat] "name value\nrfin_shift_mv 2.x\n"
+    post_fails ac_low_shift_garbled ac $directory {--low ac_low.dat} "*not a number*"
     set directory [case ac_low_swapped]
     write_table [file join $directory ac.dat] $ac_header [ac_rows]
     write_table [file join $directory ac_low.dat] $ac_header [ac_low_rows 1]
     write_file [file join $directory bias_low.dat] $low_bias
+    write_file [file join $directory lowgain.dat] "name value\nrfin_shift_mv 1.5\n"
     post_figures ac_low_swapped ac $directory {--low ac_low.dat} [dict create imbalance_low_db 6.020600 phase_low_deg 190]
     file delete [file join $directory ac_low.dat]
     post_fails ac_low_missing ac $directory {--low ac_low.dat} "*missing file*ac_low.dat*"

@@ -87,5 +87,14 @@ measure::run {
         measure::figure imbalance_low_db $imbalance
         measure::figure phase_low_deg $phase
         measure::figure imbalance_low_db_1g [lindex [balance $low 1e9] 0]
+
+        # Read RFIN's move between the operating points of the two modes
+        set moves [measure::read_table [measure::input lowgain.dat]]
+        set names [measure::text_column $moves name]
+        set index [lsearch -exact $names rfin_shift_mv]
+        if {$index < 0} {
+            measure::fail "lowgain.dat has no row rfin_shift_mv"
+        }
+        measure::figure rfin_shift_mv [lindex [measure::column $moves value] $index]
     }
 }

@@ -63,7 +63,7 @@ The constant-gm bias holds gm R constant, but its current runs from 0.61 (slow) 
 
 ## The gain step
 
-M1 clips once its signal current reaches its bias current, whatever the loads do, so the step must cut what the input devices see. In low gain the switch under the CG gate's 5 pF decoupling opens. The gate then follows the source through Cgs, and M1's transconductance falls by about 9 dB with no change of its DC bias. Part B of M2 (32 of its 100 fingers) has its own coupling capacitor and gate feed, and in low gain its feed goes from VBCS to VSS, so part A carries its share of I2 at the same density and the replica needs no change. PMOS shunts across R1 and R2 take the rest of the step, a 350 fF trim joins OUTP to hold the phase, and a 4 pF capacitor with an 8 um switch brings the input back to the match. In low gain OUTP rises, and M1's drain-induced barrier lowering would lift RFIN by up to 26 mV, so the replica steps VBCG down in proportion to the bias current. RFIN moves by -2.5 to +6.2 mV between the modes over the four corners (operating points of the schematic). Every switch sits on the VSS or VDD side of its element, and the wiring that the step added to the extracted layout is 15 fF at RFIN, 5 fF at OUTP and 6 fF at OUTN, beside the switches' own junctions (the 8 um input shunt switch behind its capacitor at RFIN, 16 and 8 um at OUTP, 64 um at OUTN). The alternatives that were tried are in doc/failures.md.
+M1 clips once its signal current reaches its bias current, whatever the loads do, so the step must cut what the input devices see. In low gain the switch under the CG gate's 5 pF decoupling opens. The gate then follows the source through Cgs, and M1's transconductance falls by about 9 dB with no change of its DC bias. Part B of M2 (32 of its 100 fingers) has its own coupling capacitor and gate feed, and in low gain its feed goes from VBCS to VSS, so part A carries its share of I2 at the same density and the replica needs no change. PMOS shunts across R1 and R2 take the rest of the step, a 350 fF trim joins OUTP to hold the phase, and a 4 pF capacitor with an 8 um switch brings the input back to the match. In low gain OUTP rises, and M1's drain-induced barrier lowering would lift RFIN by up to 26 mV, so the replica steps VBCG down in proportion to the bias current. RFIN moves by -2.2 to +7.7 mV between the modes over the four corners (row rfin_shift, extracted core). Every switch sits on the VSS or VDD side of its element, and the wiring that the step added to the extracted layout is 15 fF at RFIN, 5 fF at OUTP and 6 fF at OUTN, beside the switches' own junctions (the 8 um input shunt switch behind its capacitor at RFIN, 16 and 8 um at OUTP, 64 um at OUTN). The alternatives that were tried are in doc/failures.md.
 
 In power-down the beta multiplier's gates go to their off rails, the start-up's pull-up is switched off and its sense node pulled low, the replica's diode nodes and VBCG go to VSS with VBCG's feed opened, VBP goes to VDD, and the common-mode divider is cut with the follower's gate at VSS. PD falling lets the start-up bring the bias back.
 
@@ -101,13 +101,14 @@ Every figure below comes from one run, `signoff run signoff/lna.toml` at commit 
 | balance_gain_low (dB at 2.5 GHz) | within 1 | -0.06 | -0.82 | 0.74 | 0.30 | ac |
 | balance_phase_low (deg at 2.5 GHz) | 180 +- 8 | 183.8 | 186.6 | 183.3 | 184.4 | ac |
 | nf_low (dB, greatest over the band) | at most 12 | 8.96 | 8.38 | 9.37 | 8.80 | noise |
+| rfin_shift (mV, RFIN's DC level, low less high gain) | within 10 | 0.27 | -2.21 | 7.72 | 3.54 | ac |
 | core_headroom_low (mV, M1 MT M2 MC2) | at least 0 | 108.4 | 89.9 | 134.5 | 87.3 | headroom |
 | wake (us, PD falling to gain within 1 dB) | at most 5 | 0.80 | 1.20 | 0.60 | 0.60 | modes |
 | step_settle (ns, GL edge to gain within 0.5 dB, worse edge) | at most 200 | 70 | 138 | 44 | 46 | modes |
 | GL rising, GL falling (ns) | | 8, 70 | 6, 138 | 8, 44 | 8, 46 | modes |
 | off_current (uA, PD high) | at most 1 at tt, 10 at fast | 0.069 | 0.0006 | 2.87 | 2.58 | modes |
 
-The rows held at typical alone, from the same run: power 11.15 mW (at most 16 mW), function_tt 15.92 dB, nf_typical 3.41 dB (stretch, at most 3.5 dB), iip3 +10.0 dBm (stretch, at least -8 dBm), psrr 30.5 dB as the worst of the 10 fixed-seed mismatch samples (30.5 to 34.0 dB, at least 25 dB), p1db_low +5.5 dBm (at least -4 dBm) and p1db_high -9.8 dBm (stretch, a record). The compression points are input power available from the 50 ohm port where the gain over the pin has fallen 1 dB at 1 GHz. The wake is seen in 10 ns tone bursts every 200 ns, so it reads in steps of 0.2 us. The ss, 1.08 V, 85 C crossing is held as the project's rows headroom_slow_hot and core_headroom_slow_hot.
+The rfin_shift row was added after that run, and its figures come from `signoff sim signoff/lna.toml ac --corner CORNER --samples 0` on the same design. The rows held at typical alone, from the same run: power 11.15 mW (at most 16 mW), function_tt 15.92 dB, nf_typical 3.41 dB (stretch, at most 3.5 dB), iip3 +10.0 dBm (stretch, at least -8 dBm), psrr 30.5 dB as the worst of the 10 fixed-seed mismatch samples (30.5 to 34.0 dB, at least 25 dB), p1db_low +5.5 dBm (at least -4 dBm) and p1db_high -9.8 dBm (stretch, a record). The compression points are input power available from the 50 ohm port where the gain over the pin has fallen 1 dB at 1 GHz. The wake is seen in 10 ns tone bursts every 200 ns, so it reads in steps of 0.2 us. The ss, 1.08 V, 85 C crossing is held as the project's rows headroom_slow_hot and core_headroom_slow_hot.
 
 The gain is held at every sample of a 30-sample fixed-seed mismatch run at slow in the project's row gain_mismatch_slow: the least in-band gain spreads from 13.13 to 13.72 dB (sigma 0.16 dB). The balance is held at every sample of a 10-sample fixed-seed mismatch run at tt and at slow, in the project's rows balance_gain_mismatch and balance_phase_mismatch.
 

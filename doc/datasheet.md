@@ -23,7 +23,7 @@ The DC levels of OUTP, OUTN and VCM in high gain are the model bench's operating
 | high gain | 0 | 0 | 9.3 mA |
 | low gain | 0 | 1 | 7.4 mA |
 
-After PD falls, the gain is within 1 dB of its final value in 1.2 us at the slowest corner. After a GL edge it is within 0.5 dB in 138 ns at the slowest corner. A change of mode moves RFIN's DC level by less than 7 mV, so the off-chip DC block is not recharged.
+After PD falls, the gain is within 1 dB of its final value in 1.2 us at the slowest corner. After a GL edge it is within 0.5 dB in 138 ns at the slowest corner. A change of mode moves RFIN's DC level by at most 7.7 mV (at fast, from ac runs of the same design), so the off-chip DC block takes only a small charge.
 
 ## Operating conditions
 
