@@ -35,7 +35,7 @@ xctf VBTF VSS cap_cmim w=36.5u l=36.5u
 * CG gate decoupling, switched
 * 5 pF through a 48 um switch holds the gate at AC ground in high gain. In
 * low gain the switch opens, the gate follows the source through Cgs, and
-* M1's transconductance falls by about 9 dB with no change of its DC bias.
+* M1's transconductance falls by 7 to 9 dB with no change of its DC bias.
 * The off switch's drain is then the gate's main load, so the switch is no
 * wider than the high-gain loss at 2.5 GHz needs (about 13 ohm on at tt).
 xcg VBCG CGSW cap_cmim w=57.74u l=57.74u

@@ -63,7 +63,7 @@ The constant-gm bias holds gm R constant, but its current runs from 0.61 (slow) 
 
 ## The gain step
 
-M1 clips once its signal current reaches its bias current, whatever the loads do, so the step must cut what the input devices see. In low gain the switch under the CG gate's 5 pF decoupling opens. The gate then follows the source through Cgs, and M1's transconductance falls by about 9 dB with no change of its DC bias. Part B of M2 (32 of its 100 fingers) has its own coupling capacitor and gate feed, and in low gain its feed goes from VBCS to VSS, so part A carries its share of I2 at the same density and the replica needs no change. PMOS shunts across R1 and R2 take the rest of the step, a 350 fF trim joins OUTP to hold the phase, and a 4 pF capacitor with an 8 um switch brings the input back to the match. In low gain OUTP rises, and M1's drain-induced barrier lowering would lift RFIN by up to 26 mV, so the replica steps VBCG down in proportion to the bias current. RFIN moves by -2.2 to +7.7 mV between the modes over the four corners (row rfin_shift, extracted core). Every switch sits on the VSS or VDD side of its element, and the wiring that the step added to the extracted layout is 15 fF at RFIN, 5 fF at OUTP and 6 fF at OUTN, beside the switches' own junctions (the 8 um input shunt switch behind its capacitor at RFIN, 16 and 8 um at OUTP, 64 um at OUTN). The alternatives that were tried are in doc/failures.md.
+M1 clips once its signal current reaches its bias current, whatever the loads do, so the step must cut what the input devices see. In low gain the switch under the CG gate's 5 pF decoupling opens. The gate then follows the source through Cgs, and M1's transconductance falls by 7 to 9 dB (extracted core and schematic) with no change of its DC bias. Part B of M2 (32 of its 100 fingers) has its own coupling capacitor and gate feed, and in low gain its feed goes from VBCS to VSS, so part A carries its share of I2 at the same density and the replica needs no change. PMOS shunts across R1 and R2 take the rest of the step, a 350 fF trim joins OUTP to hold the phase, and a 4 pF capacitor with an 8 um switch brings the input back to the match. In low gain OUTP rises, and M1's drain-induced barrier lowering would lift RFIN by up to 26 mV (schematic runs while the step was centred), so the replica steps VBCG down in proportion to the bias current. RFIN moves by -2.2 to +7.7 mV between the modes over the four corners (row rfin_shift, extracted core). Every switch sits on the VSS or VDD side of its element, and the wiring that the step added to the extracted layout is 15 fF at RFIN, 5 fF at OUTP and 6 fF at OUTN, beside the switches' own junctions (the 8 um input shunt switch behind its capacitor at RFIN, 16 and 8 um at OUTP, 64 um at OUTN). The alternatives that were tried are in doc/failures.md.
 
 In power-down the beta multiplier's gates go to their off rails, the start-up's pull-up is switched off and its sense node pulled low, the replica's diode nodes and VBCG go to VSS with VBCG's feed opened, VBP goes to VDD, and the common-mode divider is cut with the follower's gate at VSS. PD falling lets the start-up bring the bias back.
 
