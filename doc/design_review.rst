@@ -749,8 +749,8 @@ Every locked row holds at every crossing, in high gain. The misses are:
 - bias headroom under 50 mV at ss, 85 C, bcs (6.2 mV, the IC output), at
   sf, 85 C, bcs (23.9 mV, the IC output) and at fs, -40 C (45.7 mV with wcs
   and 49.1 mV with bcs passives, the M2 copies);
-- a low-gain step under 10 dB at fs, 85 C, bcs (9.69 dB) and at ss, 85 C,
-  bcs (9.59 dB);
+- a gain step under 10 dB at fs, 85 C, bcs (9.69 dB) and at ss, 85 C,
+  bcs (9.59 dB), and over 14 dB at ff, 1.32 V, -40 C (14.11 dB);
 - a low-gain imbalance outside 1 dB at ss, 85 C, wcs (-1.30 dB) and at ff,
   1.32 V, -40 C (+1.28 dB).
 
