@@ -3,25 +3,30 @@
 lufbalun is an inductorless wideband balun LNA for the shared receiver of a multi-band radio on IHP SG13G2. It takes a single-ended 50 ohm input and drives a passive mixer differentially from 0.3 to 2.5 GHz at 1.2 V. A common-gate (CG) stage matches the input with its own transconductance and gives OUTP. A common-source (CS) stage senses the same input node and gives OUTN. The CG channel noise leaves the two outputs in phase while the signal leaves them in antiphase, so the noise cancels in OUTP - OUTN (Andriesei, "Noise cancellation techniques used in CMOS low noise amplifiers", section IV). A low-gain mode (GL high) takes about 12 dB of gain away for strong signals, and PD high turns every current off. The circuit uses sg13_lv MOS, rppd resistors and cap_cmim capacitors only, and has no coil.
 
 ```
-            VDD                                       VDD        VDD        VDD
-             |                                         |          |          |
-       +-----+------+                           +------+-----+    |          |
-      R1 250    shunt --| GLB                  R2 = R1/3   4 shunts --| GLB  bleed 3 x 0.4 mA --| VBP
-       |            |                           |            |    |          |
- OUTP -+------------+-- CTRIM 84 fF             +------------+----+----------+-- OUTN -- 2 dummy mixer loads
-       +-- CTL 350 fF --| GLD switch            |
-       |                                        |
- VBCG -| M1 (CG)                       VBCC --| MC2 (cascode)
- CG gate 5 pF --| GLB switch                    |
-       |                                        +--------------+
- RFIN -+---- CCA 2.04 pF ---- G2A --| M2A (68)  |              |
- (50   |---- CCB 0.96 pF ---- G2B --| M2B (32)  +  (G2B fed from VBCS, or VSS in low gain)
- ohm)  |                               |
-       +-- CSH 4 pF --| GLD switch     VSS
-       |
-     MT tail + RT
+                 VDD                                         VDD
+                  |                                           |
+        +---------+---------+                  +--------------+-------------+
+        |                   |                  |              |             |
+     R1 250          shunt 16 um             R2 83      4 shunts 16 um   bleed 3 x 0.4 mA
+        |            (GLB, on in low gain)     |        (GLB)             (VBP)
+        +---------+---------+                  +--------------+-------------+
+                  |                                           |
+ OUTP ------------+-- CTRIM 84 fF                OUTN --------+-- 2 dummy mixer loads
+                  +-- CTL 350 fF -- switch (GLD)              |
+                  |                                           |
+ VBCG --+---| M1 (CG)                           VBCC ------| MC2 (cascode)
+        |         |                                           |  CASC
+   5 pF + switch  |                                   +-------+-------+
+   (GLB, open in  |                                   |               |
+    low gain)     |                         G2A ---| M2A (68)  G2B ---| M2B (32)
+                  |                                   |               |
+ RFIN (50 ohm) ---+------- CCA 2.04 pF ---- G2A      VSS             VSS
+                  +------- CCB 0.96 pF ---- G2B (fed from VBCS, or VSS in low gain)
+                  +------- CSH 4 pF ------- switch (GLD, on in low gain)
+                  |
+               MT tail + RT
 
-   GL --> inverter pair --> GLB (high in high gain), GLD
+   GL --> inverter pair --> GLB (high in high gain) and GLD
    lna_bias (constant-gm, start-up) --IT IS IC IP IL--> lna_replica --VBT VBCG VBCS VBCC VBP--> lna_core
    lna_cm (rppd divider, source follower) --> VCM (mixer common mode)
    PD --> an inverter pair in each of lna_bias, lna_replica and lna_cm
