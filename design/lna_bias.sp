@@ -68,6 +68,9 @@ Xinvp2 pdbuf pdinv VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p 
 * Power-down switches
 * The gates go to their off rails and sense is pulled low. With sense high
 * the injector would join pgate at VDD to ngate at VSS and pass about 0.17 mA.
+* Each switch only holds its node at a rail once the loop has stopped, and
+* carries the decoupling's charge while it does, so it is near minimum
+* size; its capacitance and leakage stay small on the loop's nodes.
 Xpdpg pgate pdinv VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xpdpc cgate pdinv VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xpdng ngate pdbuf VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

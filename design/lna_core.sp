@@ -4,7 +4,10 @@
 
 * gain control buffer
 * GLB is high in high gain and GLD follows GL. The first stage drives the
-* wide switch gates.
+* wide switch gates, about 130 um of them (near 0.15 pF): 2 um NMOS and
+* 4 um PMOS, for about equal edges, give a time constant well under 1 ns
+* (estimated), far inside the 200 ns that the step may take to settle. The
+* second stage drives only the 19 um of GLD gates and the first stage's own.
 xmgl1n GLB GL VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmgl1p GLB GL VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1

@@ -20,6 +20,9 @@ xrb2b FEEDB G2B VSS rppd w=0.5u l=23.4u b=0
 * part B gate feed switch
 * In low gain the feed end goes from VBCS to VSS and part B turns off. The
 * switches sit behind RB2B, so their capacitance is kept off the RF gate.
+* They carry no DC current, only CCB's charge when the mode changes, and
+* RB2B's 13 kohm swamps their on resistance, so they are near minimum size.
+* A transmission gate passes VBCS (about a Vgs of M2) at every corner.
 xmfn VBCS GLB FEEDB VSS sg13_lv_nmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmfp VBCS GLD FEEDB VDD sg13_lv_pmos w=2u l=0.13u ng=1

@@ -34,7 +34,8 @@ xrtr2 TRS2 VSS VSS rppd w=0.5u l=1u b=0
 * 6 to 26 mV, which the off-chip DC block would follow over about 100 ns.
 * A 0.65 um tail-copy finger, about 13 uA, joins xrg's current in low gain
 * and lowers VBCG by about 19 mV at tt, in proportion to the bias current
-* as the DIBL shift is.
+* as the DIBL shift is. Its 2 um switch sits at the VSS end, a few
+* hundred ohm on, so the 0.65 um finger alone sets the current.
 xmgs CGR IT GSINK VSS sg13_lv_nmos w=0.65u l=0.5u ng=1
 + as=0.221p ad=0.221p ps=1.98u pd=1.98u
 xmgsw GSINK gldrv VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
@@ -117,6 +118,7 @@ xrbp IP VBP VSS rppd w=0.5u l=19.2u b=0
 xcbp VDD VBP cap_cmim w=36.5u l=36.5u
 
 * gain control buffer
+* minimum-size inverter pair, no static current; it drives xmgsw alone
 xglinvn glinv GL VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 + as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xglinvp glinv GL VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
@@ -140,7 +142,9 @@ xinvp2 pdbuf pdinv VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 * power-down switches
 * The diode nodes go to VSS, because with their mirrors off they would
 * float at a subthreshold Vgs that the 1:20 and 1:10 copies in the core
-* multiply. VBP goes to VDD to turn the bleed sources off.
+* multiply. VBP goes to VDD to turn the bleed sources off. The switches
+* carry no current once the mirrors are off, only the nodes' charge, so
+* they are near minimum size and load the bias lines little.
 xpdit IT pdbuf VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpdil IL pdbuf VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
