@@ -17,66 +17,57 @@ vpd PD 0 dc 0
 vgl GL 0 dc 0
 
 * 1 GHz tone behind the port
-* LEVEL is the EMF amplitude. The tone rises over a 2 ns raised cosine, so
-* the DC block is not kicked.
+* LEVEL is the EMF amplitude. The tone rises over a 2 ns raised cosine.
 vlevel LEVEL 0 dc 20m
 btone EMF 0 v = v(LEVEL) * (time < 2n ? 0.5 - 0.5*cos(pi*time/2n) : 1) * sin(2*pi*1g*time)
 
+* DC block start
+* A strong tone lifts RFIN's mean, because M1 conducts more on the tone's
+* low half than it gives up on the high half, and the 1 nF DC block follows
+* with a time constant of about 150 ns (runs of 1 to 1.5 us at tt, in the
+* datasheet). Each run therefore starts with the DC block charged to a trial
+* level: a 1 S source holds RFIN there in the operating point and lets go
+* within 10 ps, before the tone starts. The sweep steps the trial level until
+* the DC block's mean current in the window is under block_tol, about 0.3 mV
+* from the level at which it carries no mean current.
+.csparam block_tol = 3u
+* ON is 0 outside the sweeps, so the operating points are the circuit's own.
+von ON 0 dc 0
+vhold HOLD 0 dc 0.5
+vlet LET 0 pwl(0 1 10p 0)
+bhold 0 RFIN i = v(ON) * v(LET) * (v(HOLD) - v(RFIN))
+
 .control
-save v(OUTP) v(OUTN) v(RFIN) v(EMF) i(vdd) @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids]
+save v(OUTP) v(OUTN) v(RFIN) v(EMF) i(v.xport.vprobe) i(vdd) @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids]
 set wr_singlescale
 set wr_vecnames
 option trtol=1
 
-* Each run starts from the operating point of its mode and keeps the five
-* periods from 4 to 9 ns, in less than half the time of a 30 ns run. Runs of
-* 20 periods from 10 to 30 ns put the high-gain point at -9.15 dBm at tt
-* against -8.99 dBm here, because the bias still moves with the tone. The
-* levels are available power in dBm, 1.5 to 2 dB apart near each knee.
+* The levels are available power in dBm, 1 to 1.5 dB apart near each knee.
 set mode = high
-set levels = ( -30 -20 -15 -12 -10.5 -9 -7.5 -6 -4.5 -3 )
-set index = 0
-foreach dbm $levels
-  let emf = sqrt(0.4*10^($dbm/10))
-  alter vlevel dc = $&emf
-  tran 25p 9n 4n 40p
-  linearize v(OUTP) v(OUTN) v(RFIN) v(EMF)
-  let v_out = v(OUTP) - v(OUTN)
-  let v_in = v(RFIN)
-  let v_emf = v(EMF)
-  let index = $index + 1
-  set index = "$&index"
-  wrdata compression_{$mode}_{$index}.dat v_out v_in v_emf
-  destroy all
-end
+set levels = ( -30 -20 -15 -13 -11.5 -10 -8.5 -7 )
+set rfin_start = $rfin_high
+.endc
+.include $ROOT/benches/compression_sweep.sp
 
+.control
 * check the low-gain bias at its operating point
 * R1 and R2 are shunted in low gain, so the supply current and the bias core
 * stand in for I1 and I2.
 alter vlevel dc = 0
 alter vgl dc = $&gl_high
+alter von dc = 0
 op
 let supply_low = -i(vdd)
 let core_low = @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids]
 echo "supply_low $&supply_low $&supply_low_design" >> bias.dat
 echo "core_low $&core_low $&core_low_design" >> bias.dat
+set rfin_low = "$&v(RFIN)"
 destroy all
 
 set mode = low
-set levels = ( -20 -14 -9 -6 -4 -2.5 -1 0.5 2 4 6 8 10 )
-set index = 0
-foreach dbm $levels
-  let emf = sqrt(0.4*10^($dbm/10))
-  alter vlevel dc = $&emf
-  tran 25p 9n 4n 40p
-  linearize v(OUTP) v(OUTN) v(RFIN) v(EMF)
-  let v_out = v(OUTP) - v(OUTN)
-  let v_in = v(RFIN)
-  let v_emf = v(EMF)
-  let index = $index + 1
-  set index = "$&index"
-  wrdata compression_{$mode}_{$index}.dat v_out v_in v_emf
-  destroy all
-end
+set levels = ( -20 -12 -8 -6 -4 -2.5 -1 0.5 2 )
+set rfin_start = $rfin_low
 .endc
+.include $ROOT/benches/compression_sweep.sp
 .end

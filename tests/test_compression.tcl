@@ -73,15 +73,18 @@ section "compression post script" {
     }
 
     # Write one level from 4 to 9 ns like the bench's, 10 ps apart
-    proc record {path dbm shape} {
+    # The DC block's current carries the tone, 2 mA, around a mean of block
+    # amperes, which must average out over the window's whole periods.
+    proc record {path dbm shape {block 1e-6}} {
         set amplitude [emf $dbm]
         set rows {}
         for {set index 0} {$index <= 500} {incr index} {
             set time [expr {4e-9 + $index * 10e-12}]
             set source [expr {$amplitude * sin($::omega * $time)}]
-            lappend rows [list $time [{*}$shape $time $source] [expr {0.5 * $source}] $source]
+            set current [expr {$block + 2e-3 * cos($::omega * $time)}]
+            lappend rows [list $time [{*}$shape $time $source] [expr {0.5 * $source}] $source $current]
         }
-        write_table $path {time v_out v_in v_emf} $rows
+        write_table $path {time v_out v_in v_emf i_block} $rows
     }
 
     # Make a run folder with the levels of each mode
@@ -103,7 +106,7 @@ section "compression post script" {
     set low_clip [expr {0.5 * [emf -3.4] / 1.259542}]
     set high_shape [list clipped 6.0 $high_clip]
     set low_shape [list clipped 1.5 $low_clip]
-    set arguments {--freq 1e9 --from 4e-9 --to 9e-9 --mode high=8 --mode low=8}
+    set arguments {--freq 1e9 --from 4e-9 --to 9e-9 --block-tol 5e-6 --mode high=8 --mode low=8}
     set modes [list high $high_levels $high_shape low $low_levels $low_shape]
 
     # Check a hard clip against its closed form
@@ -129,7 +132,7 @@ section "compression post script" {
 
     # Check one mode alone and levels written out of order
     set directory [compression_case compression_unsorted [list low {-6 -20 -3 -9 0 -14 -4 -2} $low_shape]]
-    post_figures compression_unsorted compression $directory {--freq 1e9 --from 4e-9 --to 9e-9 --mode low=8} \
+    post_figures compression_unsorted compression $directory {--freq 1e9 --from 4e-9 --to 9e-9 --block-tol 5e-6 --mode low=8} \
         [dict create p1db_low_dbm [bracket $low_levels $low_clip]] 1e-3
 
     # Check that a gain that only grows, or never falls 1 dB, fails
@@ -142,16 +145,33 @@ section "compression post script" {
 
     # Check the levels
     set directory [compression_case compression_compressed [list high {-10 -9 -8 -7} $high_shape]]
-    post_fails compression_compressed compression $directory {--freq 1e9 --from 4e-9 --to 9e-9 --mode high=4} \
+    post_fails compression_compressed compression $directory {--freq 1e9 --from 4e-9 --to 9e-9 --block-tol 5e-6 --mode high=4} \
         "*two lowest levels differ by*not small-signal*"
     set directory [compression_case compression_close [list high {-30 -20 -20.2 -10 -8} $high_shape]]
-    post_fails compression_close compression $directory {--freq 1e9 --from 4e-9 --to 9e-9 --mode high=5} \
+    post_fails compression_close compression $directory {--freq 1e9 --from 4e-9 --to 9e-9 --block-tol 5e-6 --mode high=5} \
         "*lie 0.200 dB apart*"
-    post_fails compression_one_level compression $directory {--freq 1e9 --from 4e-9 --to 9e-9 --mode high=1} \
+    post_fails compression_one_level compression $directory {--freq 1e9 --from 4e-9 --to 9e-9 --block-tol 5e-6 --mode high=1} \
         "*at least 2 levels*"
-    post_fails compression_no_mode compression $directory {--freq 1e9 --from 4e-9 --to 9e-9} "*--mode is required*"
-    post_fails compression_fraction compression $directory {--freq 1e9 --from 4e-9 --to 8.5e-9 --mode high=5} \
+    post_fails compression_no_mode compression $directory {--freq 1e9 --from 4e-9 --to 9e-9 --block-tol 5e-6} "*--mode is required*"
+    post_fails compression_fraction compression $directory {--freq 1e9 --from 4e-9 --to 8.5e-9 --block-tol 5e-6 --mode high=5} \
         "*whole number of periods*"
+
+    # Check that a level whose DC block still charges fails, in either
+    # direction, while one under the tolerance passes
+    foreach {label block} {plus 8e-6 minus -8e-6} {
+        set directory [compression_case compression_block_$label $modes]
+        record [file join $directory compression_low_5.dat] -4 $low_shape $block
+        post_fails compression_block_$label compression $directory $arguments \
+            "*low gain: compression_low_5.dat: the DC block carries [format %.3g [expr {1e6 * $block}]] uA*not at its steady state*"
+    }
+    set directory [compression_case compression_block_inside $modes]
+    record [file join $directory compression_high_2.dat] -20 $high_shape -4e-6
+    post_figures compression_block_inside compression $directory $arguments \
+        [dict create p1db_high_dbm [bracket $high_levels $high_clip]] 1e-3
+    post_fails compression_no_tolerance compression $directory {--freq 1e9 --from 4e-9 --to 9e-9 --mode high=8} \
+        "*--block-tol*"
+    post_fails compression_zero_tolerance compression $directory \
+        {--freq 1e9 --from 4e-9 --to 9e-9 --block-tol 0 --mode high=8} "*--block-tol must be above 0*"
 
     # Check that a missing or garbled input fails
     set directory [compression_case compression_missing $modes]
@@ -169,6 +189,9 @@ section "compression post script" {
     set directory [compression_case compression_no_column $modes]
     garble [file join $directory compression_high_2.dat] {v_emf} {v_src}
     post_fails compression_no_column compression $directory $arguments "*compression_high_2.dat has no column v_emf*"
+    set directory [compression_case compression_no_block $modes]
+    garble [file join $directory compression_low_3.dat] {i_block} {i_port}
+    post_fails compression_no_block compression $directory $arguments "*compression_low_3.dat has no column i_block*"
 }
 
 finish

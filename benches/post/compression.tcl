@@ -5,7 +5,8 @@ namespace eval compression {
     variable source_ohm 50.0
 }
 
-# Read one level into its available power and gains
+# Read one level into its available power, gains, the DC block's mean
+# current and RFIN's mean in the window
 # The gain is taken over the pin voltage, as in every other bench, and set
 # against the available power of the EMF. The gain over the EMF falls later,
 # because the pin's share of the EMF grows with the level, and is noted.
@@ -23,6 +24,8 @@ proc compression::level {path frequency from to} {
     }
     set power [expr {$amplitude(v_emf) * $amplitude(v_emf) / (8.0 * $source_ohm)}]
     return [dict create path [file tail $path] \
+        block_a [measure::average $times [measure::column $table i_block] $from $to] \
+        rfin_v [measure::average $times [measure::column $table v_in] $from $to] \
         pin_dbm [measure::db10 [expr {$power / 1e-3}]] \
         emf_gain_db [measure::db20 [measure::ratio $amplitude(v_out) $amplitude(v_emf) "gain over the EMF"]] \
         gain_db [measure::db20 [measure::ratio $amplitude(v_out) $amplitude(v_in) "gain over the pin"]]]
@@ -65,10 +68,14 @@ proc compression::check_levels {mode levels} {
 }
 
 measure::run {
-    set options [measure::options $argv {--freq 1e9 --from {} --to {}} {--mode}]
+    set options [measure::options $argv {--freq 1e9 --from {} --to {} --block-tol {}} {--mode}]
     set frequency [measure::option_number $options --freq]
     set from [measure::option_number $options --from]
     set to [measure::option_number $options --to]
+    set block_tol [measure::option_number $options --block-tol]
+    if {$block_tol <= 0} {
+        measure::fail "--block-tol must be above 0"
+    }
     set modes [dict get $options --mode]
     if {![llength $modes]} {
         measure::fail "option --mode is required"
@@ -88,10 +95,20 @@ measure::run {
         }
         set levels [lmap pair [lsort -real -index 0 $levels] {lindex $pair 1}]
         set reference [dict get [lindex $levels 0] gain_db]
+        set rfin_reference [dict get [lindex $levels 0] rfin_v]
         foreach level $levels {
-            measure::note [format "%s %s: %.3f dBm available, gain %.3f dB, fall %.3f dB, gain over the EMF %.3f dB" \
+            measure::note [format "%s %s: %.3f dBm available, gain %.3f dB, fall %.3f dB, gain over the EMF %.3f dB, RFIN mean %+.1f mV, DC block %.2f uA" \
                 $name [dict get $level path] [dict get $level pin_dbm] [dict get $level gain_db] \
-                [expr {$reference - [dict get $level gain_db]}] [dict get $level emf_gain_db]]
+                [expr {$reference - [dict get $level gain_db]}] [dict get $level emf_gain_db] \
+                [expr {1e3 * ([dict get $level rfin_v] - $rfin_reference)}] [expr {1e6 * [dict get $level block_a]}]]
+        }
+
+        # A level whose DC block still charges is not at its steady state
+        foreach level $levels {
+            if {abs([dict get $level block_a]) > $block_tol} {
+                measure::fail [format "%s gain: %s: the DC block carries %.3g uA on average in the window, more than %.3g uA, so the level is not at its steady state" \
+                    $name [dict get $level path] [expr {1e6 * [dict get $level block_a]}] [expr {1e6 * $block_tol}]]
+            }
         }
         compression::check_levels $name $levels
 

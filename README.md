@@ -113,7 +113,7 @@ Every figure below comes from one run, `signoff run signoff/lna.toml` at commit 
 | GL rising, GL falling (ns) | | 8, 70 | 6, 138 | 8, 44 | 8, 46 | modes |
 | off_current (uA, PD high) | at most 1 at tt, 10 at fast | 0.069 | 0.0006 | 2.87 | 2.58 | modes |
 
-The rfin_shift row was added after that run, and its figures come from `signoff sim signoff/lna.toml ac --corner CORNER --samples 0` on the same design. The rows held at typical alone, from the same run: power 11.15 mW (at most 16 mW), function_tt 15.92 dB, nf_typical 3.41 dB (stretch, at most 3.5 dB), iip3 +10.0 dBm (stretch, at least -8 dBm), psrr 30.5 dB as the worst of the 10 fixed-seed mismatch samples (30.5 to 34.0 dB, at least 25 dB), p1db_low +5.5 dBm (at least -4 dBm) and p1db_high -9.8 dBm (stretch, a record). The compression points are input power available from the 50 ohm port where the gain over the pin has fallen 1 dB at 1 GHz. The wake is seen in 10 ns tone bursts every 200 ns, so it reads in steps of 0.2 us. The ss, 1.08 V, 85 C crossing is held as the project's rows headroom_slow_hot and core_headroom_slow_hot.
+The rfin_shift row was added after that run, and its figures come from `signoff sim signoff/lna.toml ac --corner CORNER --samples 0` on the same design. The rows held at typical alone, from the same run: power 11.15 mW (at most 16 mW), function_tt 15.92 dB, nf_typical 3.41 dB (stretch, at most 3.5 dB), iip3 +10.0 dBm (stretch, at least -8 dBm), psrr 30.5 dB as the worst of the 10 fixed-seed mismatch samples (30.5 to 34.0 dB, at least 25 dB). The compression points are input power available from the 50 ohm port where the gain over the pin has fallen 1 dB at 1 GHz, for a continuous tone with the DC block at its steady state: p1db_low -0.9 dBm (at least -4 dBm) and p1db_high -10.2 dBm (stretch, a record), from `signoff sim signoff/lna.toml compression --corner tt` on the extracted core, after that run. A strong tone lifts RFIN's mean (by 114 mV at +2 dBm in low gain), which the DC block follows in about 150 ns; the first 9 ns of a tone, which the bench read before, gave +5.5 dBm in low gain (doc/datasheet.md, section Compression). The wake is seen in 10 ns tone bursts every 200 ns, so it reads in steps of 0.2 us. The ss, 1.08 V, 85 C crossing is held as the project's rows headroom_slow_hot and core_headroom_slow_hot.
 
 The gain is held at every sample of a 30-sample fixed-seed mismatch run at slow in the project's row gain_mismatch_slow: the least in-band gain spreads from 13.13 to 13.72 dB (sigma 0.16 dB). The balance is held at every sample of a 10-sample fixed-seed mismatch run at tt and at slow, in the project's rows balance_gain_mismatch and balance_phase_mismatch.
 

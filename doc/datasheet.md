@@ -8,7 +8,7 @@ lufbalun is an inductorless wideband balun LNA for IHP SG13G2. It takes a single
 |---|---|---|---|
 | VDD | supply | 1.08 to 1.32 V | 1.2 V |
 | VSS | ground | | 0 V |
-| RFIN | input | 50 ohm RF input. Connect it through a DC block, because the pin sits at its own bias. | 0.50 V |
+| RFIN | input | 50 ohm RF input. Connect it through a DC block, because the pin sits at its own bias. A strong tone lifts its mean (see Compression). | 0.50 V |
 | OUTP | output | CG output, the non-inverting half of the differential output | 0.83 V (1.07 V in low gain) |
 | OUTN | output | CS output, the inverting half | 0.77 V (1.11 V in low gain) |
 | VCM | output | common-mode level for the mixer's load resistors, a source follower with 10 pF of decoupling | 0.30 V |
@@ -94,12 +94,25 @@ The wake is seen in 10 ns tone bursts every 200 ns, so it reads in steps of 0.2 
 
 ### Compression
 
-The compression bench runs short 1 GHz transients at rising input levels from the operating point of each mode, and takes the available input power at which the gain over the pin has fallen 1 dB, at tt.
+The compression bench takes the available input power at which the gain over the pin has fallen 1 dB at 1 GHz, at tt, for a continuous tone. Figures from `signoff sim signoff/lna.toml compression --corner tt` (extracted core).
 
 | figure | high gain | low gain |
 |---|---|---|
-| input 1 dB compression point (dBm available) | -9.8 (stretch record) | +5.5 (at least -4) |
-| small-signal gain at 1 GHz (dB) | 15.96 | 3.81 |
+| input 1 dB compression point (dBm available) | -10.2 (stretch record) | -0.9 (at least -4) |
+| small-signal gain at 1 GHz (dB) | 15.96 | 3.80 |
+| RFIN's mean rise at the highest level (mV) | 30.5 at -7 dBm | 114.3 at +2 dBm |
+
+A strong tone lifts RFIN's mean, because the pin's only DC paths (M1 and the tail) pass more current on one half of the tone than the other, and the 1 nF DC block follows in about 150 ns. The gain falls further as RFIN rises. Each level of the bench therefore starts with the DC block charged to a trial level, which the bench steps until the block's mean current in the 4 to 9 ns window is under 3 uA (the post script fails a level above 5 uA).
+
+Runs of 1 to 1.5 us with the real DC block from the operating point (the same extracted core at tt, outside CI) settle within 600 ns and give:
+
+| level (dBm) | gain, 1 us run (dB) | gain, bench (dB) | RFIN rise, 1 us run (mV) | RFIN rise, bench (mV) |
+|---|---|---|---|---|
+| high gain, -10 | 14.92 | 14.91 | 14.7 | 14.0 |
+| low gain, -2.5 | 3.37 | 3.32 | 36.1 | 30.4 |
+| low gain, -1 | 2.94 | 2.84 | 56.6 | 48.6 |
+
+In low gain a node slower than the 9 ns window, beside the DC block, leaves the bench 0.05 to 0.10 dB under the long runs; it was not identified. From the long runs (also at -14, -12 and -10.5 dBm in high gain and -8, -6, -4 and -2 dBm in low gain), the high-gain point interpolates to about -10.1 dBm and the low-gain point extrapolates from -1 dBm (0.87 dB of fall) to about -0.6 dBm, so the bench reads them about 0.1 and 0.3 dB low. The first 9 ns of a tone, before the DC block moves, give +5.5 dBm in low gain, which the bench reported before it started from the block's steady state (doc/failures.md).
 
 ### Mismatch
 

@@ -97,3 +97,6 @@ At sf, 1.08 V, 85 C with bcs passives, the tail copy had 43.5 mV against the spe
 
 ## M2 copy short of headroom at fs and -40 C
 The M2 copies keep 45.7 mV (wcs) and 49.1 mV (bcs) at fs, 1.08 V, -40 C in the replica block bench. Their Vdsat there is 10 mV higher than at ss at equal current, because the kit's fast NMOS has less velocity saturation at L = 0.13 um, and the triode-lifted cascode bias follows the overdrive, not that Vdsat. A triode device of 0.575 um gave 51.2 mV, but left the IC output 14 mV at sf, 85 C with bcs passives and in triode at ss, 85 C with bcs passives, so it was not kept.
+
+## Compression read before the DC block moved
+The compression bench first ran each level for 9 ns from the operating point and gave p1db_low +5.5 dBm and p1db_high -9.8 dBm at tt. Runs of 1 to 1.5 us with the 1 nF DC block showed the gain still falling for about 600 ns: a strong tone lifts RFIN's mean (by 114 mV at +2 dBm in low gain), and the DC block follows with a time constant of about 150 ns. At +4 dBm in low gain the gain falls 4 dB once the block has settled, against 0.8 dB in the first 9 ns. Each level now starts with the DC block charged to the level at which it carries no mean current, found by secant steps on that current, and the post script fails a level whose block still carries more than 5 uA. The points are now -0.9 dBm (low gain, limit -4 dBm) and -10.2 dBm (high gain) on the extracted core, within 0.1 dB (high) and 0.3 dB (low, on the safe side) of the long runs.
