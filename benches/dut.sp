@@ -15,20 +15,3 @@ xloadn OUTN VCM VDD 0 mixer_load
 * the bleed current, 24 times the bleed copy's (three units of eight).
 iruler 0 RULER dc 1m
 xruler RULER 0 0 rppd w=4u l=3.55u b=0
-
-* check the bias at the operating point
-.control
-op
-let r_unit = v(RULER)/1e-3
-let core = @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids]
-let i1 = (v(VDD) - v(OUTP))/r_unit
-let i2 = 3*(v(VDD) - v(OUTN))/r_unit + 24*abs(@n.xdut.xrep.xmbr.nsg13_lv_pmos[ids])
-echo "name measured design" > bias.dat
-echo "core $&core 50e-6" >> bias.dat
-echo "i1 $&i1 1.5e-3" >> bias.dat
-echo "i2 $&i2 6.4e-3" >> bias.dat
-
-* keep the logic high level and RFIN's level for benches that switch GL
-set logic_high = "$&v(VDD)"
-set rfin_high = "$&v(RFIN)"
-.endc

@@ -1,5 +1,6 @@
 lufbalun model CG stage run
 .include $ROOT/benches/dut.sp
+.include $ROOT/benches/bias_start.sp
 
 vdd VDD 0 {vdd}
 

@@ -809,6 +809,53 @@ proc measure::settle_time {name times values target band t0} {
     return [expr {max(0.0, $last - $t0)}]
 }
 
+# Give the times at which a signal crosses a level, rising or falling,
+# interpolated between samples
+proc measure::crossings {times values level direction} {
+    if {$direction ni {rise fall}} {
+        fail "crossing direction must be rise or fall, got '$direction'"
+    }
+    set sign [expr {$direction eq "rise" ? 1.0 : -1.0}]
+    set found {}
+    set t0 [lindex $times 0]
+    set v0 [expr {$sign * ([lindex $values 0] - $level)}]
+    foreach t1 [lrange $times 1 end] value [lrange $values 1 end] {
+        set v1 [expr {$sign * ($value - $level)}]
+        if {$v0 < 0 && $v1 >= 0} {
+            lappend found [expr {$t0 + ($t1 - $t0) * (-$v0) / ($v1 - $v0)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return $found
+}
+
+# Interpolate a signal at one time inside the transient
+proc measure::value_at {times values time} {
+    if {[llength $times] && $time == [lindex $times end]} {
+        return [lindex $values end]
+    }
+    lassign [span $times $time [expr {$time + abs($time) * 1e-12 + 1e-21}]] first last
+    set t0 [lindex $times $first]
+    set t1 [lindex $times $last]
+    set v0 [lindex $values $first]
+    set v1 [lindex $values $last]
+    if {$t1 <= $t0 || $time <= $t0} {
+        return $v0
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+}
+
+# Give the first crossing after a time, or fail
+proc measure::crossing_after {name times values level direction after} {
+    foreach time [crossings $times $values $level $direction] {
+        if {$time > $after} {
+            return $time
+        }
+    }
+    fail [format "%s: no %s through %.4g after %.6g s" $name $direction $level $after]
+}
+
 # Windows on a transient that the simulator sampled unevenly
 
 # Give the samples that bracket a window, as {first last}

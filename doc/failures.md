@@ -100,3 +100,15 @@ The M2 copies keep 45.7 mV (wcs) and 49.1 mV (bcs) at fs, 1.08 V, -40 C in the r
 
 ## Compression read before the DC block moved
 The compression bench first ran each level for 9 ns from the operating point and gave p1db_low +5.5 dBm and p1db_high -9.8 dBm at tt. Runs of 1 to 1.5 us with the 1 nF DC block showed the gain still falling for about 600 ns: a strong tone lifts RFIN's mean (by 114 mV at +2 dBm in low gain), and the DC block follows with a time constant of about 150 ns. At +4 dBm in low gain the gain falls 4 dB once the block has settled, against 0.8 dB in the first 9 ns. Each level now starts with the DC block charged to the level at which it carries no mean current, found by secant steps on that current, and the post script fails a level whose block still carries more than 5 uA. The points are now -0.9 dBm (low gain, limit -4 dBm) and -10.2 dBm (high gain) on the extracted core, within 0.1 dB (high) and 0.3 dB (low, on the safe side) of the long runs.
+
+## Control block image loaded after the netlist
+The first modes run with lna_ctrl in d_cosim compiled the Icarus image with `shell iverilog` in the control section. ngspice loads a d_cosim image while it parses the circuit, before any control line runs, so the run found no image. The compile is now `pre_shell`, which runs before the circuit is parsed (a trial deck saw PD fall 23 ns after en rose, on the third clock).
+
+## Control block image used twice
+With the image loaded, the modes run stopped at the transient with "This VVP simulation has already run and can not be reused": the harness's operating-point bias check had already run the Icarus image once. The bias check moved out of benches/dut.sp into benches/bias_start.sp, and the modes bench includes the circuit without it (benches/circuit.sp), so the image serves the transient alone. The model decks include the bias check after the circuit, as before.
+
+## READY judged as staying high to the next edge
+The first tt run with the control block failed in its post script with "READY is low at 12.125 us, after the edge at 4.996 us". READY and GL change on the same clock, but GL reaches the switch gates through 300 ohm and crosses VDD/2 a few ns after READY has dropped, so READY was low at the next GL edge by design. The post script now takes the first rise of READY after each edge, and fails only where READY never rises and is low at the next edge. The run then gave ready_margin 256 ns at tt.
+
+## Logic bench reset without an edge
+The first Icarus bench started rst_n low at time zero. With no falling edge, the asynchronous reset never ran, and ready pulsed on the first clock while the registers were still unknown. rst_n now starts unknown and is driven low at 1 ns, as a power-on reset would be.
