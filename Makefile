@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 SHELL := /bin/bash
 
-.PHONY: all sim test test-scripts signoff pending clean layout rules model-params iip3
+.PHONY: all sim test test-scripts signoff pending clean layout rules model-params iip3 logic
 
 all: sim
 
@@ -22,6 +22,10 @@ sim: layout
 iip3: layout
 	signoff sim $(CONFIG) iip3 --corner tt
 	@echo "== iip3 levels and slopes"; cat build/signoff/lna.sim.iip3/spec/iip3/tt/post.log
+
+# control block sequence and reset benches in Icarus
+logic:
+	signoff sim $(CONFIG) logic --corner tt
 
 # the script tests, the layout and its own rule checks, every configuration,
 # the pending list, then the test counts again
@@ -39,6 +43,8 @@ test:
 	  test $${PIPESTATUS[0]} -eq 0 || exit 1
 	@tclsh tests/test_modes.tcl | tee build/test_modes.log; \
 	  test $${PIPESTATUS[0]} -eq 0 || exit 1
+	@tclsh tests/test_logic.tcl | tee build/test_logic.log; \
+	  test $${PIPESTATUS[0]} -eq 0 || exit 1
 	@$(MAKE) --no-print-directory layout
 	@$(MAKE) --no-print-directory rules
 	@status=0; \
@@ -53,8 +59,9 @@ test:
 	echo "model: $$(tail -n 1 build/test_model.log)"; \
 	echo "compression measurement: $$(tail -n 1 build/test_compression.log)"; \
 	echo "modes measurement: $$(tail -n 1 build/test_modes.log)"; \
+	echo "logic bench: $$(tail -n 1 build/test_logic.log)"; \
 	tail -q -n 1 build/test_measure.log build/test_rules.log build/test_iip3.log build/test_model.log \
-	  build/test_compression.log build/test_modes.log | \
+	  build/test_compression.log build/test_modes.log build/test_logic.log | \
 	  awk '{passed += $$1; failed += $$3} END {print passed " passed, " failed " failed"}'; \
 	exit $$status
 
