@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 SHELL := /bin/bash
 
-.PHONY: all sim test test-scripts signoff pending clean layout rules model-params iip3
+.PHONY: all sim test test-scripts signoff pending clean layout rules model-params iip3 flow
 
 all: sim
 
@@ -39,6 +39,8 @@ test:
 	  test $${PIPESTATUS[0]} -eq 0 || exit 1
 	@tclsh tests/test_modes.tcl | tee build/test_modes.log; \
 	  test $${PIPESTATUS[0]} -eq 0 || exit 1
+	@tclsh tests/test_flow.tcl | tee build/test_flow.log; \
+	  test $${PIPESTATUS[0]} -eq 0 || exit 1
 	@$(MAKE) --no-print-directory layout
 	@$(MAKE) --no-print-directory rules
 	@status=0; \
@@ -53,10 +55,15 @@ test:
 	echo "model: $$(tail -n 1 build/test_model.log)"; \
 	echo "compression measurement: $$(tail -n 1 build/test_compression.log)"; \
 	echo "modes measurement: $$(tail -n 1 build/test_modes.log)"; \
+	echo "flow reports: $$(tail -n 1 build/test_flow.log)"; \
 	tail -q -n 1 build/test_measure.log build/test_rules.log build/test_iip3.log build/test_model.log \
-	  build/test_compression.log build/test_modes.log | \
+	  build/test_compression.log build/test_modes.log build/test_flow.log | \
 	  awk '{passed += $$1; failed += $$3} END {print passed " passed, " failed " failed"}'; \
 	exit $$status
+
+# place and route the control block with the kit's stock flow
+flow:
+	tclsh flow/lna_ctrl.tcl
 
 # draw the core with the kit's device generators
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
