@@ -18,10 +18,14 @@ sim: layout
 	done
 	@echo "== table"; cat build/signoff/lna.sim.*/spec/table.md 2>/dev/null || true
 
-# two-tone intercept at tt with its levels and slopes
+# two-tone intercept at every corner with its levels and slopes
 iip3: layout
-	signoff sim $(CONFIG) iip3 --corner tt
-	@echo "== iip3 levels and slopes"; cat build/signoff/lna.sim.iip3/spec/iip3/tt/post.log
+	signoff sim $(CONFIG) iip3 --corner tt,slow,fast,fast_low -j 1
+	@for corner in tt slow fast fast_low; do \
+	  echo "== iip3 levels and slopes at $$corner"; \
+	  cat build/signoff/lna.sim.iip3/spec/iip3/$$corner/post.log || exit 1; \
+	done
+	@echo "== iip3 table"; cat build/signoff/lna.sim.iip3/spec/table.md
 
 # the script tests, the layout and its own rule checks, every configuration,
 # the pending list, then the test counts again

@@ -3,6 +3,10 @@ source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval iip3 {
     variable source_ohm 50.0
+    variable im3_window {2.5 3.5}
+    variable fundamental_window {0.9 1.1}
+    variable spot_tolerance 0.1
+    variable tie 0.01
 }
 
 # Remove the settling drift
@@ -81,8 +85,99 @@ proc iip3::slope {rise low high} {
     return [expr {($high - $low) / $rise}]
 }
 
+proc iip3::inside {value window} {
+    lassign $window low high
+    return [expr {$value >= $low && $value <= $high}]
+}
+
+# Intercept of one record, Pin + (P1 - P3) / 2
+proc iip3::intercept {record} {
+    return [expr {[dict get $record pin_dbm] + ([dict get $record fundamental_db] - [dict get $record im3_db]) / 2.0}]
+}
+
+# Slopes between neighbouring levels, lowest first
+proc iip3::pairs {records} {
+    variable im3_window
+    variable fundamental_window
+    set pairs {}
+    foreach lower [lrange $records 0 end-1] upper [lrange $records 1 end] {
+        set rise [expr {[dict get $upper pin_dbm] - [dict get $lower pin_dbm]}]
+        if {$rise < 1.0} {
+            measure::fail "records [dict get $lower path] and [dict get $upper path] lie [format %.3f $rise] dB apart, at least 1 dB is needed"
+        }
+        set im3 [slope $rise [dict get $lower im3_db] [dict get $upper im3_db]]
+        set fundamental [slope $rise [dict get $lower fundamental_db] [dict get $upper fundamental_db]]
+        lappend pairs [dict create lower $lower upper $upper im3 $im3 fundamental $fundamental \
+            in_window [expr {[inside $im3 $im3_window] && [inside $fundamental $fundamental_window]}]]
+    }
+    return $pairs
+}
+
+proc iip3::describe {pair} {
+    return [format "%.2f to %.2f dBm" [dict get $pair lower pin_dbm] [dict get $pair upper pin_dbm]]
+}
+
+# Choose the lowest pair inside both windows
+# Without one, fall back to the pair whose IM3 slope is nearest 3 among
+# those whose fundamental slope is in its window (among all pairs if none
+# is), the lower pair when two are within 0.01 dB/dB of each other.
+proc iip3::choose {pairs} {
+    variable fundamental_window
+    variable tie
+    foreach pair $pairs {
+        if {[dict get $pair in_window]} {
+            return $pair
+        }
+    }
+    set candidates [lmap pair $pairs {
+        if {![inside [dict get $pair fundamental] $fundamental_window]} {
+            continue
+        }
+        set pair
+    }]
+    set among "the pairs whose fundamental slope is within [join $fundamental_window { to }]"
+    if {![llength $candidates]} {
+        set candidates $pairs
+        set among "every pair"
+    }
+
+    # Keep the lower pair unless a later one is nearer 3 by more than the
+    # tie margin, because equal slopes differ in their last digits.
+    set chosen [lindex $candidates 0]
+    foreach pair [lrange $candidates 1 end] {
+        if {abs([dict get $pair im3] - 3.0) < abs([dict get $chosen im3] - 3.0) - $tie} {
+            set chosen $pair
+        }
+    }
+    dict set chosen among $among
+    return $chosen
+}
+
+# Intercept at one named level, from that record alone
+proc iip3::spot {records text} {
+    variable spot_tolerance
+    if {![regexp {^([a-z0-9_]+)=(.+)$} $text -> name level]} {
+        measure::fail "--spot '$text' must be NAME=DBM"
+    }
+    set level [measure::number $level "--spot $name level"]
+    set found [lmap record $records {
+        if {abs([dict get $record pin_dbm] - $level) > $spot_tolerance} {
+            continue
+        }
+        set record
+    }]
+    if {[llength $found] != 1} {
+        measure::fail "[llength $found] records lie within $spot_tolerance dB of [format %g $level] dBm per tone for --spot $name, exactly one is needed"
+    }
+    set record [lindex $found 0]
+    set intercept [intercept $record]
+    measure::note [format "spot %s: %s at %.2f dBm per tone gives IIP3 %.3f dBm" \
+        $name [dict get $record path] [dict get $record pin_dbm] $intercept]
+    return [list iip3_${name}_dbm $intercept]
+}
+
 measure::run {
-    set options [measure::options $argv {--f1 {} --f2 {} --from {} --to {}} {--record}]
+    set options [measure::options $argv {--f1 {} --f2 {} --from {} --to {}} {--record --spot}]
     set f1 [measure::option_number $options --f1]
     set f2 [measure::option_number $options --f2]
     set from [measure::option_number $options --from]
@@ -111,30 +206,33 @@ measure::run {
         lindex $pair 1
     }]
 
-    # Check the slopes between neighbouring levels
-    foreach lower [lrange $records 0 end-1] upper [lrange $records 1 end] {
-        set rise [expr {[dict get $upper pin_dbm] - [dict get $lower pin_dbm]}]
-        set between "between [format %.2f [dict get $lower pin_dbm]] and [format %.2f [dict get $upper pin_dbm]] dBm"
-        if {$rise < 1.0} {
-            measure::fail "records [dict get $lower path] and [dict get $upper path] lie [format %.3f $rise] dB apart, at least 1 dB is needed"
-        }
-        set im3 [iip3::slope $rise [dict get $lower im3_db] [dict get $upper im3_db]]
-        set fundamental [iip3::slope $rise [dict get $lower fundamental_db] [dict get $upper fundamental_db]]
-        measure::note [format "slope %s: IM3 %.3f dB/dB, fundamental %.4f dB/dB" $between $im3 $fundamental]
-        if {$im3 < 2.5 || $im3 > 3.5} {
-            measure::fail "IM3 slope [format %.3f $im3] dB/dB $between is outside 2.5 to 3.5, so the levels are not in the weak-signal region"
-        }
-        if {$fundamental < 0.9 || $fundamental > 1.1} {
-            measure::fail "fundamental slope [format %.4f $fundamental] dB/dB $between is outside 0.9 to 1.1"
-        }
+    # Report the slopes between neighbouring levels
+    set pairs [iip3::pairs $records]
+    foreach pair $pairs {
+        measure::note [format "slope %s: IM3 %.3f dB/dB, fundamental %.4f dB/dB%s" [iip3::describe $pair] \
+            [dict get $pair im3] [dict get $pair fundamental] [expr {[dict get $pair in_window] ? "" : ", outside the window"}]]
     }
 
-    # Extrapolate from the lowest level
-    set lowest [lindex $records 0]
-    set highest [lindex $records end]
-    set span [expr {[dict get $highest pin_dbm] - [dict get $lowest pin_dbm]}]
-    measure::figure iip3_dbm [expr {[dict get $lowest pin_dbm] + ([dict get $lowest fundamental_db] - [dict get $lowest im3_db]) / 2.0}]
-    measure::figure im3_slope [iip3::slope $span [dict get $lowest im3_db] [dict get $highest im3_db]]
-    measure::figure fundamental_slope [iip3::slope $span [dict get $lowest fundamental_db] [dict get $highest fundamental_db]]
-    measure::figure gain_db [dict get $lowest gain_db]
+    # Choose the pair and extrapolate from its lower level
+    set chosen [iip3::choose $pairs]
+    set windows "an IM3 slope within [join $iip3::im3_window { to }] and a fundamental slope within [join $iip3::fundamental_window { to }]"
+    if {[dict get $chosen in_window]} {
+        measure::note "chosen pair [iip3::describe $chosen], the lowest with $windows"
+    } else {
+        measure::note [format "no pair has %s, so the fallback pair %s is used, whose IM3 slope %.3f is nearest 3 among %s" \
+            $windows [iip3::describe $chosen] [dict get $chosen im3] [dict get $chosen among]]
+    }
+    set lower [dict get $chosen lower]
+    measure::figure iip3_dbm [iip3::intercept $lower]
+    measure::figure im3_slope [dict get $chosen im3]
+    measure::figure fundamental_slope [dict get $chosen fundamental]
+    measure::figure pin_low_dbm [dict get $lower pin_dbm]
+    measure::figure pin_high_dbm [dict get $chosen upper pin_dbm]
+    measure::figure slope_in_window [dict get $chosen in_window]
+    measure::figure gain_db [dict get [lindex $records 0] gain_db]
+
+    # Take the intercepts at the named levels
+    foreach text [dict get $options --spot] {
+        measure::figure {*}[iip3::spot $records $text]
+    }
 }
