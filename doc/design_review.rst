@@ -440,10 +440,16 @@ unless the row names another run.
        third-order sweet spot, and at slow the slope check stopped the
        bench.
      - minor
-     - Not built yet. The bench still runs at tt, where the slope is 3.20
-       (3.10 and 3.31 between levels) and IIP3 +10.0 dBm.
-     - Stretch row iip3 at tt; listed in ``signoff/pending`` as
-       iip3_corners.
+     - The bench runs a ladder of six levels, -40 to -15 dBm per tone in
+       5 dB steps, at every corner. The post script prints the IM3 and
+       fundamental slopes between neighbouring levels and takes the
+       intercept from the lower level of the lowest pair whose IM3 slope is
+       3 +- 0.5 and fundamental slope 1 +- 0.1; without one it takes the
+       pair nearest slope 3 and prints slope_in_window = 0. IIP3 at -20 dBm
+       per tone is recorded from that level alone. Section Control block
+       and two-tone runs gives the figures.
+     - Locked stretch row iip3 at tt; stretch rows iip3_corners (at least
+       -8 dBm) and iip3_m20 (a record) at every corner.
    * - D4
      - The common-mode network set its tap with IF through one rppd and a
        diode, while the specification asks for an rppd divider buffered by
@@ -514,8 +520,12 @@ unless the row names another run.
      - If gl stays at its reset value until ready rises, the step settles
        while ready is high.
      - serious
-     - Answered by the control block, which is not built yet.
-     - Listed in ``signoff/pending`` as lna_ctrl and ready_margin.
+     - lna_ctrl lets gl follow the synchronised gain_low on the clock that
+       clears pd, so the first gain setting settles inside the 7 us wake
+       count, and a later gain change drops ready for at least 300 ns.
+       Section Control block and two-tone runs gives the figures.
+     - Rows ready_margin (modes bench, lna_ctrl in d_cosim, every corner)
+       and logic_failures (logic bench).
 
 Crossings
 ---------
@@ -758,3 +768,149 @@ The stacks keep a positive margin in both modes at every crossing. The
 misses stand in ``signoff/pending``, with their attempts in
 ``doc/failures.md``. The ss, 1.08 V, 85 C crossing with wcs passives is kept
 as rows of the project's own at the slow corner with its temperature at 85 C.
+
+Control block and two-tone runs
+-------------------------------
+
+The control block answers P5, and the two-tone ladder answers D3. The
+figures below come from ``signoff sim signoff/lna.toml BENCH --corner
+CORNER`` with BENCH in logic, flow, modes and iip3, run on the tree that
+added the control block, with the extracted core and the schematic bias
+blocks.
+
+Sequence of lna_ctrl, as the logic bench's reference model holds it (one
+clock is 10 ns at 100 MHz; en and gain_low each pass two flops first):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 22 32
+
+   * - Event
+     - pd
+     - gl
+     - ready
+   * - rst_n low (released through two flops), or en low
+     - 1
+     - 1
+     - 0
+   * - en high
+     - 0 on the next clock
+     - the request, on that clock
+     - 0 for 700 clocks (7.00 us), then 1
+   * - gain_low moved while pd is 0
+     - 0
+     - the request, on the next clock
+     - 0 on that clock, then 1 once both 30 clocks (300 ns) and any
+       settling count left have passed
+   * - en low again
+     - 1 on the next clock
+     - 1
+     - 0 on that clock
+
+Review points and the runs that answer them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 40 26
+
+   * - Point
+     - Answer
+     - Run or row
+   * - gl must not wait for ready (P5).
+     - gl takes the request on the clock that clears pd, so the first gain
+       setting settles inside the wake count. The first GL edge after
+       ready is a requested change, which drops ready on the same clock.
+     - ready_margin at every corner: 256 (tt), 196 (slow), 276 (fast) and
+       276 ns (fast_low), each the GL falling edge's.
+   * - The settling count must cover the bias's start.
+     - 700 clocks (7.00 us) against a wake of at most 1.01 us (slow) in the
+       modes bench and a start-up of at most 3.13 us after a supply ramp.
+     - Modes bench: ready 6.9997 us after PD falls at every corner.
+   * - The step count must cover a gain step.
+     - 30 clocks (300 ns) against a step_settle of at most 136 ns (slow).
+     - Modes bench: ready 300.0 ns after each GL edge at every corner.
+   * - The bridges' 1 ns default must not decide a result.
+     - Bridge delays 1 ps, 200 ps from clock to output, 100 ps edges on the
+       clock and the outputs, PD and GL driven from VDD through 300 ohm.
+     - benches/modes.sp.
+   * - A 26 MHz reference must keep the real-time waits.
+     - The counts are parameters; the logic bench runs 182 and 8 clocks at
+       26 MHz and checks the waits in real time.
+     - logic_failures 0, logic_unknown_outputs 0.
+   * - A count one bit short must be caught.
+     - Planted fault logic_ready_early: ready 1.88 us after pd falls.
+     - logic_failures 3405 on the patched copy (2728 at 100 MHz, 677 at
+       26 MHz).
+   * - The block must close timing at both Liberty corners after routing.
+     - Stock flow with CORNERS = slow fast and a 0.1 ns hold margin, the
+       final database checked with a 5 % derate: setup slack 6.898 ns at
+       slow, hold slack 0.117 ns at fast, 0 routing DRC and 0 antenna
+       violations, 110 cells on a 9434.9 um^2 core (19.0 % used). The
+       flow's ``make lvs`` fails as installed and was not run.
+     - Rows flow_setup_slack_slow, flow_hold_slack_fast, flow_drc and
+       flow_antenna.
+
+Modes bench with lna_ctrl in d_cosim:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - fast_low
+   * - off_current (uA)
+     - 0.069
+     - 0.0007
+     - 2.86
+     - 2.57
+   * - wake (us)
+     - 0.81
+     - 1.01
+     - 0.61
+     - 0.61
+   * - step_settle (ns)
+     - 64
+     - 136
+     - 38
+     - 38
+   * - ready_margin (ns)
+     - 256
+     - 196
+     - 276
+     - 276
+
+Two-tone ladder, the intercept from the chosen pair and from -20 dBm per
+tone alone:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - fast_low
+   * - chosen pair (dBm per tone)
+     - -40, -35
+     - -40, -35
+     - -40, -35
+     - -40, -35
+   * - IM3 slope of the pair (dB/dB)
+     - 3.09
+     - 2.94
+     - 3.00
+     - 3.01
+   * - iip3_corners (dBm, at least -8)
+     - 10.21
+     - 8.95
+     - 3.07
+     - 1.49
+   * - iip3_m20 (dBm, a record)
+     - 6.84
+     - 12.49
+     - 2.85
+     - 0.44

@@ -2,8 +2,8 @@
 `timescale 1ns / 1ps
 
 module lna_ctrl #(
-  // 7 us at 100 MHz: the bias wakes in 3 to 4 us from PD falling, and the
-  // first gain setting settles inside the same count
+  // 7 us at 100 MHz: the gain is within 1 dB 1.2 us after PD falls and the
+  // bias starts 3.1 us after a 1 us supply ramp, at the worst corner
   parameter int SETTLE_CYCLES = 700,
   // 300 ns at 100 MHz: a gain step settles within 200 ns
   parameter int STEP_CYCLES = 30

@@ -30,6 +30,7 @@ lufbalun is an inductorless wideband balun LNA for the shared receiver of a mult
    lna_bias (constant-gm, start-up) --IT IS IC IP IL--> lna_replica --VBT VBCG VBCS VBCC VBP--> lna_core
    lna_cm (rppd divider, source follower) --> VCM (mixer common mode)
    PD --> an inverter pair in each of lna_bias, lna_replica and lna_cm
+   clk, rst_n, en, gain_low --> lna_ctrl (logic) --> PD, GL, and ready for the receiver
 ```
 
 ## Modes and pins
@@ -49,6 +50,8 @@ lufbalun is an inductorless wideband balun LNA for the shared receiver of a mult
 | PD | input | 1.2 V logic, high turns the LNA off |
 | GL | input | 1.2 V logic, high selects low gain |
 
+In a receiver, PD and GL come from the control block lna_ctrl (section Control block), which also tells the receiver when the gain has settled.
+
 ## Blocks
 
 | file | block | ports |
@@ -61,6 +64,7 @@ lufbalun is an inductorless wideband balun LNA for the shared receiver of a mult
 | design/lna_cm.sp | rppd divider with a diode in its lower leg, source follower, VCM decoupling, power-down switches | VDD VSS VCM PD |
 | design/lna.sp | top | VDD VSS RFIN OUTP OUTN VCM PD GL |
 | design/cg_plain.sp | plain CG stage at equal current, for comparison only (not part of the IP) | VDD VSS RFIN OUT IREF |
+| logic/lna_ctrl.sv | control block: reset release, request synchronisers, settling count | clk rst_n en gain_low pd gl ready |
 | model/lna.sv | real-number SystemVerilog model of the whole LNA in high gain | VDD VSS RFIN OUTP OUTN VCM (reals) |
 | layout/lna_core.tcl | Magic script that draws lna_core from the kit's device generators | |
 
@@ -71,6 +75,66 @@ The constant-gm bias holds gm R constant, but its current runs from 0.61 (slow) 
 M1 clips once its signal current reaches its bias current, whatever the loads do, so the step must cut what the input devices see. In low gain the switch under the CG gate's 5 pF decoupling opens. The gate then follows the source through Cgs, and M1's transconductance falls by 7 to 9 dB (extracted core and schematic) with no change of its DC bias. Part B of M2 (32 of its 100 fingers) has its own coupling capacitor and gate feed, and in low gain its feed goes from VBCS to VSS, so part A carries its share of I2 at the same density and the replica needs no change. PMOS shunts across R1 and R2 take the rest of the step, a 350 fF trim joins OUTP to hold the phase, and a 4 pF capacitor with an 8 um switch brings the input back to the match. In low gain OUTP rises, and M1's drain-induced barrier lowering would lift RFIN by up to 26 mV (schematic runs while the step was centred), so the replica steps VBCG down in proportion to the bias current. RFIN moves by -2.2 to +7.7 mV between the modes over the four corners (row rfin_shift, extracted core). Every switch sits on the VSS or VDD side of its element, and the wiring that the step added to the extracted layout is 15 fF at RFIN, 5 fF at OUTP and 6 fF at OUTN, beside the switches' own junctions (the 8 um input shunt switch behind its capacitor at RFIN, 16 and 8 um at OUTP, 64 um at OUTN). The alternatives that were tried are in doc/failures.md.
 
 In power-down the beta multiplier's gates go to their off rails, the start-up's pull-up is switched off and its sense node pulled low, the replica's diode nodes and VBCG go to VSS with VBCG's feed opened, VBP goes to VDD, and the common-mode divider is cut with the follower's gate at VSS. PD falling lets the start-up bring the bias back.
+
+## Control block
+
+logic/lna_ctrl.sv is synthesisable SystemVerilog that sequences PD and GL from the receiver's requests, on the receiver's 100 MHz reference clock, and raises ready once the gain has settled in the mode asked for. It wakes the LNA with GL already at the mode asked for, so the first gain setting settles inside the wake's count.
+
+| port | direction | function |
+|---|---|---|
+| clk | input | reference clock, 100 MHz; the counts are parameters that scale with it |
+| rst_n | input | asynchronous reset, low active; its release passes two flops, so it ends on a clock edge |
+| en | input | high asks for the LNA on; asynchronous, through two flops |
+| gain_low | input | high asks for low gain; asynchronous, through two flops |
+| pd | output | to the LNA's PD; high turns the LNA off |
+| gl | output | to the LNA's GL; high selects low gain |
+| ready | output | high once the gain has settled; low in reset, when off and while a step settles |
+
+| state or event | pd | gl | ready |
+|---|---|---|---|
+| reset, or en low | 1 | 1 | 0 |
+| en rises | 0 on the clock after en's second flop | gain_low as synchronised, on the same clock | 0 |
+| settling count ends | 0 | as asked | 1 |
+| gain_low changes while on | 0 | follows on the clock after gain_low's second flop | 0 on the same clock, for at least the step count |
+| gain_low changes while settling | 0 | follows | 0 until the later of the settling count and the step count ends |
+| en falls | 1 on the clock after en's second flop | 1 | 0 on the same clock |
+
+| timing | count | at 100 MHz | reason |
+|---|---|---|---|
+| request to pd or gl | 2 to 3 clocks | 20 to 30 ns | two synchroniser flops and the sequencing flop |
+| pd falling to ready (SETTLE_CYCLES) | 700 | 7.00 us | the bias and the first gain setting settle inside it: the bias starts 2.15 to 3.13 us after a 1 us supply ramp (row startup) and the gain comes within 1 dB 0.6 to 1.2 us after PD falls (row wake), so the count leaves at least twice that |
+| gl edge to ready (STEP_CYCLES) | 30 | 300 ns | a gain step settles within 0.5 dB in at most 200 ns (row step_settle) |
+
+The logic bench (`make logic`, `benches/logic/`) runs the block in Icarus at 100 MHz and at 26 MHz (with the counts rounded up to the same times there) against a reference model of its own, cycle by cycle, through power-up, en, ready, gain changes while ready and while settling, en dropped during the count, en and gain_low changing together, and reset asserted mid-run, and it checks the waits in real time. A reset test drives x and z onto en and gain_low during reset and counts unknown outputs after it. `signoff sim signoff/lna.toml logic` gave 0 failures and 0 unknown outputs (rows logic_failures and logic_unknown_outputs).
+
+The modes bench drives PD and GL from lna_ctrl in ngspice's d_cosim (Icarus, simulation "ivlng"), with clk, rst_n, en and gain_low as stimuli, the 50 ohm port, the 1 nF DC block and the mixer loads. The clock's edges take 100 ps, the bridges 1 ps, and the block's outputs change 200 ps after the clock with 100 ps edges, driving PD and GL from VDD through 300 ohm, so ngspice's 1 ns defaults decide nothing. ready_margin is the time from the gain settling within 1 dB to ready rising, the least over the wake and both GL edges.
+
+From `signoff sim signoff/lna.toml modes --corner CORNER` at each corner, with lna_ctrl in d_cosim, the extracted core and the schematic bias blocks:
+
+| modes bench with lna_ctrl | limit | tt | slow | fast | fast_low |
+|---|---|---|---|---|---|
+| off_current (uA, pd high, en low) | at most 1 at tt, 10 at fast | 0.069 | 0.0007 | 2.86 | 2.57 |
+| wake (us, PD falling to gain within 1 dB) | at most 5 | 0.81 | 1.01 | 0.61 | 0.61 |
+| ready after PD falls (us) | | 7.000 | 7.000 | 7.000 | 7.000 |
+| step_settle (ns, GL edge to gain within 0.5 dB, worse edge) | at most 200 | 64 | 136 | 38 | 38 |
+| GL rising, GL falling (ns) | | 8, 64 | 6, 136 | 12, 38 | 10, 38 |
+| ready after each GL edge (ns) | | 300 | 300 | 300 | 300 |
+| ready_margin (ns, least of wake and both GL edges) | at least 0 | 256 | 196 | 276 | 276 |
+| gain at 1 GHz, high then low (dB) | | 15.92, 3.74 | 14.82, 3.05 | 16.10, 3.87 | 15.69, 4.71 |
+
+The least margin at every corner is the GL falling edge's, whose gain settles last. PD falls 24 ns after en rises (bench schedule), on the third clock. The wake is seen in 10 ns tone bursts every 200 ns from 4 ns after PD falls, so it reads in steps of 0.2 us.
+
+The control block goes through the kit's stock OpenROAD flow in `$FLOW_HOME` with `make flow` (`flow/lna_ctrl.tcl` with `flow/config.mk` and `flow/constraint.sdc`): synthesis with Yosys's slang frontend, floorplan, placement, clock tree, routing and fill at 100 MHz, repaired at the slow and fast Liberty corners (CORNERS = slow fast), then the final database read once for each corner with cell and net delays derated by 5 %. The flow's `make lvs` fails as installed, so the run stops at the final database and no LVS of the control block is run. Nothing of the flow's output is committed. From `signoff sim signoff/lna.toml flow`:
+
+| figure | value | limit |
+|---|---|---|
+| setup slack at slow (1.08 V, 125 C, derated) | 6.898 ns | at least 0 |
+| hold slack at fast (1.32 V, -40 C, derated) | 0.117 ns | at least 0 |
+| routing DRC violations | 0 | at most 0 |
+| antenna violations | 0 | at most 0 |
+| core area | 9434.9 um^2 (die 140 x 140 um) | |
+| standard cells (less fill and taps) | 110 | |
+| utilisation | 19.0 % | |
 
 ## Results
 
@@ -97,6 +161,8 @@ Every figure below comes from one run, `signoff run signoff/lna.toml` at commit 
 | model_gain (dB, model less transistors at 1 GHz) | within 0.5 | -0.007 | -0.006 | -0.009 | -0.012 | model |
 | model_gain_0g3 and model_gain_2g5 (dB, same at 0.3 and 2.5 GHz) | within 0.5 | -0.001, -0.001 | 0.006, -0.011 | -0.010, 0.002 | -0.008, 0.009 | model |
 | nf_plain_cg (dB, plain CG stage at equal current, stretch) | none | 3.95 | 3.77 | 4.16 | 4.27 | plaincg |
+| iip3 and iip3_corners (dBm, two tones at 1 and 1.02 GHz, stretch) | at least -8 | 10.21 | 8.95 | 3.07 | 1.49 | iip3 |
+| iip3_m20 (dBm, from -20 dBm per tone alone, stretch) | a record | 6.84 | 12.49 | 2.85 | 0.44 | iip3 |
 
 | low gain and the modes | limit | tt | slow | fast | fast_low | bench |
 |---|---|---|---|---|---|---|
@@ -108,12 +174,12 @@ Every figure below comes from one run, `signoff run signoff/lna.toml` at commit 
 | nf_low (dB, greatest over the band) | at most 12 | 8.96 | 8.38 | 9.37 | 8.80 | noise |
 | rfin_shift (mV, RFIN's DC level, low less high gain) | within 10 | 0.27 | -2.21 | 7.72 | 3.54 | ac |
 | core_headroom_low (mV, M1 MT M2 MC2) | at least 0 | 108.4 | 89.9 | 134.5 | 87.3 | headroom |
-| wake (us, PD falling to gain within 1 dB) | at most 5 | 0.80 | 1.20 | 0.60 | 0.60 | modes |
-| step_settle (ns, GL edge to gain within 0.5 dB, worse edge) | at most 200 | 70 | 138 | 44 | 46 | modes |
-| GL rising, GL falling (ns) | | 8, 70 | 6, 138 | 8, 44 | 8, 46 | modes |
-| off_current (uA, PD high) | at most 1 at tt, 10 at fast | 0.069 | 0.0006 | 2.87 | 2.58 | modes |
+| wake (us, PD falling to gain within 1 dB) | at most 5 | 0.81 | 1.01 | 0.61 | 0.61 | modes |
+| step_settle (ns, GL edge to gain within 0.5 dB, worse edge) | at most 200 | 64 | 136 | 38 | 38 | modes |
+| ready_margin (ns, gain within 1 dB to ready rising) | at least 0 | 256 | 196 | 276 | 276 | modes |
+| off_current (uA, PD high) | at most 1 at tt, 10 at fast | 0.069 | 0.0007 | 2.86 | 2.57 | modes |
 
-The rfin_shift row was added after that run, and its figures come from `signoff sim signoff/lna.toml ac --corner CORNER --samples 0` on the same design. The rows held at typical alone, from the same run: power 11.15 mW (at most 16 mW), function_tt 15.92 dB, nf_typical 3.41 dB (stretch, at most 3.5 dB), iip3 +10.0 dBm (stretch, at least -8 dBm), psrr 30.5 dB as the worst of the 10 fixed-seed mismatch samples (30.5 to 34.0 dB, at least 25 dB). The compression points are input power available from the 50 ohm port where the gain over the pin has fallen 1 dB at 1 GHz, for a continuous tone with the DC block at its steady state: p1db_low -0.9 dBm (at least -4 dBm) and p1db_high -10.2 dBm (stretch, a record), from `signoff sim signoff/lna.toml compression --corner tt` on the extracted core, after that run. A strong tone lifts RFIN's mean (by 114 mV at +2 dBm in low gain), which the DC block follows in about 150 ns; the first 9 ns of a tone, which the bench read before, gave +5.5 dBm in low gain (doc/datasheet.md, section Compression). The wake is seen in 10 ns tone bursts every 200 ns, so it reads in steps of 0.2 us. The ss, 1.08 V, 85 C crossing is held as the project's rows headroom_slow_hot and core_headroom_slow_hot.
+The rfin_shift row was added after that run, and its figures come from `signoff sim signoff/lna.toml ac --corner CORNER --samples 0` on the same design. The modes rows come from the modes bench with lna_ctrl driving PD and GL (section Control block), run after the control block was added. The IIP3 rows come from `signoff sim signoff/lna.toml iip3 --corner CORNER` on the same design, run after the two-tone bench took its ladder of levels: six runs from -40 to -15 dBm of available power per tone in 5 dB steps, with the intercept taken from the lower level of the lowest pair whose IM3 slope is 3 +- 0.5 and fundamental slope 1 +- 0.1. That pair is -40 and -35 dBm at every corner, with IM3 slopes of 3.09 (tt), 2.94 (slow), 3.00 (fast) and 3.01 (fast_low). The intercept at fast and fast_low lies 7 to 9 dB under tt's; no run has yet split it between the two paths. The rows held at typical alone, from the same run: power 11.15 mW (at most 16 mW), function_tt 15.92 dB, nf_typical 3.41 dB (stretch, at most 3.5 dB), psrr 30.5 dB as the worst of the 10 fixed-seed mismatch samples (30.5 to 34.0 dB, at least 25 dB). The compression points are input power available from the 50 ohm port where the gain over the pin has fallen 1 dB at 1 GHz, for a continuous tone with the DC block at its steady state: p1db_low -0.9 dBm (at least -4 dBm) and p1db_high -10.2 dBm (stretch, a record), from `signoff sim signoff/lna.toml compression --corner tt` on the extracted core, after that run. A strong tone lifts RFIN's mean (by 114 mV at +2 dBm in low gain), which the DC block follows in about 150 ns; the first 9 ns of a tone, which the bench read before, gave +5.5 dBm in low gain (doc/datasheet.md, section Compression). The ss, 1.08 V, 85 C crossing is held as the project's rows headroom_slow_hot and core_headroom_slow_hot.
 
 The gain is held at every sample of a 30-sample fixed-seed mismatch run at slow in the project's row gain_mismatch_slow: the least in-band gain spreads from 13.13 to 13.72 dB (sigma 0.16 dB). The balance is held at every sample of a 10-sample fixed-seed mismatch run at tt and at slow, in the project's rows balance_gain_mismatch and balance_phase_mismatch.
 
@@ -147,7 +213,7 @@ model/lna.sv gives the differential gain over the pin voltage in high gain as th
 
 ## Planted faults
 
-Each fault is a patch in tests/faults that signoff applies to a copy of the project. In the sign-off run above each was caught.
+Each fault is a patch in tests/faults that signoff applies to a copy of the project. In the sign-off run above each of the first four was caught. logic_ready_early came with the control block, and its figure is from the logic bench run on a copy with the patch applied.
 
 | fault | slip | caught by |
 |---|---|---|
@@ -155,6 +221,7 @@ Each fault is a patch in tests/faults that signoff applies to a copy of the proj
 | cascode_bias_two_fingers | the cascode bias's triode device is drawn with two fingers | balance_gain: 1.41 dB at fast_low |
 | gain_step_shunt_missing | one of the four OUTN shunt units is left out of the schematic and the layout alike | balance_gain_low: -2.27 dB at slow, and outside 1 dB at two more corners |
 | layout_r2_open | one R2 unit's OUTN via is left out (signoff/lna_core.toml) | lvs |
+| logic_ready_early | lna_ctrl's settling counter is one bit short, so ready rises 1.88 us after pd falls | logic_failures: 3405 (2728 at 100 MHz, 677 at 26 MHz) |
 
 ## Layout
 
@@ -164,12 +231,14 @@ lna_core is drawn by `layout/lna_core.tcl`, which places the kit's Magic device 
 
 ## Using it
 
-You need the machine's ngspice 45, Magic, Netgen, KLayout, Icarus Verilog, Tcl 8.6 with tcllib, and the IHP SG13G2 PDK under `$PDK_ROOT`. The datasheet's plots need Python with matplotlib.
+You need the machine's ngspice 45, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Tcl 8.6 with tcllib, and the IHP SG13G2 PDK under `$PDK_ROOT`. The datasheet's plots need Python with matplotlib.
 
     make layout # draw lna_core into build/layout/lna_core.gds
     make        # the main benches at tt (signoff sim), with their figures
     make rules  # LU.b and the wide-line spacing on the drawn core
-    make iip3   # the two-tone record at tt
+    make iip3   # the two-tone intercept at every corner, with its levels and slopes
+    make logic  # the control block's Icarus benches
+    make flow   # the control block through the stock OpenROAD flow, into build/flow
     make model-params   # the model bench at every corner, its parameter sets kept in model/params
     make test   # the script tests, the layout and its rules, then signoff run on every configuration
 
@@ -186,7 +255,10 @@ You need the machine's ngspice 45, Magic, Netgen, KLayout, Icarus Verilog, Tcl 8
 | benches/ | the decks that signoff runs, the shared port, mixer load and harness, and `post/` with the Tcl measurement scripts |
 | benches/blocks/ | block-level decks and their configuration with the crossings, run outside CI |
 | signoff/ | the configurations, the locked limits and the pending list |
+| logic/ | the control block in SystemVerilog |
+| flow/ | the control block's flow script, its configuration, constraints and report parsers |
+| benches/logic/ | the control block's Icarus benches and their script |
 | model/ | the real-number model and its generated parameter sets |
 | benches/model/ | the model bench: the stage decks, the parameter extraction and the tone bench |
-| tests/ | the tests of the measurement, rule and model scripts, their cases, and the planted faults |
+| tests/ | the tests of the measurement, rule, model, logic-bench and flow-report scripts, their cases, and the planted faults |
 | doc/ | the datasheet with its plots and their script, the design review and the design failures |
