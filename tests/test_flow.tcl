@@ -20,9 +20,9 @@ proc reverse_paths {text} {
     return [join [lreverse $blocks] ""]
 }
 
-set slow [case_text flow_checks_slow.log]
-set fast [case_text flow_checks_fast.log]
-set violated [case_text flow_checks_violated.log]
+set slow [case_text flow_checks_slow.txt]
+set fast [case_text flow_checks_fast.txt]
+set violated [case_text flow_checks_violated.txt]
 
 section "sections and units" {
     passes units_slow {flowreport::check_units [flowreport::section $slow units]}
@@ -64,7 +64,7 @@ section "antennas" {
 
 section "routing violations" {
     set report [case_text flow_route_drc.rpt]
-    set log [case_text flow_route.log]
+    set log [case_text flow_route.txt]
     same drc_known {flowreport::drc_violations $report $log} 2
     same drc_clean {flowreport::drc_violations "" [string map {"violations = 2." "violations = 0."} $log]} 0
     fails drc_mismatch {flowreport::drc_violations "" $log} "*ends with 2 violations but the report lists 0*"

@@ -6,24 +6,24 @@ cd $root
 
 source [file join $root tests helpers.tcl]
 
-proc case_log {name} {
-    return [file join $::root tests cases logic_$name.log]
+proc case_file {name} {
+    return [file join $::root tests cases logic_$name.txt]
 }
 
 section "simulator logs" {
     # Read known counts
-    same clean {logic::count [case_log clean] failures} 0
-    same failing {logic::count [case_log failing] failures} 14
-    same reset_failures {logic::count [case_log reset] failures} 2
-    same reset_unknown {logic::count [case_log reset] unknown_outputs} 5
+    same clean {logic::count [case_file clean] failures} 0
+    same failing {logic::count [case_file failing] failures} 14
+    same reset_failures {logic::count [case_file reset] failures} 2
+    same reset_unknown {logic::count [case_file reset] unknown_outputs} 5
 
     # Reject what a run can't vouch for
-    fails missing_line {logic::count [case_log missing] failures} "*expected one line 'failures = N', found 0*"
-    fails missing_name {logic::count [case_log clean] unknown_outputs} "*found 0*"
-    fails garbled {logic::count [case_log garbled] failures} "*garbled line 'failures = 1x'*"
-    fails twice {logic::count [case_log twice] failures} "*found 2*"
-    fails unfinished {logic::count [case_log unfinished] failures} "*did not reach \$finish*"
-    fails no_log {logic::count [case_log absent] failures} "*missing log*"
+    fails missing_line {logic::count [case_file missing] failures} "*expected one line 'failures = N', found 0*"
+    fails missing_name {logic::count [case_file clean] unknown_outputs} "*found 0*"
+    fails garbled {logic::count [case_file garbled] failures} "*garbled line 'failures = 1x'*"
+    fails twice {logic::count [case_file twice] failures} "*found 2*"
+    fails unfinished {logic::count [case_file unfinished] failures} "*did not reach \$finish*"
+    fails no_log {logic::count [case_file absent] failures} "*missing log*"
 }
 
 section "bench script" {
