@@ -74,7 +74,7 @@ The plots below were made by `doc/plot_curves.py` from the ac and noise runs of 
 
 ### Low gain and the modes
 
-The ac and noise benches run each analysis a second time with GL high, and the modes bench runs one transient through power-up with PD high, PD falling, and a GL rise and fall, with a 1 GHz tone behind the 50 ohm port and its 1 nF DC block.
+The ac and noise benches run each analysis a second time with GL high, and the modes bench runs one transient through power-up with PD high, PD falling, and a GL rise and fall, with a 1 GHz tone behind the 50 ohm port and its 1 nF DC block. In the modes bench the control block lna_ctrl drives PD and GL from its clock, reset, en and gain_low (README, section Control block), and its rows below come from `signoff sim signoff/lna.toml modes --corner CORNER` run after the control block was added, not from the sign-off run.
 
 | row | limit | tt | slow | fast | fast_low |
 |---|---|---|---|---|---|
@@ -86,11 +86,12 @@ The ac and noise benches run each analysis a second time with GL high, and the m
 | phase balance in low gain at 2.5 GHz (deg) | 172 to 188 | 183.8 | 186.6 | 183.3 | 184.4 |
 | NF in low gain, greatest from 0.3 to 2.5 GHz (dB) | at most 12 | 8.96 | 8.38 | 9.37 | 8.80 |
 | signal stacks in low gain, least Vds - Vdsat (mV) | at least 0 | 108.4 | 89.9 | 134.5 | 87.3 |
-| supply current with PD high (uA) | at most 1 at tt, 10 at fast | 0.069 | 0.0006 | 2.87 | 2.58 |
-| PD falling to gain within 1 dB (us) | at most 5 | 0.80 | 1.20 | 0.60 | 0.60 |
-| GL edge to gain within 0.5 dB, worse edge (ns) | at most 200 | 70 | 138 | 44 | 46 |
+| supply current with PD high (uA) | at most 1 at tt, 10 at fast | 0.069 | 0.0007 | 2.86 | 2.57 |
+| PD falling to gain within 1 dB (us) | at most 5 | 0.81 | 1.01 | 0.61 | 0.61 |
+| GL edge to gain within 0.5 dB, worse edge (ns) | at most 200 | 64 | 136 | 38 | 38 |
+| gain within 1 dB to ready rising, least edge (ns) | at least 0 | 256 | 196 | 276 | 276 |
 
-The wake is seen in 10 ns tone bursts every 200 ns, so it reads in steps of 0.2 us. GL rising settles in 6 to 8 ns. GL falling takes longer, because part B of M2 must bring its gate back through its feed and VBCC must recover after the cascode node moves. The low-gain balance spreads over 1.6 dB across the corners, because the PMOS shunts' resistance moves against the rppd loads.
+The wake is seen in 10 ns tone bursts every 200 ns, so it reads in steps of 0.2 us. GL rising settles in 6 to 12 ns. GL falling takes longer, because part B of M2 must bring its gate back through its feed and VBCC must recover after the cascode node moves. The low-gain balance spreads over 1.6 dB across the corners, because the PMOS shunts' resistance moves against the rppd loads.
 
 ### Compression
 
@@ -142,17 +143,19 @@ The cancelling removes nearly all of the CG device's noise (its share of F - 1 f
 
 ## Linearity
 
-The two-tone bench (`make iip3`, the iip3 bench at tt) drives two equal tones at 1.00 and 1.02 GHz from the 50 ohm source at -35, -30 and -25 dBm of available power per tone, and reads the fundamentals and the products at 0.98 and 1.04 GHz at the differential output over a 50 ns window. The larger product and the weaker fundamental are used. The figures are from the same sign-off run, in high gain.
+The two-tone bench (`make iip3`, the iip3 bench at every corner) drives two equal tones at 1.00 and 1.02 GHz from the 50 ohm source at six levels, -40 to -15 dBm of available power per tone in 5 dB steps, and reads the fundamentals and the products at 0.98 and 1.04 GHz at the differential output over a 50 ns window. The larger product and the weaker fundamental are used. The intercept is taken from the lower level of the lowest pair of neighbouring levels whose IM3 slope is 3 +- 0.5 and fundamental slope 1 +- 0.1. The figures are from `signoff sim signoff/lna.toml iip3 --corner CORNER`, run after the bench took this ladder, in high gain, not from the sign-off run.
 
-| figure | value at tt |
-|---|---|
-| IIP3, from the lowest level (dBm, available power per tone) | 10.0 |
-| IM3 slope over the three levels (dB/dB) | 3.20 (3.10 and 3.31 between neighbouring levels) |
-| fundamental slope (dB/dB) | 0.999 |
-| IM3 at -35 dBm per tone (dBc) | -90.3 and -90.0 |
-| gain at the lowest level (dB) | 15.98 |
+| figure | tt | slow | fast | fast_low |
+|---|---|---|---|---|
+| IIP3 from the chosen pair (dBm, available power per tone) | 10.21 | 8.95 | 3.07 | 1.49 |
+| chosen pair (dBm per tone) | -40, -35 | -40, -35 | -40, -35 | -40, -35 |
+| IM3 slope of the pair (dB/dB) | 3.09 | 2.94 | 3.00 | 3.01 |
+| IIP3 from -20 dBm per tone alone (dBm) | 6.84 | 12.49 | 2.85 | 0.44 |
+| gain at the lowest level (dB) | 15.98 | 14.89 | 16.14 | 15.75 |
 
-The specification's stretch aim is at least -8 dBm, which is met. The bench runs from the operating point, and the bias is checked at the end of the last run. The low-gain mode's linearity is given by its compression point above.
+At tt the IM3 slope grows past 3.5 from -25 dBm per tone up (3.84 and 4.57 between the upper levels), and the products at -35 dBm are -90.3 and -90.0 dBc.
+
+The specification's stretch aim is at least -8 dBm, which is met. The bench runs from the operating point, and the bias is checked at the end of the weakest run, before the strong tones shift it by rectification. The low-gain mode's linearity is given by its compression point above.
 
 ## Power, start-up and VCM
 
