@@ -776,7 +776,8 @@ The control block answers P5, and the two-tone ladder answers D3. The
 figures below come from ``signoff sim signoff/lna.toml BENCH --corner
 CORNER`` with BENCH in logic, flow, modes and iip3, run on the tree that
 added the control block, with the extracted core and the schematic bias
-blocks.
+blocks. ``signoff run signoff/lna.toml`` on a clean clone of commit 3a8bda9
+gave the same figures, SIGNOFF PASS, with every fault caught.
 
 Sequence of lna_ctrl, as the logic bench's reference model holds it (one
 clock is 10 ns at 100 MHz; en and gain_low each pass two flops first):

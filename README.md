@@ -105,11 +105,11 @@ logic/lna_ctrl.sv is synthesisable SystemVerilog that sequences PD and GL from t
 | pd falling to ready (SETTLE_CYCLES) | 700 | 7.00 us | the bias and the first gain setting settle inside it: the bias starts 2.15 to 3.13 us after a 1 us supply ramp (row startup) and the gain comes within 1 dB 0.6 to 1.2 us after PD falls (row wake), so the count leaves at least twice that |
 | gl edge to ready (STEP_CYCLES) | 30 | 300 ns | a gain step settles within 0.5 dB in at most 200 ns (row step_settle) |
 
-The logic bench (`make logic`, `benches/logic/`) runs the block in Icarus at 100 MHz and at 26 MHz (with the counts rounded up to the same times there) against a reference model of its own, cycle by cycle, through power-up, en, ready, gain changes while ready and while settling, en dropped during the count, en and gain_low changing together, and reset asserted mid-run, and it checks the waits in real time. A reset test drives x and z onto en and gain_low during reset and counts unknown outputs after it. `signoff sim signoff/lna.toml logic` gave 0 failures and 0 unknown outputs (rows logic_failures and logic_unknown_outputs).
+The logic bench (`make logic`, `benches/logic/`) runs the block in Icarus at 100 MHz and at 26 MHz (with the counts rounded up to the same times there) against a reference model of its own, cycle by cycle, through power-up, en, ready, gain changes while ready and while settling, en dropped during the count, en and gain_low changing together, and reset asserted mid-run, and it checks the waits in real time. A reset test drives x and z onto en and gain_low during reset and counts unknown outputs after it. `signoff sim signoff/lna.toml logic` and the sign-off run of commit 3a8bda9 gave 0 failures and 0 unknown outputs (rows logic_failures and logic_unknown_outputs).
 
 The modes bench drives PD and GL from lna_ctrl in ngspice's d_cosim (Icarus, simulation "ivlng"), with clk, rst_n, en and gain_low as stimuli, the 50 ohm port, the 1 nF DC block and the mixer loads. The clock's edges take 100 ps, the bridges 1 ps, and the block's outputs change 200 ps after the clock with 100 ps edges, driving PD and GL from VDD through 300 ohm, so ngspice's 1 ns defaults decide nothing. ready_margin is the time from the gain settling within 1 dB to ready rising, the least over the wake and both GL edges.
 
-From `signoff sim signoff/lna.toml modes --corner CORNER` at each corner, with lna_ctrl in d_cosim, the extracted core and the schematic bias blocks:
+From `signoff sim signoff/lna.toml modes --corner CORNER` at each corner, with lna_ctrl in d_cosim, the extracted core and the schematic bias blocks, and the same figures again in `signoff run signoff/lna.toml` on a clean clone of commit 3a8bda9 (SIGNOFF PASS):
 
 | modes bench with lna_ctrl | limit | tt | slow | fast | fast_low |
 |---|---|---|---|---|---|
@@ -124,7 +124,7 @@ From `signoff sim signoff/lna.toml modes --corner CORNER` at each corner, with l
 
 The least margin at every corner is the GL falling edge's, whose gain settles last. PD falls 24 ns after en rises (bench schedule), on the third clock. The wake is seen in 10 ns tone bursts every 200 ns from 4 ns after PD falls, so it reads in steps of 0.2 us.
 
-The control block goes through the kit's stock OpenROAD flow in `$FLOW_HOME` with `make flow` (`flow/lna_ctrl.tcl` with `flow/config.mk` and `flow/constraint.sdc`): synthesis with Yosys's slang frontend, floorplan, placement, clock tree, routing and fill at 100 MHz, repaired at the slow and fast Liberty corners (CORNERS = slow fast), then the final database read once for each corner with cell and net delays derated by 5 %. The flow's `make lvs` fails as installed, so the run stops at the final database and no LVS of the control block is run. Nothing of the flow's output is committed. From `signoff sim signoff/lna.toml flow`:
+The control block goes through the kit's stock OpenROAD flow in `$FLOW_HOME` with `make flow` (`flow/lna_ctrl.tcl` with `flow/config.mk` and `flow/constraint.sdc`): synthesis with Yosys's slang frontend, floorplan, placement, clock tree, routing and fill at 100 MHz, repaired at the slow and fast Liberty corners (CORNERS = slow fast), then the final database read once for each corner with cell and net delays derated by 5 %. The flow's `make lvs` fails as installed, so the run stops at the final database and no LVS of the control block is run. Nothing of the flow's output is committed. From `signoff sim signoff/lna.toml flow`, and the same figures in the sign-off run of commit 3a8bda9:
 
 | figure | value | limit |
 |---|---|---|
@@ -179,7 +179,7 @@ Every figure below comes from one run, `signoff run signoff/lna.toml` at commit 
 | ready_margin (ns, gain within 1 dB to ready rising) | at least 0 | 256 | 196 | 276 | 276 | modes |
 | off_current (uA, PD high) | at most 1 at tt, 10 at fast | 0.069 | 0.0007 | 2.86 | 2.57 | modes |
 
-The rfin_shift row was added after that run, and its figures come from `signoff sim signoff/lna.toml ac --corner CORNER --samples 0` on the same design. The modes rows come from the modes bench with lna_ctrl driving PD and GL (section Control block), run after the control block was added. The IIP3 rows come from `signoff sim signoff/lna.toml iip3 --corner CORNER` on the same design, run after the two-tone bench took its ladder of levels: six runs from -40 to -15 dBm of available power per tone in 5 dB steps, with the intercept taken from the lower level of the lowest pair whose IM3 slope is 3 +- 0.5 and fundamental slope 1 +- 0.1. That pair is -40 and -35 dBm at every corner, with IM3 slopes of 3.09 (tt), 2.94 (slow), 3.00 (fast) and 3.01 (fast_low). The intercept at fast and fast_low lies 7 to 9 dB under tt's; no run has yet split it between the two paths. The rows held at typical alone, from the same run: power 11.15 mW (at most 16 mW), function_tt 15.92 dB, nf_typical 3.41 dB (stretch, at most 3.5 dB), psrr 30.5 dB as the worst of the 10 fixed-seed mismatch samples (30.5 to 34.0 dB, at least 25 dB). The compression points are input power available from the 50 ohm port where the gain over the pin has fallen 1 dB at 1 GHz, for a continuous tone with the DC block at its steady state: p1db_low -0.9 dBm (at least -4 dBm) and p1db_high -10.2 dBm (stretch, a record), from `signoff sim signoff/lna.toml compression --corner tt` on the extracted core, after that run. A strong tone lifts RFIN's mean (by 114 mV at +2 dBm in low gain), which the DC block follows in about 150 ns; the first 9 ns of a tone, which the bench read before, gave +5.5 dBm in low gain (doc/datasheet.md, section Compression). The ss, 1.08 V, 85 C crossing is held as the project's rows headroom_slow_hot and core_headroom_slow_hot.
+The rfin_shift row was added after that run, and its figures come from `signoff sim signoff/lna.toml ac --corner CORNER --samples 0` on the same design. The modes rows come from the modes bench with lna_ctrl driving PD and GL (section Control block), run after the control block was added. The IIP3 rows come from `signoff sim signoff/lna.toml iip3 --corner CORNER` and again from the sign-off run of commit 3a8bda9 (SIGNOFF PASS), both after the two-tone bench took its ladder of levels: six runs from -40 to -15 dBm of available power per tone in 5 dB steps, with the intercept taken from the lower level of the lowest pair whose IM3 slope is 3 +- 0.5 and fundamental slope 1 +- 0.1. That pair is -40 and -35 dBm at every corner, with IM3 slopes of 3.09 (tt), 2.94 (slow), 3.00 (fast) and 3.01 (fast_low). The intercept at fast and fast_low lies 7 to 9 dB under tt's; no run has yet split it between the two paths. The rows held at typical alone, from the same run: power 11.15 mW (at most 16 mW), function_tt 15.92 dB, nf_typical 3.41 dB (stretch, at most 3.5 dB), psrr 30.5 dB as the worst of the 10 fixed-seed mismatch samples (30.5 to 34.0 dB, at least 25 dB). The compression points are input power available from the 50 ohm port where the gain over the pin has fallen 1 dB at 1 GHz, for a continuous tone with the DC block at its steady state: p1db_low -0.9 dBm (at least -4 dBm) and p1db_high -10.2 dBm (stretch, a record), from `signoff sim signoff/lna.toml compression --corner tt` on the extracted core, after that run. A strong tone lifts RFIN's mean (by 114 mV at +2 dBm in low gain), which the DC block follows in about 150 ns; the first 9 ns of a tone, which the bench read before, gave +5.5 dBm in low gain (doc/datasheet.md, section Compression). The ss, 1.08 V, 85 C crossing is held as the project's rows headroom_slow_hot and core_headroom_slow_hot.
 
 The gain is held at every sample of a 30-sample fixed-seed mismatch run at slow in the project's row gain_mismatch_slow: the least in-band gain spreads from 13.13 to 13.72 dB (sigma 0.16 dB). The balance is held at every sample of a 10-sample fixed-seed mismatch run at tt and at slow, in the project's rows balance_gain_mismatch and balance_phase_mismatch.
 
@@ -213,7 +213,7 @@ model/lna.sv gives the differential gain over the pin voltage in high gain as th
 
 ## Planted faults
 
-Each fault is a patch in tests/faults that signoff applies to a copy of the project. In the sign-off run above each of the first four was caught. logic_ready_early came with the control block, and its figure is from the logic bench run on a copy with the patch applied.
+Each fault is a patch in tests/faults that signoff applies to a copy of the project. In the sign-off run above each of the first four was caught. logic_ready_early came with the control block, and was caught in the sign-off run of commit 3a8bda9.
 
 | fault | slip | caught by |
 |---|---|---|
