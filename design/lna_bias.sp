@@ -9,18 +9,20 @@ Xmp1 ngate pgate VDD VDD sg13_lv_pmos w=75u l=1.5u ng=10 as=16.5p ad=14.25p ps=9
 Xmp2 pgate pgate VDD VDD sg13_lv_pmos w=75u l=1.5u ng=10 as=16.5p ad=14.25p ps=94.4u pd=78.8u
 
 * NMOS beta multiplier
-* 4 fingers of 2/1 um: gm/Id about 9 at 50 uA, long L for matching
-Xmn1 ngate ngate VSS VSS sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+* 4 fingers of 4/2 um: gm/Id about 9 at 50 uA, 32 um^2 to halve the Vt
+* mismatch against the mn2 group, which sets the core current's spread
+Xmn1 ngate ngate VSS VSS sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 * copy 1 of 4 of the mn1 unit, K = 4
-Xmn2a pgate ngate nsource VSS sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+Xmn2a pgate ngate nsource VSS sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 * copy 2 of 4 of the mn1 unit, K = 4
-Xmn2b pgate ngate nsource VSS sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+Xmn2b pgate ngate nsource VSS sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 * copy 3 of 4 of the mn1 unit, K = 4
-Xmn2c pgate ngate nsource VSS sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+Xmn2c pgate ngate nsource VSS sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 * copy 4 of 4 of the mn1 unit, K = 4
-Xmn2d pgate ngate nsource VSS sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-* 8.1/1 um rppd, about 2.1 kohm: sets 50 uA in the core at tt
-Xrb nsource VSS VSS rppd w=1u l=8.1u b=0
+Xmn2d pgate ngate nsource VSS sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+* 16.13/2 um rppd, about 2.1 kohm: sets 51 uA in the core at tt, 2 um wide
+* to halve its mismatch
+Xrb nsource VSS VSS rppd w=2u l=16.13u b=0
 
 * Mirror outputs
 * 15 fingers of the mp1 unit: 75 uA, L = 1.5 um holds the change under 3% over the node range
@@ -36,7 +38,7 @@ Xmois IS pgate VDD VDD sg13_lv_pmos w=1035u l=1.5u ng=138 as=198.9p ad=196.65p p
 * fast_low leaves no margin there. The wide devices keep Vdsat close to its
 * floor of about 4 kT/q.
 * copy of the mn1 unit: 50 uA into the IC gate line
-Xmnc cgate ngate VSS VSS sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+Xmnc cgate ngate VSS VSS sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 * 40 fingers of 24/2 um: deep in weak inversion, Vdsat 0.14 V at fast_low,
 * L = 2 um for low DIBL
 Xmpc cgate cgate VDD VDD sg13_lv_pmos w=960u l=2u ng=40 as=189.6p ad=182.4p ps=1023.8u pd=975.2u
@@ -46,8 +48,8 @@ Xmoic IC cgate VDD VDD sg13_lv_pmos w=864u l=2u ng=36 as=171.36p ad=164.16p ps=9
 * Sink outputs
 * copies of the mn1 unit, 50 uA each: IP feeds the bleed-source copy and IL
 * the level shift of the CS copy
-Xmoip IP ngate VSS VSS sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-Xmoil IL ngate VSS VSS sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+Xmoip IP ngate VSS VSS sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+Xmoil IL ngate VSS VSS sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
 * Start-up
 * msu, mss and msi are off or in triode in operation and are left out of the headroom check.
