@@ -51,6 +51,8 @@ test:
 	  test $${PIPESTATUS[0]} -eq 0 || exit 1
 	@tclsh tests/test_flow.tcl | tee build/test_flow.log; \
 	  test $${PIPESTATUS[0]} -eq 0 || exit 1
+	@tclsh tests/test_ac.tcl | tee build/test_ac.log; \
+	  test $${PIPESTATUS[0]} -eq 0 || exit 1
 	@$(MAKE) --no-print-directory layout
 	@$(MAKE) --no-print-directory rules
 	@status=0; \
@@ -67,8 +69,10 @@ test:
 	echo "modes measurement: $$(tail -n 1 build/test_modes.log)"; \
 	echo "logic bench: $$(tail -n 1 build/test_logic.log)"; \
 	echo "flow reports: $$(tail -n 1 build/test_flow.log)"; \
+	echo "ac balance: $$(tail -n 1 build/test_ac.log)"; \
 	tail -q -n 1 build/test_measure.log build/test_rules.log build/test_iip3.log build/test_model.log \
-	  build/test_compression.log build/test_modes.log build/test_logic.log build/test_flow.log | \
+	  build/test_compression.log build/test_modes.log build/test_logic.log build/test_flow.log \
+	  build/test_ac.log | \
 	  awk '{passed += $$1; failed += $$3} END {print passed " passed, " failed " failed"}'; \
 	exit $$status
 

@@ -22,6 +22,15 @@ proc balance {sweep frequency} {
     return [list [measure::imbalance_db $p $n] [measure::phase_deg $p $n]]
 }
 
+# Give the imbalance of largest magnitude over the band, signed, with its frequency
+proc worst_imbalance {sweep} {
+    set frequencies [dict get $sweep frequencies]
+    set imbalances [lmap p [dict get $sweep phasors p] n [dict get $sweep phasors n] {measure::imbalance_db $p $n}]
+    set sizes [lmap imbalance $imbalances {expr {abs($imbalance)}}]
+    set row [lindex [measure::greatest $sizes [measure::band $frequencies 0.3e9 2.5e9]] 1]
+    return [list [lindex $imbalances $row] [lindex $frequencies $row]]
+}
+
 measure::run {
     set options [measure::options $argv {--z0 50 --low {}}]
     set z0 [measure::option_number $options --z0]
@@ -61,6 +70,9 @@ measure::run {
     foreach {figure row} [list phase_deg $spot(2g5) phase_deg_1g $spot(1g)] {
         measure::figure $figure [measure::phase_deg [lindex $phasor(p) $row] [lindex $phasor(n) $row]]
     }
+    lassign [worst_imbalance $sweep] imbalance frequency
+    measure::note "largest imbalance at [format %g $frequency] Hz"
+    measure::figure imbalance_worst_db $imbalance
     measure::figure rein_ohm_0g3 [lindex $phasor(zin) $spot(0g3) 0]
 
     # Split the input into parallel R and C at the band edge
@@ -87,6 +99,9 @@ measure::run {
         measure::figure imbalance_low_db $imbalance
         measure::figure phase_low_deg $phase
         measure::figure imbalance_low_db_1g [lindex [balance $low 1e9] 0]
+        lassign [worst_imbalance $low] imbalance frequency
+        measure::note "largest low-gain imbalance at [format %g $frequency] Hz"
+        measure::figure imbalance_low_worst_db $imbalance
 
         # Read RFIN's move between the operating points of the two modes
         set moves [measure::read_table [measure::input lowgain.dat]]
