@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 SHELL := /bin/bash
 
-.PHONY: all sim test test-scripts signoff pending clean layout rules model-params iip3 logic flow
+.PHONY: all sim test test-scripts signoff pending clean layout rules model-params iip3 logic flow mismatch
 
 all: sim
 
@@ -26,6 +26,21 @@ iip3: layout
 	  cat build/signoff/lna.sim.iip3/spec/iip3/$$corner/post.log || exit 1; \
 	done
 	@echo "== iip3 table"; cat build/signoff/lna.sim.iip3/spec/table.md
+
+# ac bench at slow over 100 mismatch samples, then each figure's spread
+# The summary is taken even when signoff finds a row unmet, and the target
+# then exits with signoff's status, so an unmet sample is never hidden.
+MISMATCH_SAMPLES := 100
+MISMATCH_OUT := build/mismatch
+mismatch: layout
+	@set -o pipefail; status=0; \
+	signoff sim $(CONFIG) ac --corner slow --samples $(MISMATCH_SAMPLES) -j 2 --out $(MISMATCH_OUT) || status=$$?; \
+	echo "== mismatch summary at slow"; \
+	tclsh benches/post/mismatch.tcl --run $(MISMATCH_OUT)/spec/ac --corner slow --samples $(MISMATCH_SAMPLES) \
+	  --figure gain_db --figure imbalance_db --figure imbalance_low_db \
+	  --figure imbalance_worst_db --figure imbalance_low_worst_db | tee $(MISMATCH_OUT)/mismatch.md || exit 1; \
+	if [ $$status -ne 0 ]; then echo "signoff sim exited $$status"; fi; \
+	exit $$status
 
 # control block sequence and reset benches in Icarus
 logic:
@@ -53,6 +68,8 @@ test:
 	  test $${PIPESTATUS[0]} -eq 0 || exit 1
 	@tclsh tests/test_ac.tcl | tee build/test_ac.log; \
 	  test $${PIPESTATUS[0]} -eq 0 || exit 1
+	@tclsh tests/test_mismatch.tcl | tee build/test_mismatch.log; \
+	  test $${PIPESTATUS[0]} -eq 0 || exit 1
 	@$(MAKE) --no-print-directory layout
 	@$(MAKE) --no-print-directory rules
 	@status=0; \
@@ -70,9 +87,10 @@ test:
 	echo "logic bench: $$(tail -n 1 build/test_logic.log)"; \
 	echo "flow reports: $$(tail -n 1 build/test_flow.log)"; \
 	echo "ac balance: $$(tail -n 1 build/test_ac.log)"; \
+	echo "mismatch summary: $$(tail -n 1 build/test_mismatch.log)"; \
 	tail -q -n 1 build/test_measure.log build/test_rules.log build/test_iip3.log build/test_model.log \
 	  build/test_compression.log build/test_modes.log build/test_logic.log build/test_flow.log \
-	  build/test_ac.log | \
+	  build/test_ac.log build/test_mismatch.log | \
 	  awk '{passed += $$1; failed += $$3} END {print passed " passed, " failed " failed"}'; \
 	exit $$status
 
