@@ -4,7 +4,7 @@
 
 xbias VDD VSS IT IS IC IP IL PD lna_bias
 xrep VDD VSS IT IS IC IP IL VBT VBCG VBCS VBCC VBP PD GL lna_replica
-xcore VDD VSS RFIN OUTP OUTN VBCG VBT VBCS VBCC VBP GL lna_core
+xcore VDD VSS RFIN OUTP OUTN VBCG VBT VBCS VBCC VBP GL VSH lna_core
 xcm VDD VSS VCM PD lna_cm
 
 * bias routing

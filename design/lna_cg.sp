@@ -1,6 +1,6 @@
 * lufbalun CG input stage
 
-.subckt lna_cg VDD VSS RFIN OUTP VBCG VBT GLB
+.subckt lna_cg VDD VSS RFIN OUTP VBCG VBT GLB GLS
 
 * CG device
 * 40 fingers of 4 um at 1.5 mA: gm/Id about 13 for a low I1 R1 drop, gm + gmb
@@ -15,9 +15,11 @@ xm1 OUTP VBCG RFIN VSS sg13_lv_nmos w=160u l=0.13u ng=40
 xr1 VDD OUTP VSS rppd w=4u l=3.55u b=0
 
 * low-gain load shunt
-* 16 um PMOS, about 140 ohm on at tt, 16 fF off at OUTP
-xmsp OUTP GLB VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4
-+ as=4.24p ad=3.04p ps=26.12u pd=17.52u
+* Six fingers of the shunt finger that the replica tracks, 0.625 R1 on
+* (156 ohm at tt) and about 24 fF off at OUTP. Six rather than four leave
+* VSH about 90 mV above VSS at slow, where the PMOS is weakest.
+xmsp OUTP GLS VDD VDD sg13_lv_pmos w=24u l=0.13u ng=6
++ as=5.76p ad=4.56p ps=34.88u pd=26.28u
 
 * tail source
 * L = 0.5 um for output resistance. 40 fingers of 3 um hold Vdsat near

@@ -1,6 +1,6 @@
 * lufbalun CS cancelling stage
 
-.subckt lna_cs VDD VSS RFIN OUTN VBCS VBCC VBP GLB GLD
+.subckt lna_cs VDD VSS RFIN OUTN VBCS VBCC VBP GLB GLD GLS
 
 * gate coupling
 * 3 pF in all, about 8 times the CS gate, split with M2 into its always-on
@@ -56,30 +56,33 @@ xr2b VDD OUTN VSS rppd w=4u l=3.55u b=0
 xr2c VDD OUTN VSS rppd w=4u l=3.55u b=0
 
 * low-gain load shunt
-* four units of the OUTP shunt. A 4:1 ratio against the 3:1 of the loads
-* shortens OUTN's time constant in low gain, where MC2 carries part A's
-* current only and the cascode node lags more.
-xmsna OUTN GLB VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4
+* five units of 4 fingers, 20 of the replica's shunt finger against the
+* OUTP shunt's 6. The 10:3 ratio sits above the loads' 3:1 because OUTN's
+* path lags more through the cascode node, which the trim on OUTP matches.
+xmsna OUTN GLS VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4
 + as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xmsnb OUTN GLB VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4
+xmsnb OUTN GLS VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4
 + as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xmsnc OUTN GLB VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4
+xmsnc OUTN GLS VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4
 + as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xmsnd OUTN GLB VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4
+xmsnd OUTN GLS VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4
++ as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmsne OUTN GLS VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4
 + as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
 * bleed sources
 * Three units carry 1.2 mA of I2 beside R2, so the I2 R2 drop leaves M2 and
 * MC2 their Vdsat at fast_low, where the constant-gm current is 1.4 times
 * typical. Their noise reaches the output through R2 = R1/3, a third of
-* what the same relief on OUTP would cost. L = 0.5 um for output resistance.
-* 16 fingers of 4/0.5 um at 0.4 mA each
-xmbna OUTN VBP VDD VDD sg13_lv_pmos w=64u l=0.5u ng=16
-+ as=13.36p ad=12.16p ps=78.68u pd=70.08u
-xmbnb OUTN VBP VDD VDD sg13_lv_pmos w=64u l=0.5u ng=16
-+ as=13.36p ad=12.16p ps=78.68u pd=70.08u
-xmbnc OUTN VBP VDD VDD sg13_lv_pmos w=64u l=0.5u ng=16
-+ as=13.36p ad=12.16p ps=78.68u pd=70.08u
+* what the same relief on OUTP would cost. 8 fingers of 4/0.25 um at 0.4 mA
+* each: half the gate length of the first cut at the same W/L, which halves
+* their drain capacitance on OUTN and the gain they cost at 2.5 GHz.
+xmbna OUTN VBP VDD VDD sg13_lv_pmos w=32u l=0.25u ng=8
++ as=7.28p ad=6.08p ps=43.64u pd=35.04u
+xmbnb OUTN VBP VDD VDD sg13_lv_pmos w=32u l=0.25u ng=8
++ as=7.28p ad=6.08p ps=43.64u pd=35.04u
+xmbnc OUTN VBP VDD VDD sg13_lv_pmos w=32u l=0.25u ng=8
++ as=7.28p ad=6.08p ps=43.64u pd=35.04u
 
 * dummy mixer loads
 * two copies of 0.5 pF and 1.07 kohm, returned to VSS

@@ -100,9 +100,9 @@ xmccb CCX IC VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * bleed-source copy
-* two fingers of the 16-finger bleed unit (1/8) at IP's 50 uA
-xmbr IP IP VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2
-+ as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* one finger of the 8-finger bleed unit (1/8) at IP's 50 uA
+xmbr IP IP VDD VDD sg13_lv_pmos w=4u l=0.25u ng=1
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * bias line feeds
 * 2 kohm on VBT and VBCS, 10 kohm on VBCC, so the diode nodes stay apart

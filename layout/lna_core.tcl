@@ -17,18 +17,22 @@ set size(m2a)   {w 204 l 0.13 nf 68}
 set size(m2b)   {w 96 l 0.13 nf 32}
 set size(mc2)   {w 440 l 0.13 nf 100}
 set size(ccc)   51.6
-set size(mb)    {w 64 l 0.5 nf 16}
+set size(mb)    {w 32 l 0.25 nf 8}
 set size(shunt) {w 16 l 0.13 nf 4}
+set size(shuntp) {w 24 l 0.13 nf 6}
 set size(cd)    18.26
 set size(rd)    {w 1 l 3.85}
-set size(ctrim) 7.5
-set size(ctl)   15.28
+set size(ctrim) 5.42
+set size(ctl)   11.8
 set size(csh)   51.64
-set size(trim)  {w 8 l 0.13 nf 2}
+set size(trim)  {w 32 l 0.13 nf 8}
+set size(insw)  {w 8 l 0.13 nf 2}
 set size(gl1n)  {w 2 l 0.13 nf 1}
 set size(gl1p)  {w 4 l 0.13 nf 1}
 set size(gl2n)  {w 1 l 0.13 nf 1}
 set size(gl2p)  {w 2 l 0.13 nf 1}
+set size(gl3n)  {w 2 l 0.13 nf 1}
+set size(gl3p)  {w 4 l 0.13 nf 1}
 set size(fn)    {w 1 l 0.13 nf 1}
 set size(fp)    {w 2 l 0.13 nf 1}
 set size(fd)    {w 1 l 0.13 nf 1}
@@ -271,7 +275,7 @@ proc add_boxes {path top layer boxes} {
 }
 
 # Place the CS column: M2A and M2B side by side, MC2 over them, and the
-# bleed row over MC2 with the four OUTN shunts at its left end. Each upper
+# bleed row over MC2 with the five OUTN shunts at its left end. Each upper
 # device has its gate strap inside the node that it shares with the device
 # below, so that no strap runs under OUTP or OUTN.
 puts "placing devices"
@@ -289,7 +293,7 @@ foreach unit {a b c} index {0 1 2} {
 set shunt_width [row_width $size(shunt)]
 set shunts {}
 set index 0
-foreach unit {a b c d} {
+foreach unit {a b c d e} {
     set x [expr {$bleed_left - $bleed_gap - ($index + 1) * $shunt_width - $index * $shunt_gap}]
     lappend shunts [mos xmsn$unit sg13_lv_pmos $size(shunt) top $x $row_bottom]
     incr index
@@ -311,11 +315,12 @@ set vdd_bottom [expr {[band $mba gate 1] + 0.22}]
 set vdd_top [expr {$vdd_bottom + 5.0}]
 set top_row [expr {$vdd_top + $switch_row}]
 
-# The gain lines run over the VDD strap, GLB on M4 and GLD on M5, with the
-# M4 part of the strap above GLB
-set glb_line [list [expr {$vdd_bottom + 0.3}] [expr {$vdd_bottom + 0.9}]]
+# The gain lines run over the VDD strap, GLS on M4 and GLD and GLB on M5,
+# with the M4 part of the strap above GLS
+set gls_line [list [expr {$vdd_bottom + 0.3}] [expr {$vdd_bottom + 0.9}]]
 set gld_line [list [expr {$vdd_bottom + 1.3}] [expr {$vdd_bottom + 1.9}]]
-set vdd_m4_bottom [expr {[lindex $glb_line 1] + 0.7}]
+set glb_line [list [expr {$vdd_bottom + 2.3}] [expr {$vdd_bottom + 2.9}]]
+set vdd_m4_bottom [expr {[lindex $gls_line 1] + 0.7}]
 
 # Run each gate strap out to the place of its via stack
 lassign [get $m2a gate] y1 y2
@@ -369,10 +374,11 @@ rect m1 [expr {$row_left - 0.45}] [expr {$vdd_bottom + 0.07}] [expr {[get $mbc x
 rect m2 [get $shunt_first s1] [band $mba source 0] [get $mbc s2] $vdd_top
 via 1 $row_left [expr {$vdd_bottom + 0.5}] [get $mbc x2] [expr {$vdd_top - 0.3}]
 
-# Strap the shunt gates in GLB out to the control block
+# Strap the shunt gates in GLS out to the control block
+set x_gl3 15.0
 lassign [get $mba gate] y1 y2
-set glb_strap [list $y1 $y2]
-rect m1 3.0 $y1 [get $shunt_last g2] $y2
+set gls_strap [list $y1 $y2]
+rect m1 $x_gl3 $y1 [get $shunt_last g2] $y2
 
 # Draw the VDD strap on M2 and M3 over both columns and the control block
 set vdd_left 2.5
@@ -470,9 +476,9 @@ foreach load [list [lindex $loads 0] [lindex $loads 5]] side {-1 1} {
 }
 
 # Place the OUTP shunt between M1 and the last dummy, its drains down to the
-# OUTP bar, its sources up to the dummy's VDD pad, its gate out to GLB
+# OUTP bar, its sources up to the dummy's VDD pad, its gate out to GLS
 set dummy [lindex $loads 5]
-set msp [mos xmsp sg13_lv_pmos $size(shunt) bottom [expr {[get $dummy x2] - $shunt_width + 0.3}] [expr {[get $m1 y2] + 0.9}]]
+set msp [mos xmsp sg13_lv_pmos $size(shuntp) bottom [expr {[get $dummy x2] - [row_width $size(shuntp)] + 0.3}] [expr {[get $m1 y2] + 0.95}]]
 rect nwell [expr {[get $msp x1] - 0.8}] [expr {[get $msp y1] - 0.6}] [expr {[get $msp x2] + 0.8}] [expr {[get $msp y2] + 1.05}]
 ntap [get $msp x1] [expr {[get $msp y2] + 0.4}] [get $msp x2] [expr {[get $msp y2] + 0.72}]
 rect m2 [get $msp s1] [band $msp drain 0] [get $msp s2] [band $msp drain 1]
@@ -491,7 +497,7 @@ stack 1 4 {*}$msp_stack
 puts "placing the gain control"
 set n_top 4.0
 set p_bottom 8.0
-set column {3.0 6.0 9.0 12.0}
+set column [list 3.0 6.0 9.0 12.0 $x_gl3]
 lassign $column x_gl1 x_gl2 x_f x_fd
 set mgl1n [mos xmgl1n sg13_lv_nmos $size(gl1n) top $x_gl1 [expr {$n_top - 2.0}] full full]
 set mgl2n [mos xmgl2n sg13_lv_nmos $size(gl2n) top $x_gl2 [expr {$n_top - 1.0}] full full]
@@ -499,6 +505,8 @@ set mfn [mos xmfn sg13_lv_nmos $size(fn) top $x_f [expr {$n_top - 1.0}] full ful
 set mfd [mos xmfd sg13_lv_nmos $size(fd) top $x_fd [expr {$n_top - 1.0}] full full]
 set mgl1p [mos xmgl1p sg13_lv_pmos $size(gl1p) bottom $x_gl1 $p_bottom full full]
 set mgl2p [mos xmgl2p sg13_lv_pmos $size(gl2p) bottom $x_gl2 $p_bottom full full]
+set mgl3n [mos xmgl3n sg13_lv_nmos $size(gl3n) top $x_gl3 [expr {$n_top - 2.0}] full full]
+set mgl3p [mos xmgl3p sg13_lv_pmos $size(gl3p) bottom $x_gl3 $p_bottom full full]
 set mfp [mos xmfp sg13_lv_pmos $size(fp) bottom $x_f $p_bottom full full]
 
 set n_gate [list [expr {$n_top + 0.14}] [expr {$n_top + 0.74}]]
@@ -510,36 +518,49 @@ set gld_row {6.2 6.6}
 foreach x $column {
     rect m1 [expr {$x + 0.15}] [lindex $n_gate 0] [expr {$x + 0.66}] [lindex $n_gate 1]
 }
-foreach x [lrange $column 0 2] {
+foreach x [list $x_gl1 $x_gl2 $x_f $x_gl3] {
     rect m1 [expr {$x + 0.15}] [lindex $p_gate 0] [expr {$x + 0.66}] [lindex $p_gate 1]
 }
 
 # Draw the rails: NMOS sources down to the VSS strap, PMOS sources up to VDD
-rect nwell 2.4 [expr {$p_bottom - 0.5}] [expr {$x_f + 1.4}] [expr {[get $mgl1p y2] + 1.3}]
+rect nwell 2.4 [expr {$p_bottom - 0.5}] [expr {$x_gl3 + 1.4}] [expr {[get $mgl1p y2] + 1.3}]
 set tie_row [list [expr {[get $mgl1p y2] + 0.6}] [expr {[get $mgl1p y2] + 0.92}]]
-ntap [expr {$x_gl1 + 0.1}] [lindex $tie_row 0] [expr {$x_f + 0.7}] [lindex $tie_row 1]
+ntap [expr {$x_gl1 + 0.1}] [lindex $tie_row 0] [expr {$x_gl3 + 0.7}] [lindex $tie_row 1]
 foreach x [list $x_gl1 $x_gl2 $x_fd] {
     lassign [source_of $x] x1 x2
     rect m2 $x1 [expr {$vss_top - 0.2}] $x2 [expr {$n_top - 0.1}]
 }
-foreach x [list $x_gl1 $x_gl2] {
+foreach x [list $x_gl1 $x_gl2 $x_gl3] {
     lassign [source_of $x] x1 x2
     rect m2 $x1 [expr {$p_bottom + 0.1}] $x2 [expr {$vdd_bottom + 0.2}]
     via 1 [expr {$x1 + 0.045}] [lindex $tie_row 0] [expr {$x2 - 0.045}] [lindex $tie_row 1]
 }
 
-# Join the inverter drains: GLB in the first column, GLD in the second
+# Join the inverter drains: GLB in the first column, GLD in the second and
+# GLS in the last, up to the shunt strap
 lassign [drain_of $x_gl1] x1 x2
-rect m2 $x1 [expr {[get $mgl1n y1] + 0.1}] $x2 [expr {[lindex $glb_strap 1] - 0.1}]
-via 1 [expr {$x1 + 0.045}] [expr {[lindex $glb_strap 0] + 0.1}] [expr {$x2 - 0.045}] [expr {[lindex $glb_strap 1] - 0.1}]
+rect m2 $x1 [expr {[get $mgl1n y1] + 0.1}] $x2 [expr {[get $mgl1p y2] - 0.1}]
 via 2 [expr {$x1 + 0.045}] [lindex $glb_row 0] [expr {$x2 - 0.045}] [lindex $glb_row 1]
+lassign [drain_of $x_gl3] x1 x2
+rect m2 $x1 [expr {[get $mgl3n y1] + 0.1}] $x2 [expr {[lindex $gls_strap 1] - 0.1}]
+via 1 [expr {$x1 + 0.045}] [expr {[lindex $gls_strap 0] + 0.1}] [expr {$x2 - 0.045}] [expr {[lindex $gls_strap 1] - 0.1}]
+set gls_riser [list $x1 [expr {$x1 + 0.6}] [expr {[lindex $tie_row 1] + 0.1}] [expr {[lindex $tie_row 1] + 0.5}]]
+stack 2 4 $x1 [lindex $gls_riser 2] $x2 [lindex $gls_riser 3]
+
+# Take the GLS inverter's source down to the VSH pin
+lassign [source_of $x_gl3] x1 x2
+rect m2 $x1 0.9 $x2 [expr {$n_top - 0.1}]
 lassign [drain_of $x_gl2] x1 x2
 rect m2 $x1 [expr {[get $mgl2n y1] + 0.1}] $x2 [expr {[get $mgl2p y2] - 0.1}]
 via 2 [expr {$x1 + 0.045}] [lindex $gld_row 0] [expr {$x2 - 0.045}] [lindex $gld_row 1]
 
-# Join the inverter gates: GL in the first column, GLB in the second
+# Join the inverter gates: GL in the first column, GLB in the second, GLD
+# in the last
 rect m1 [expr {$x_gl1 + 0.15}] [lindex $n_gate 0] [expr {$x_gl1 + 0.66}] [lindex $p_gate 1]
 rect m1 [expr {$x_gl2 + 0.15}] [lindex $n_gate 0] [expr {$x_gl2 + 0.66}] [lindex $p_gate 1]
+rect m1 [expr {$x_gl3 + 0.15}] [lindex $n_gate 0] [expr {$x_gl3 + 0.66}] [lindex $p_gate 1]
+rect m1 [expr {$x_gl3 + 0.15}] [lindex $gld_row 0] [expr {$x_gl3 + 1.85}] [lindex $gld_row 1]
+stack 1 3 [expr {$x_gl3 + 1.2}] [lindex $gld_row 0] [expr {$x_gl3 + 1.8}] [lindex $gld_row 1]
 rect m1 [expr {$x_gl2 + 0.15}] [lindex $glb_row 0] [expr {$x_gl2 + 1.85}] [lindex $glb_row 1]
 set glb_riser [list [expr {$x_gl2 + 1.2}] [expr {$x_gl2 + 1.8}]]
 stack 1 4 [lindex $glb_riser 0] [lindex $glb_row 0] [lindex $glb_riser 1] [lindex $glb_row 1]
@@ -559,11 +580,12 @@ rect m3 [expr {$x_fd + 1.2}] [lindex $n_gate 0] [expr {$x_fd + 1.6}] [lindex $gl
 set gld_riser {4.4 5.0}
 rect m3 [lindex $glb_riser 0] [lindex $glb_row 0] [expr {$x_f + 1.6}] [lindex $glb_row 1]
 rect m3 $x_gl1 [lindex $glb_row 0] [lindex $glb_riser 1] [lindex $glb_row 1]
-rect m3 [lindex $gld_riser 0] [lindex $gld_row 0] [expr {$x_fd + 1.6}] [lindex $gld_row 1]
+rect m3 [lindex $gld_riser 0] [lindex $gld_row 0] [expr {$x_gl3 + 1.8}] [lindex $gld_row 1]
 via 3 [lindex $gld_riser 0] [lindex $gld_row 0] [lindex $gld_riser 1] [lindex $gld_row 1]
 rect m4 [lindex $gld_riser 0] [lindex $gld_row 0] [lindex $gld_riser 1] [lindex $gld_line 1]
 via 4 [lindex $gld_riser 0] [lindex $gld_line 0] [lindex $gld_riser 1] [lindex $gld_line 1]
 rect m4 [lindex $glb_riser 0] [lindex $glb_row 0] [lindex $glb_riser 1] [lindex $glb_line 1]
+via 4 [lindex $glb_riser 0] [lindex $glb_line 0] [lindex $glb_riser 1] [lindex $glb_line 1]
 
 # Join the feed switches: VBCS on the drains, FEEDB on the sources and on
 # the VSS switch's drain
@@ -661,6 +683,8 @@ rect m1 [get $mcg g1] $y1 [lindex $mcg_stack 2] $y2
 stack 1 4 {*}$mcg_stack
 set glb_up [list [lindex $mcg_stack 0] [expr {[lindex $mcg_stack 0] + 0.6}]]
 rect m4 [lindex $glb_up 0] [lindex $glb_line 0] [lindex $glb_up 1] [lindex $mcg_stack 3]
+via 4 [lindex $glb_up 0] [lindex $glb_line 0] [lindex $glb_up 1] [lindex $glb_line 1]
+rect m5 [lindex $glb_riser 0] [lindex $glb_line 0] [lindex $glb_up 1] [lindex $glb_line 1]
 
 # Draw the M4 part of the VDD strap around the GLB riser
 rect m4 $row_left $vdd_m4_bottom [expr {[lindex $glb_up 0] - 0.6}] $vdd_top
@@ -668,10 +692,11 @@ rect m4 [expr {[lindex $glb_up 1] + 0.6}] $vdd_m4_bottom $cg_right $vdd_top
 via 3 $row_left [expr {$vdd_m4_bottom + 0.3}] [expr {[lindex $glb_up 0] - 1.0}] [expr {$vdd_top - 0.3}]
 via 3 [expr {[lindex $glb_up 1] + 1.0}] [expr {$vdd_m4_bottom + 0.3}] [expr {$cg_right - 0.5}] [expr {$vdd_top - 0.3}]
 
-# Run GLB on M4 to the OUTP shunt, and GLD on M5 and then M4 past CTL to
+# Run GLS on M4 to the OUTP shunt, and GLD on M5 and then M4 past CTL to
 # the trim switch and down the right side to the input shunt switch
-rect m4 [lindex $glb_riser 0] [lindex $glb_line 0] [lindex $msp_stack 2] [lindex $glb_line 1]
-rect m4 [expr {[lindex $msp_stack 2] - 0.6}] [lindex $msp_stack 1] [lindex $msp_stack 2] [lindex $glb_line 1]
+rect m4 [lindex $gls_riser 0] [lindex $gls_riser 2] [lindex $gls_riser 1] [lindex $gls_line 1]
+rect m4 [lindex $gls_riser 0] [lindex $gls_line 0] [lindex $msp_stack 2] [lindex $gls_line 1]
+rect m4 [expr {[lindex $msp_stack 2] - 0.6}] [lindex $msp_stack 1] [lindex $msp_stack 2] [lindex $gls_line 1]
 set gld_turn [list [expr {$cg_right + 1.4}] [expr {$cg_right + 2.0}]]
 rect m5 [lindex $gld_riser 0] [lindex $gld_line 0] [lindex $gld_turn 1] [lindex $gld_line 1]
 via 4 [lindex $gld_turn 0] [lindex $gld_line 0] [lindex $gld_turn 1] [lindex $gld_line 1]
@@ -686,7 +711,7 @@ stack 1 4 {*}$mtl_stack
 
 # Place the input shunt switch between CSH and CTF: SHUNT over to the CSH
 # bottom plate, the source over to the CTF bottom plate (VSS)
-set msh [mos xmsh sg13_lv_nmos $size(trim) top [expr {[get $csh x2] + 2.6}] [expr {[get $csh y2] - 6.0}] full]
+set msh [mos xmsh sg13_lv_nmos $size(insw) top [expr {[get $csh x2] + 2.6}] [expr {[get $csh y2] - 6.0}] full]
 set shunt_stack [list [expr {[get $csh x2] + 0.4}] [band $msh drain 0] [expr {[get $csh x2] + 0.4 + $stack_size}] [band $msh drain 1]]
 rect m2 [lindex $shunt_stack 0] [band $msh drain 0] [get $msh s2] [band $msh drain 1]
 stack 2 5 {*}$shunt_stack
@@ -787,6 +812,8 @@ pin VBCC m6 {*}$vbcc_stack
 pin VBP m3 {*}$vbp_stack
 pin VBT m2 [expr {[get $rtf x1] - 0.3}] [band $rtf top 0] [expr {[get $rtf x2] + 0.3}] [band $rtf top 1]
 pin VBCS m4 [lindex $vbcs_riser 0] -3.0 [lindex $vbcs_riser 1] -2.0
+lassign [source_of $x_gl3] x1 x2
+pin VSH m2 $x1 0.9 $x2 1.5
 pin GL m1 [expr {$x_gl1 + 0.15}] [expr {[lindex $glb_row 0] - 0.3}] [expr {$x_gl1 + 0.66}] [expr {[lindex $gld_row 1] + 0.3}]
 
 # Write the GDS. Magic leaves EXTBlock out of the rppd cells, and neither the
