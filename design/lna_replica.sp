@@ -1,6 +1,6 @@
 * lufbalun replica bias
 
-.subckt lna_replica VDD VSS IT IS IC IP IL VBT VBCG VBCS VBCC VBP PD GL
+.subckt lna_replica VDD VSS IT IS IC IP IL VBT VBCG VBCS VBCC VBP PD GL VSH
 
 * tail copy
 * two of MT's 40 fingers and twenty times RT, diode fed by IT
@@ -104,6 +104,102 @@ xmccb CCX IC VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 xmbr IP IP VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2
 + as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
+* shunt gate tracking
+* VSH is the low-gain gate level of the core's PMOS load shunts. The loop
+* holds one shunt finger at 3.75 R1 units at every corner, because the
+* finger's on resistance alone moves about 20 % against rppd. The finger
+* carries 4 I, fifteen R1 units in series carry I, and the amplifier
+* drives VSH until the two drops from VDD are equal.
+
+* sink bias
+* half an xmbr finger on VBP, 14 uA into the sink diode
+xmtf TN VBP VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmtd TN TN VSS VSS sg13_lv_nmos w=6u l=4u ng=1
++ as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* 4/4 um fingers at 9.5 uA in strong inversion: I and 4 I match to
+* 0.4 % sigma
+xmtref TY TN VSS VSS sg13_lv_nmos w=16u l=4u ng=4
++ as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmtrep TX TN VSS VSS sg13_lv_nmos w=64u l=4u ng=16
++ as=13.36p ad=12.16p ps=78.68u pd=70.08u
+
+* replica finger
+* one shunt finger at 4 I, 153 uA at tt, with 0.14 V across it as the
+* shunts in the core have
+xmtsh TX VSH VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* reference string
+xrt0 VDD TR1 VSS rppd w=4u l=3.55u b=0
+xrt1 TR1 TR2 VSS rppd w=4u l=3.55u b=0
+xrt2 TR2 TR3 VSS rppd w=4u l=3.55u b=0
+xrt3 TR3 TR4 VSS rppd w=4u l=3.55u b=0
+xrt4 TR4 TR5 VSS rppd w=4u l=3.55u b=0
+xrt5 TR5 TR6 VSS rppd w=4u l=3.55u b=0
+xrt6 TR6 TR7 VSS rppd w=4u l=3.55u b=0
+xrt7 TR7 TR8 VSS rppd w=4u l=3.55u b=0
+xrt8 TR8 TR9 VSS rppd w=4u l=3.55u b=0
+xrt9 TR9 TR10 VSS rppd w=4u l=3.55u b=0
+xrt10 TR10 TR11 VSS rppd w=4u l=3.55u b=0
+xrt11 TR11 TR12 VSS rppd w=4u l=3.55u b=0
+xrt12 TR12 TR13 VSS rppd w=4u l=3.55u b=0
+xrt13 TR13 TR14 VSS rppd w=4u l=3.55u b=0
+xrt14 TR14 TY VSS rppd w=4u l=3.55u b=0
+
+* input pair
+* TX and TY sit only 0.09 to 0.2 V under VDD, so the pair folds into
+* PMOS sources. Over a plain PMOS mirror it would have about 20 mV of
+* Vds at slow.
+* 10/4 um: 0.9 mV offset sigma, and enough Vgs to keep 35 mV over Vdsat
+* at fast_low
+xmta TFA TY TT VSS sg13_lv_nmos w=10u l=4u ng=2
++ as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xmtb TFB TX TT VSS sg13_lv_nmos w=10u l=4u ng=2
++ as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xmtt TT TN VSS VSS sg13_lv_nmos w=4u l=4u ng=1
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* folded cascode
+* 8.6 uA fold sources, long for matching
+xmtfa TFA TPG VDD VDD sg13_lv_pmos w=16u l=2u ng=2
++ as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xmtfb TFB TPG VDD VDD sg13_lv_pmos w=16u l=2u ng=2
++ as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xmtpd TPG TPG VDD VDD sg13_lv_pmos w=16u l=2u ng=2
++ as=5.44p ad=3.04p ps=33.36u pd=16.76u
+* 20 kohm under the fold diode sets the cascode gate. It splits the
+* headroom between the fold sources (14 mV over Vdsat at slow) and the
+* pair (35 mV at fast_low).
+xrtc TPG TPC VSS rppd w=0.5u l=38.4u b=0
+xmtcb TPC TN VSS VSS sg13_lv_nmos w=4u l=4u ng=1
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmtca TMA TPC TFA VDD sg13_lv_pmos w=8u l=0.5u ng=2
++ as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmtcc TO1 TPC TFB VDD sg13_lv_pmos w=8u l=0.5u ng=2
++ as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* 4 uA mirror, long for gain and matching
+xmtma TMA TMA VSS VSS sg13_lv_nmos w=4u l=8u ng=1
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmtmb TO1 TMA VSS VSS sg13_lv_nmos w=4u l=8u ng=1
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* output stage
+* An NMOS common source lets VSH reach within 15 mV of VSS, which the
+* slow and hot cases need (VSH near 0.1 V). Its load is two xmbr
+* fingers, 54 uA, for a second pole well above the loop's 5 to 25 MHz.
+xmtn VSH TO1 VSS VSS sg13_lv_nmos w=12u l=0.5u ng=4
++ as=3.18p ad=2.28p ps=22.12u pd=15.52u
+xmtl VSH VBP VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2
++ as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* 0.4 pF Miller capacitor behind 25 kohm, whose zero holds the phase
+* margin above 70 degrees at fast
+xrtz VSH TZ VSS rppd w=0.5u l=48u b=0
+xctc TZ TO1 cap_cmim w=16.3u l=16.3u
+* 2 pF holds the step to about 0.12 V when the core's shunt gates,
+* about 0.4 pF at VDD, join VSH at every rise of GL
+xctd VSH VSS cap_cmim w=36.5u l=36.5u
+
 * bias line feeds
 * 2 kohm on VBT and VBCS, 10 kohm on VBCC, so the diode nodes stay apart
 * from the lines they bias and the IC line's ripple is filtered
@@ -155,6 +251,14 @@ xpdbp VBP pdinv VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpdbg VBCG pdbuf VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* The sink diode goes to VSS and the fold diode to VDD, which stops every
+* current of the tracking loop, and VSH goes to VSS.
+xpdtn TN pdbuf VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpdtp TPG pdinv VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpdsh VSH pdbuf VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * wire loads
 xwit IT VSS cparasitic c=5f
@@ -170,5 +274,10 @@ xwbp VBP VSS cparasitic c=10f
 xwil IL VSS cparasitic c=5f
 xwpi pdinv VSS cparasitic c=3f
 xwpb pdbuf VSS cparasitic c=5f
+xwtn TN VSS cparasitic c=10f
+xwtx TX VSS cparasitic c=5f
+xwty TY VSS cparasitic c=5f
+xwto TO1 VSS cparasitic c=5f
+xwsh VSH VSS cparasitic c=10f
 
 .ends lna_replica
