@@ -15,11 +15,12 @@ xm1 OUTP VBCG RFIN VSS sg13_lv_nmos w=160u l=0.13u ng=40
 xr1 VDD OUTP VSS rppd w=4u l=3.55u b=0
 
 * low-gain load shunt
-* Six fingers of the shunt finger that the replica tracks, 0.625 R1 on
-* (156 ohm at tt) and about 24 fF off at OUTP. Six rather than four leave
-* VSH about 90 mV above VSS at slow, where the PMOS is weakest.
-xmsp OUTP GLS VDD VDD sg13_lv_pmos w=24u l=0.13u ng=6
-+ as=5.76p ad=4.56p ps=34.88u pd=26.28u
+* Eight fingers of the shunt finger that the replica holds at 3.75 R1
+* units, 0.47 R1 on (116 ohm at tt) and about 32 fF off at OUTP. The
+* replica's gate level reaches about 0.1 V above VSS at ss, 1.08 V, 85 C,
+* so a narrower shunt would run out of gate drive there.
+xmsp OUTP GLS VDD VDD sg13_lv_pmos w=32u l=0.13u ng=8
++ as=7.28p ad=6.08p ps=43.64u pd=35.04u
 
 * tail source
 * L = 0.5 um for output resistance. 40 fingers of 3 um hold Vdsat near

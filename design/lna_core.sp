@@ -19,7 +19,7 @@ xmgl2p GLD GLB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 
 * shunt gate driver
 * GLS follows GLB, but its low level is VSH, the gate level at which the
-* replica's shunt finger tracks the rppd loads. It drives the 104 um of
+* replica's shunt finger tracks the rppd loads. It drives the 132 um of
 * shunt gates as the first stage drives the switches.
 xmgl3n GLS GLD VSH VSS sg13_lv_nmos w=2u l=0.13u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u

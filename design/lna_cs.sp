@@ -56,19 +56,19 @@ xr2b VDD OUTN VSS rppd w=4u l=3.55u b=0
 xr2c VDD OUTN VSS rppd w=4u l=3.55u b=0
 
 * low-gain load shunt
-* five units of 4 fingers, 20 of the replica's shunt finger against the
-* OUTP shunt's 6. The 10:3 ratio sits above the loads' 3:1 because OUTN's
-* path lags more through the cascode node, which the trim on OUTP matches.
-xmsna OUTN GLS VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4
-+ as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xmsnb OUTN GLS VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4
-+ as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xmsnc OUTN GLS VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4
-+ as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xmsnd OUTN GLS VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4
-+ as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xmsne OUTN GLS VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4
-+ as=4.24p ad=3.04p ps=26.12u pd=17.52u
+* five units of 5 fingers, 25 of the replica's shunt finger against the
+* OUTP shunt's 8. The ratio sits above the loads' 3:1 because OUTN's path
+* lags more through the cascode node, which the trim on OUTP matches.
+xmsna OUTN GLS VDD VDD sg13_lv_pmos w=20u l=0.13u ng=5
++ as=4.4p ad=4.4p ps=26.2u pd=26.2u
+xmsnb OUTN GLS VDD VDD sg13_lv_pmos w=20u l=0.13u ng=5
++ as=4.4p ad=4.4p ps=26.2u pd=26.2u
+xmsnc OUTN GLS VDD VDD sg13_lv_pmos w=20u l=0.13u ng=5
++ as=4.4p ad=4.4p ps=26.2u pd=26.2u
+xmsnd OUTN GLS VDD VDD sg13_lv_pmos w=20u l=0.13u ng=5
++ as=4.4p ad=4.4p ps=26.2u pd=26.2u
+xmsne OUTN GLS VDD VDD sg13_lv_pmos w=20u l=0.13u ng=5
++ as=4.4p ad=4.4p ps=26.2u pd=26.2u
 
 * bleed sources
 * Three units carry 1.2 mA of I2 beside R2, so the I2 R2 drop leaves M2 and

@@ -18,8 +18,8 @@ set size(m2b)   {w 96 l 0.13 nf 32}
 set size(mc2)   {w 440 l 0.13 nf 100}
 set size(ccc)   51.6
 set size(mb)    {w 32 l 0.25 nf 8}
-set size(shunt) {w 16 l 0.13 nf 4}
-set size(shuntp) {w 24 l 0.13 nf 6}
+set size(shunt) {w 20 l 0.13 nf 5}
+set size(shuntp) {w 32 l 0.13 nf 8}
 set size(cd)    18.26
 set size(rd)    {w 1 l 3.85}
 set size(ctrim) 5.42
