@@ -112,3 +112,32 @@ The first tt run with the control block failed in its post script with "READY is
 
 ## Logic bench reset without an edge
 The first Icarus bench started rst_n low at time zero. With no falling edge, the asynchronous reset never ran, and ready pulsed on the first clock while the registers were still unknown. rst_n now starts unknown and is driven low at 1 ns, as a power-on reset would be.
+
+## Low-gain balance spread over the corners
+On the extracted core of release 2's first cut, the low-gain imbalance at 2.5 GHz read -0.82 dB at slow and +0.74 dB at fast, and it tilted across the band (+0.96 dB at 0.3 GHz at slow). Runs of the ac bench on the extracted netlist with one step element changed at a time, at tt, slow and fast, gave these moves of the imbalance at 2.5 GHz (dB):
+
+| element changed | tt | slow | fast |
+|---|---|---|---|
+| OUTP shunt at 0.8 / 1.2 of its width | +0.59 / -0.57 | +0.51 / -0.50 | +0.69 / -0.65 |
+| OUTN shunts at 0.8 / 1.2 | -1.17 / +1.03 | -1.11 / +0.98 | -1.25 / +1.08 |
+| both shunts at 0.8 / 1.2 | -0.58 / +0.46 | -0.60 / +0.48 | -0.56 / +0.43 |
+| 350 fF trim at 0.8 / 1.2 | +0.35 / -0.33 | +0.44 / -0.39 | +0.25 / -0.25 |
+| 350 fF trim left out | +1.45 | +2.09 | +0.98 |
+| trim switch 2 / 4 / 8 times wider | +0.22 / +0.39 / +0.49 | +0.19 / +0.41 / +0.55 | +0.19 / +0.33 / +0.40 |
+| CG gate switch at 0.8 / 1.2 | -0.13 / +0.12 | -0.12 / +0.11 | -0.13 / +0.12 |
+| 10 fF more / less at the CG gate | +0.19 / -0.21 | +0.19 / -0.20 | +0.20 / -0.22 |
+| M2 split 72:28 / 64:36 | -0.46 / +0.49 | -0.47 / +0.50 | -0.45 / +0.47 |
+
+Every element but the trim moves the three corners alike, so none of them carries the spread. With the trim left out the imbalance is flat over the band (+1.0 to +1.3 dB at slow, +1.6 to +1.7 dB at fast) and spreads by 0.45 dB, but the phase reaches 198 degrees. Split by path, OUTP fell 2.5 dB from 0.3 to 2.5 GHz at slow and 1.3 dB at fast, while OUTN fell 0.7 and 0.5 dB. The trim is a pole against OUTP's shunted load, whose PMOS shunt reads 780 ohm a finger at slow and 480 ohm at fast (624 ohm at tt) while the rppd unit moves by 9 % either way, and its 8 um switch (80 to 90 ohm) made it lossy, so it took 2 dB at slow for 11 degrees. With the shunts replaced by rppd units in the same runs (ideal tracking), the spread fell to 0.73 dB, and to 0.19 dB without the trim.
+
+The CG gate step is frequency-flat and moves the corners alike (+0.8 dB at slow and +0.9 dB at fast for 50 fF at the gate), so it sets the balance's level, not its spread. Tracking the shunts by a PMOS diode on the constant-gm current was tried first in the same runs and tracked worse than the plain shunts (1.67 times from slow to fast against 1.63), because the diode's overdrive at L = 0.13 um follows velocity saturation, not the mobility that sets the triode resistance.
+
+The fix has three parts. The shunts take their gate level VSH from a loop in lna_replica that holds one shunt finger at 3.75 R1 units at every corner. The trim switch is 32 um, so the trim is no longer lossy. The trim is 210 fF. Run on the extracted core with VSH held at the loop's levels, the shunts at 6 and 20 fingers gave -0.36 dB (slow) to -0.01 dB (fast). With the loop itself, VSH sat higher at slow (0.16 V against 0.09 V), and the gain step fell to 9.90 dB at fast and 9.85 dB at fast_low, against 10 dB. The shunts at 8 and 25 fingers restore the step (11.19 dB or more) and read -0.25 dB at slow and +0.45 dB at fast (`signoff sim signoff/lna.toml ac --corner CORNER`).
+
+The design aim of low-gain means within 0.3 dB at slow and at fast is missed at fast (+0.41 dB over the 30 samples, -0.32 dB at slow). Three recorded attempts: the shunts at 8 and 24 fingers gave -0.48 dB (slow) and +0.19 dB (fast); the shunts at 8 and 25 fingers with the trim at 190 fF gave -0.16 dB at slow and +0.50 dB at fast, with the phase at slow 187.4 degrees; and the kept design. The two corners stay 0.7 dB apart, from the cascode node's lag, which is larger at slow (17 degrees at 2.5 GHz) than at fast (11 degrees) and which the RC trim on OUTP matches only in phase. The rows balance_gain_low_3sigma are met.
+
+## Gain spread over mismatch
+The least in-band gain at slow spread with a sigma of 0.165 dB over 30 samples, 95 % of it explained by I1 and I2 following the bias core current (2.7 % sigma). Runs with the kit's mismatch switched off by groups (mm_ok = 0) gave a gain sigma of 0.092 dB without the beta multiplier's NMOS mismatch, 0.147 dB without the PMOS diode pair's, 0.164 dB without the mirror outputs' and 0.139 dB without the replica's. The beta multiplier's NMOS unit was 4 fingers of 2/1 um. It is now 4 fingers of 4/2 um with xrb four times wider, and the gain sigma is 0.116 dB. The imbalance's sigma is set by the replica (0.07 dB with its mismatch off, most of it from the 1:10 CS copy), and it is unchanged.
+
+## High gain at slow short of its design aim
+The aim was a mean least in-band gain of 13.75 dB at slow over 30 samples. The first cut gave 13.38 dB. Output capacitance was cut in the runs above: the bleed sources at half their gate length and width (L = 0.25 um, about 50 fF less on OUTN, which also took 2.3 degrees from the phase at fast), and the phase trim from 84 to 44 fF, as the wider trim switch adds about 30 fF at OUTP in high gain. That gave 13.57 dB on the extracted core, and the wider shunts took 0.05 dB back, so the mean is 13.55 dB with a sigma of 0.116 dB, and gain_3sigma_slow is met at 13.20 dB. M2 and MC2 in shared diffusion were not drawn: 150 fF less at the cascode node gave only 0.05 dB and 1.7 degrees in the same runs.
