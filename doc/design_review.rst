@@ -915,3 +915,127 @@ tone alone:
      - 12.49
      - 2.85
      - 0.44
+
+Margin over mismatch
+--------------------
+
+This section answers R1 to R4 and M1 to M5. The sensitivity runs were made
+on the extracted netlist of the core as the release-2 cut left it, with one
+element changed at a time and ngspice run on the deck that ``signoff sim
+signoff/lna.toml ac --corner CORNER`` writes. Their table and the attempts
+are in doc/failures.md, sections Low-gain balance spread over the corners,
+Gain spread over mismatch and High gain at slow short of its design aim.
+The figures of the mended design come from ``signoff sim signoff/lna.toml
+BENCH --corner CORNER`` on the extracted core of commit bd050a2, with the
+schematic bias blocks, and from ``signoff run signoff/lna.toml`` on a clean
+clone of the same commit.
+
+What carried the spread. In low gain the trim capacitor on OUTP is a pole
+against OUTP's shunted load. The PMOS shunt's resistance moves by a factor
+of 1.6 from slow to fast while the rppd load moves by 9 % either way, so
+the pole moves with the corner. The trim's 8 um switch (80 to 90 ohm) made
+the pole lossy as well. Every other step element (both shunts alike, the CG
+gate switch, the capacitance at the CG gate, the M2 split) moved tt, slow
+and fast by the same amount. With the shunts replaced by rppd units in the
+same runs the spread fell from 1.56 to 0.73 dB, and to 0.19 dB without the
+trim. The gain's spread over mismatch came from the beta multiplier's NMOS
+pair (the gain sigma fell from 0.165 to 0.092 dB with its mismatch off), and
+the imbalance's from the replica's CS copy.
+
+What changed:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Element
+     - Change
+     - Reason
+   * - Shunt gate line
+     - The shunts' gates are driven by their own inverter (GLS), whose low
+       level is VSH. A loop in lna_replica holds one shunt finger at 3.75
+       R1 units: the finger carries four times the current of fifteen R1
+       units in series, and a folded-cascode amplifier with an NMOS
+       common-source output drives VSH until the two drops are equal.
+     - Tracks the shunts to the loads (M1, M5).
+   * - Shunts
+     - 8 fingers of 4 um on OUTP, 25 on OUTN (5 units of 5).
+     - The gain step at fast and fast_low (9.90 and 9.85 dB with 6 and 20
+       fingers).
+   * - Low-gain trim
+     - 210 fF behind a 32 um switch (350 fF behind 8 um before).
+     - A lossless trim, and less of it.
+   * - Phase trim
+     - 44 fF (84 fF before).
+     - The off trim switch adds about 30 fF to OUTP in high gain.
+   * - Bleed sources
+     - 8 fingers of 4/0.25 um a unit (16 of 4/0.5 um before), the copy one
+       finger.
+     - About 50 fF less on OUTN at the same W/L (M3).
+   * - Beta multiplier NMOS unit
+     - 4 fingers of 4/2 um (2/1 um before), xrb four times wider.
+     - The gain's sigma (R1).
+
+Review points and the runs that answer them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 46 30
+
+   * - Point
+     - Answer
+     - Run or row
+   * - R1: high gain at slow over mismatch.
+     - Mean 13.55 dB, sigma 0.116 dB over 30 samples (13.38 and 0.165
+       before); mean less three sigma 13.20 dB. The design aim of a 13.75
+       dB mean is missed (doc/failures.md).
+     - gain_3sigma_slow, gain_mismatch_slow; ``make mismatch`` (README).
+   * - R2: low-gain imbalance over mismatch and across the band.
+     - Means -0.32 dB (slow) and +0.41 dB (fast) at 2.5 GHz, sigma 0.20 and
+       0.14 dB; mean less and plus three sigma -0.93 and +0.83 dB. Over
+       the band the low-gain imbalance stays within -0.25 and +0.53 dB at
+       the four corners.
+     - balance_gain_low_3sigma; balance_low_worst (stretch).
+   * - R3: high-gain balance at the band's low edge.
+     - Unchanged: -1.10 dB at 0.3 GHz at fast, the stretch row's miss. The
+       datasheet plots the balance across the band.
+     - balance_worst (stretch, missed at fast).
+   * - R4: compression at slow.
+     - p1db_low -2.2 dBm at slow and -0.9 dBm at tt (limit -4 dBm).
+     - p1db_low at tt and slow.
+   * - M1: an rppd unit does not hide its switch.
+     - No series units. The shunts track by their gate level. An AC
+       loop-break of a scratch copy of the loop gave a phase margin of 72
+       to 84 degrees over the corners and two crossings, before its feed
+       devices took the bleed copy's 0.25 um length; the committed block
+       bench, run after that, gives a load-step overshoot of at most 2.6 %
+       and the finger at 3.72 to 3.78 R1 units.
+     - benches/blocks/track.toml.
+   * - M2: switch capacitance on the outputs in the loads' ratio.
+     - The shunts' off capacitance stands 32 fF on OUTP to about 100 fF on
+       OUTN; the trim switch's 30 fF on OUTP is part of the phase trim.
+     - balance_phase and balance_phase_low at every corner.
+   * - M3: re-centre the high gain from the outputs' capacitance.
+     - The bleed sources' and the phase trim's capacitance, 13.34 to 13.51
+       dB at slow nominal. Shared diffusion of M2 and MC2 was judged in the
+       sensitivity runs (150 fF less gave 0.05 dB) and not drawn.
+     - gain at slow.
+   * - M4: 30 samples estimate sigma loosely.
+     - The 100-sample run at slow confirms the sigmas (README, section
+       Results).
+     - ``make mismatch``.
+   * - M5: tracking may remove little of the spread.
+     - The spread sat in the trim's pole, not in the shunts' shares, so
+       tracking took 0.8 dB of the 1.56 dB, and the lossless trim more.
+     - Sensitivity table in doc/failures.md.
+
+The crossings were run again in both modes (``signoff sim
+benches/blocks/blocks.toml BENCH --corner CORNER`` with BENCH in ac,
+headroom and replica, at commit bd050a2). The gain step lies between 11.31
+and 12.36 dB and the low-gain imbalance at 2.5 GHz between -0.33 and +0.68
+dB at every crossing, so crossing_gain_step and crossing_balance_low are
+met. The larger beta multiplier unit raises the bias current at 85 C, and
+three headroom crossings moved: the IC output at ss, 1.08 V, 85 C with bcs
+passives keeps -0.7 mV (6.2 mV before), the same output at sf, 85 C, bcs
+19.2 mV (23.9 mV), and the M2 copies at ff, 1.08 V, 85 C with wcs passives
+49.9 mV (51.3 mV). They stand in signoff/pending.

@@ -7,12 +7,12 @@ lufbalun is an inductorless wideband balun LNA for the shared receiver of a mult
                   |                                           |
         +---------+---------+                  +--------------+-------------+
         |                   |                  |              |             |
-     R1 250          shunt 16 um             R2 83      4 shunts 16 um   bleed 3 x 0.4 mA
-        |            (GLB, on in low gain)     |        (GLB)             (VBP)
+     R1 250          shunt 32 um             R2 83      5 shunts 20 um   bleed 3 x 0.4 mA
+        |            (GLS, on in low gain)     |        (GLS)             (VBP)
         +---------+---------+                  +--------------+-------------+
                   |                                           |
- OUTP ------------+-- CTRIM 84 fF                OUTN --------+-- 2 dummy mixer loads
-                  +-- CTL 350 fF -- switch (GLD)              |
+ OUTP ------------+-- CTRIM 44 fF                OUTN --------+-- 2 dummy mixer loads
+                  +-- CTL 210 fF -- switch (GLD)              |
                   |                                           |
  VBCG --+---| M1 (CG)                           VBCC ------| MC2 (cascode)
         |         |                                           |  CASC
@@ -26,8 +26,8 @@ lufbalun is an inductorless wideband balun LNA for the shared receiver of a mult
                   |
                MT tail + RT
 
-   GL --> inverter pair --> GLB (high in high gain) and GLD
-   lna_bias (constant-gm, start-up) --IT IS IC IP IL--> lna_replica --VBT VBCG VBCS VBCC VBP--> lna_core
+   GL --> inverter pair --> GLB (high in high gain) and GLD --> GLS (VDD, or VSH in low gain)
+   lna_bias (constant-gm, start-up) --IT IS IC IP IL--> lna_replica --VBT VBCG VBCS VBCC VBP VSH--> lna_core
    lna_cm (rppd divider, source follower) --> VCM (mixer common mode)
    PD --> an inverter pair in each of lna_bias, lna_replica and lna_cm
    clk, rst_n, en, gain_low --> lna_ctrl (logic) --> PD, GL, and ready for the receiver
@@ -56,11 +56,11 @@ In a receiver, PD and GL come from the control block lna_ctrl (section Control b
 
 | file | block | ports |
 |---|---|---|
-| design/lna_cg.sp | CG stage: M1, tail MT with RT, R1, switched gate decoupling, OUTP shunt, tail gate filter | VDD VSS RFIN OUTP VBCG VBT GLB |
-| design/lna_cs.sp | CS stage: CCA and CCB, RB2A and RB2B with part B's feed switches, M2A and M2B under MC2, R2, OUTN shunts, bleed sources, two dummy loads | VDD VSS RFIN OUTN VBCS VBCC VBP GLB GLD |
-| design/lna_core.sp | both stages, the GL inverter pair, the phase trims and the input shunt, the drawn cell | VDD VSS RFIN OUTP OUTN VBCG VBT VBCS VBCC VBP GL |
+| design/lna_cg.sp | CG stage: M1, tail MT with RT, R1, switched gate decoupling, OUTP shunt, tail gate filter | VDD VSS RFIN OUTP VBCG VBT GLB GLS |
+| design/lna_cs.sp | CS stage: CCA and CCB, RB2A and RB2B with part B's feed switches, M2A and M2B under MC2, R2, OUTN shunts, bleed sources, two dummy loads | VDD VSS RFIN OUTN VBCS VBCC VBP GLB GLD GLS |
+| design/lna_core.sp | both stages, the GL inverter pair, the shunt gate driver, the phase trims and the input shunt, the drawn cell | VDD VSS RFIN OUTP OUTN VBCG VBT VBCS VBCC VBP GL VSH |
 | design/lna_bias.sp | constant-gm beta multiplier, start-up, PMOS current outputs, NMOS sinks, power-down switches | VDD VSS IT IS IC IP IL PD |
-| design/lna_replica.sp | tail, M1, CS and bleed copies at the core's terminal voltages, cascode bias, low-gain VBCG step, power-down switches | VDD VSS IT IS IC IP IL VBT VBCG VBCS VBCC VBP PD GL |
+| design/lna_replica.sp | tail, M1, CS and bleed copies at the core's terminal voltages, cascode bias, low-gain VBCG step, the shunts' tracking loop, power-down switches | VDD VSS IT IS IC IP IL VBT VBCG VBCS VBCC VBP PD GL VSH |
 | design/lna_cm.sp | rppd divider with a diode in its lower leg, source follower, VCM decoupling, power-down switches | VDD VSS VCM PD |
 | design/lna.sp | top | VDD VSS RFIN OUTP OUTN VCM PD GL |
 | design/cg_plain.sp | plain CG stage at equal current, for comparison only (not part of the IP) | VDD VSS RFIN OUT IREF |
@@ -68,11 +68,11 @@ In a receiver, PD and GL come from the control block lna_ctrl (section Control b
 | model/lna.sv | real-number SystemVerilog model of the whole LNA in high gain | VDD VSS RFIN OUTP OUTN VCM (reals) |
 | layout/lna_core.tcl | Magic script that draws lna_core from the kit's device generators | |
 
-The constant-gm bias holds gm R constant, but its current runs from 0.61 (slow) to 1.56 (fast) of typical, so every I R drop in the core grows by about 1.3 at 85 C. Three PMOS bleed sources therefore carry 1.2 mA of I2 beside R2. They sit at OUTN only, where their noise reaches the output through R2 = R1/3. M1 runs at a low density (160 um at 1.5 mA) to keep I1 R1 small, and VBCG hangs about 0.12 V under VDD on an rppd that carries a tail copy's current. VBCC comes from one MC2 finger at MC2's density over a triode device that shares its gate, so M2's Vds follows its Vdsat, with MC2's body effect, over the corners. The CS copy of the replica is ten single-finger instances of M2 and MC2 (1:10), and a 50 uA level shift lifts the MC2 copy's drain above VBCS.
+The constant-gm bias holds gm R constant, but its current runs from 0.61 (slow) to 1.56 (fast) of typical, so every I R drop in the core grows by about 1.3 at 85 C. Three PMOS bleed sources therefore carry 1.2 mA of I2 beside R2. They sit at OUTN only, where their noise reaches the output through R2 = R1/3. M1 runs at a low density (160 um at 1.5 mA) to keep I1 R1 small, and VBCG hangs about 0.12 V under VDD on an rppd that carries a tail copy's current. VBCC comes from one MC2 finger at MC2's density over a triode device that shares its gate, so M2's Vds follows its Vdsat, with MC2's body effect, over the corners. The CS copy of the replica is ten single-finger instances of M2 and MC2 (1:10), and a 50 uA level shift lifts the MC2 copy's drain above VBCS. The beta multiplier's NMOS unit is 4 fingers of 4/2 um, because the core current's mismatch sets most of the gain's spread over mismatch (doc/failures.md, section Gain spread over mismatch).
 
 ## The gain step
 
-M1 clips once its signal current reaches its bias current, whatever the loads do, so the step must cut what the input devices see. In low gain the switch under the CG gate's 5 pF decoupling opens. The gate then follows the source through Cgs, and M1's transconductance falls by 7 to 9 dB (extracted core and schematic) with no change of its DC bias. Part B of M2 (32 of its 100 fingers) has its own coupling capacitor and gate feed, and in low gain its feed goes from VBCS to VSS, so part A carries its share of I2 at the same density and the replica needs no change. PMOS shunts across R1 and R2 take the rest of the step, a 350 fF trim joins OUTP to hold the phase, and a 4 pF capacitor with an 8 um switch brings the input back to the match. In low gain OUTP rises, and M1's drain-induced barrier lowering would lift RFIN by up to 26 mV (schematic runs while the step was centred), so the replica steps VBCG down in proportion to the bias current. RFIN moves by -2.2 to +7.7 mV between the modes over the four corners (row rfin_shift, extracted core). Every switch sits on the VSS or VDD side of its element, and the wiring that the step added to the extracted layout is 15 fF at RFIN, 5 fF at OUTP and 6 fF at OUTN, beside the switches' own junctions (the 8 um input shunt switch behind its capacitor at RFIN, 16 and 8 um at OUTP, 64 um at OUTN). The alternatives that were tried are in doc/failures.md.
+M1 clips once its signal current reaches its bias current, whatever the loads do, so the step must cut what the input devices see. In low gain the switch under the CG gate's 5 pF decoupling opens. The gate then follows the source through Cgs, and M1's transconductance falls by 7 to 9 dB (extracted core and schematic) with no change of its DC bias. Part B of M2 (32 of its 100 fingers) has its own coupling capacitor and gate feed, and in low gain its feed goes from VBCS to VSS, so part A carries its share of I2 at the same density and the replica needs no change. PMOS shunts across R1 and R2 take the rest of the step, 8 fingers of 4 um at OUTP and 25 at OUTN. Their gates are driven by their own inverter, whose low level is VSH. A loop in lna_replica sets VSH so that one shunt finger, carrying four times the current of fifteen R1 units in series, drops exactly what they drop. The finger is then 3.75 R1 units at every corner (3.72 to 3.78 from slow to fast and at two crossings), where the shunts at full gate drive moved by a factor of 1.6 against the loads. A 210 fF trim behind a 32 um switch joins OUTP to hold the phase, and a 4 pF capacitor with an 8 um switch brings the input back to the match. In low gain OUTP rises, and M1's drain-induced barrier lowering would lift RFIN by up to 26 mV (schematic runs while the step was centred), so the replica steps VBCG down in proportion to the bias current. RFIN moves by -1.4 to +8.4 mV between the modes over the four corners (row rfin_shift, extracted core). Every switch sits on the VSS or VDD side of its element. The switches' junctions add about 32 fF at OUTP (the OUTP shunt) and 30 fF more through the trim switch, which the 44 fF phase trim allows for, and about 100 fF at OUTN, the loads' 3:1 ratio. The alternatives that were tried are in doc/failures.md.
 
 In power-down the beta multiplier's gates go to their off rails, the start-up's pull-up is switched off and its sense node pulled low, the replica's diode nodes and VBCG go to VSS with VBCG's feed opened, VBP goes to VDD, and the common-mode divider is cut with the follower's gate at VSS. PD falling lets the start-up bring the bias back.
 
@@ -109,18 +109,18 @@ The logic bench (`make logic`, `benches/logic/`) runs the block in Icarus at 100
 
 The modes bench drives PD and GL from lna_ctrl in ngspice's d_cosim (Icarus, simulation "ivlng"), with clk, rst_n, en and gain_low as stimuli, the 50 ohm port, the 1 nF DC block and the mixer loads. The clock's edges take 100 ps, the bridges 1 ps, and the block's outputs change 200 ps after the clock with 100 ps edges, driving PD and GL from VDD through 300 ohm, so ngspice's 1 ns defaults decide nothing. ready_margin is the time from the gain settling within 1 dB to ready rising, the least over the wake and both GL edges.
 
-From `signoff sim signoff/lna.toml modes --corner CORNER` at each corner, with lna_ctrl in d_cosim, the extracted core and the schematic bias blocks, and the same figures again in `signoff run signoff/lna.toml` on a clean clone of commit 3a8bda9 (SIGNOFF PASS):
+From `signoff run signoff/lna.toml` on a clean clone of commit bd050a2 (SIGNOFF PASS), with lna_ctrl in d_cosim, the extracted core and the schematic bias blocks:
 
 | modes bench with lna_ctrl | limit | tt | slow | fast | fast_low |
 |---|---|---|---|---|---|
-| off_current (uA, pd high, en low) | at most 1 at tt, 10 at fast | 0.069 | 0.0007 | 2.86 | 2.57 |
-| wake (us, PD falling to gain within 1 dB) | at most 5 | 0.81 | 1.01 | 0.61 | 0.61 |
+| off_current (uA, pd high, en low) | at most 1 at tt, 10 at fast | 0.113 | 0.0012 | 3.81 | 3.46 |
+| wake (us, PD falling to gain within 1 dB) | at most 5 | 0.61 | 0.81 | 0.61 | 0.61 |
 | ready after PD falls (us) | | 7.000 | 7.000 | 7.000 | 7.000 |
-| step_settle (ns, GL edge to gain within 0.5 dB, worse edge) | at most 200 | 64 | 136 | 38 | 38 |
-| GL rising, GL falling (ns) | | 8, 64 | 6, 136 | 12, 38 | 10, 38 |
+| step_settle (ns, GL edge to gain within 0.5 dB, worse edge) | at most 200 | 64 | 136 | 36 | 38 |
+| GL rising, GL falling (ns) | | 8, 64 | 6, 136 | 12, 36 | 10, 38 |
 | ready after each GL edge (ns) | | 300 | 300 | 300 | 300 |
 | ready_margin (ns, least of wake and both GL edges) | at least 0 | 256 | 196 | 276 | 276 |
-| gain at 1 GHz, high then low (dB) | | 15.92, 3.74 | 14.82, 3.05 | 16.10, 3.87 | 15.69, 4.71 |
+| gain at 1 GHz, high then low (dB) | | 15.93, 4.00 | 14.85, 2.79 | 16.11, 4.88 | 15.73, 4.56 |
 
 The least margin at every corner is the GL falling edge's, whose gain settles last. PD falls 24 ns after en rises (bench schedule), on the third clock. The wake is seen in 10 ns tone bursts every 200 ns from 4 ns after PD falls, so it reads in steps of 0.2 us.
 
@@ -138,61 +138,85 @@ The control block goes through the kit's stock OpenROAD flow in `$FLOW_HOME` wit
 
 ## Results
 
-Every figure below comes from one run, `signoff run signoff/lna.toml` at commit 4172002 (SIGNOFF PASS), in which lna_core is its extracted layout (Magic, capacitance only) and the bias blocks are their schematics. signoff labels these rows "on the schematic" because the bias blocks are not drawn. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives), fast (ff, 1.32 V, 85 C, bcs) and fast_low (ff, 1.08 V, 85 C, bcs). The gain is the differential output over the input-pin voltage.
+Every figure below comes from one run, `signoff run signoff/lna.toml` on a clean clone of commit bd050a2 (SIGNOFF PASS, every fault caught), in which lna_core is its extracted layout (Magic, capacitance only) and the bias blocks are their schematics. signoff labels these rows "on the schematic" because the bias blocks are not drawn. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives), fast (ff, 1.32 V, 85 C, bcs) and fast_low (ff, 1.08 V, 85 C, bcs). The gain is the differential output over the input-pin voltage.
 
 | high gain | limit | tt | slow | fast | fast_low | bench |
 |---|---|---|---|---|---|---|
-| gain (dB, least over the band) | at least 13 | 14.79 | 13.34 | 15.29 | 14.80 | ac |
-| gain at 1 GHz (dB) | | 15.99 | 14.90 | 16.15 | 15.76 | ac |
-| nf (dB, greatest over the band) | at most 4.5 | 3.41 | 3.00 | 3.86 | 3.88 | noise |
-| s11 (dB, greatest over the band) | at most -8 | -9.34 | -8.87 | -8.62 | -9.00 | ac |
-| balance_gain (dB at 2.5 GHz) | within 1 | -0.09 | -0.26 | -0.74 | -0.04 | ac |
-| balance_phase (deg at 2.5 GHz) | 180 +- 8 | 183.0 | 181.8 | 186.8 | 185.3 | ac |
-| function (dB, transient at 1 GHz) | at least 13 | 15.92 | 14.82 | 16.10 | 15.69 | function |
-| startup (us after a 1 us ramp) | at most 5 | 2.57 | 3.13 | 2.15 | 2.17 | startup |
-| startup_slow_ramp (us, 10 ms ramp) | at most 10005 | 9903 | 9911 | 9898 | 9898 | startup_ramp |
-| stability (least Re(Zin), ohm) | at least 0 | 3.80 | 3.35 | 4.12 | 3.98 | wideband |
-| headroom (mV, bias blocks) | at least 50 | 62.5 | 57.7 | 75.2 | 60.7 | headroom |
-| core_headroom (mV, M1 MT M2 MC2 and bleed) | at least 0 | 65.1 | 60.4 | 7.7 | 25.0 | headroom |
-| cg_suppression (dB at 1 GHz, stretch) | none | 10.5 | 7.6 | 13.5 | 11.2 | noise |
-| s11_pad (dB, 150 fF at RFIN, stretch) | at most -8 | -8.17 | -7.63 | -7.69 | -8.02 | ac_pad |
-| input at 2.5 GHz (ohm in parallel with pF) | | 52.8, 0.90 | 64.4, 0.82 | 49.9, 1.02 | 49.7, 0.97 | ac |
+| gain (dB, least over the band) | at least 13 | 14.91 | 13.51 | 15.36 | 14.91 | ac |
+| gain at 1 GHz (dB) | | 16.00 | 14.92 | 16.16 | 15.79 | ac |
+| nf (dB, greatest over the band) | at most 4.5 | 3.41 | 3.00 | 3.87 | 3.89 | noise |
+| s11 (dB, greatest over the band) | at most -8 | -9.37 | -8.86 | -8.68 | -9.02 | ac |
+| balance_gain (dB at 2.5 GHz) | within 1 | -0.02 | -0.14 | -0.73 | -0.04 | ac |
+| balance_phase (deg at 2.5 GHz) | 180 +- 8 | 182.9 | 182.0 | 186.5 | 185.2 | ac |
+| balance_worst (dB, largest over the band, stretch) | within 1 | 0.31 | 0.60 | -1.10 | -0.25 | ac |
+| function (dB, transient at 1 GHz) | at least 13 | 15.94 | 14.85 | 16.11 | 15.73 | function |
+| startup (us after a 1 us ramp) | at most 5 | 2.56 | 3.13 | 2.14 | 2.17 | startup |
+| startup_slow_ramp (us, 10 ms ramp) | at most 10005 | 9903 | 9912 | 9897 | 9899 | startup_ramp |
+| stability (least Re(Zin), ohm) | at least 0 | 3.79 | 3.34 | 4.11 | 3.97 | wideband |
+| headroom (mV, bias blocks) | at least 50 | 61.5 | 58.6 | 72.7 | 60.2 | headroom |
+| core_headroom (mV, M1 MT M2 MC2 and bleed) | at least 0 | 64.0 | 61.2 | 7.1 | 21.8 | headroom |
+| cg_suppression (dB at 1 GHz, stretch) | none | 10.3 | 7.4 | 13.3 | 11.1 | noise |
+| s11_pad (dB, 150 fF at RFIN, stretch) | at most -8 | -8.19 | -7.62 | -7.74 | -8.03 | ac_pad |
+| input at 2.5 GHz (ohm in parallel with pF) | | 53.3, 0.89 | 64.9, 0.81 | 50.4, 1.01 | 50.0, 0.96 | ac |
 | VCM (V, end of the function transient) | | 0.293 | 0.241 | 0.339 | 0.278 | function |
-| model_gain (dB, model less transistors at 1 GHz) | within 0.5 | -0.007 | -0.006 | -0.009 | -0.012 | model |
-| model_gain_0g3 and model_gain_2g5 (dB, same at 0.3 and 2.5 GHz) | within 0.5 | -0.001, -0.001 | 0.006, -0.011 | -0.010, 0.002 | -0.008, 0.009 | model |
-| nf_plain_cg (dB, plain CG stage at equal current, stretch) | none | 3.95 | 3.77 | 4.16 | 4.27 | plaincg |
-| iip3 and iip3_corners (dBm, two tones at 1 and 1.02 GHz, stretch) | at least -8 | 10.21 | 8.95 | 3.07 | 1.49 | iip3 |
-| iip3_m20 (dBm, from -20 dBm per tone alone, stretch) | a record | 6.84 | 12.49 | 2.85 | 0.44 | iip3 |
+| model_gain (dB, model less transistors at 1 GHz) | within 0.5 | -0.011 | -0.012 | -0.012 | -0.015 | model |
+| model_gain_0g3 and model_gain_2g5 (dB, same at 0.3 and 2.5 GHz) | within 0.5 | 0.005, 0.007 | 0.011, 0.001 | -0.004, 0.006 | -0.004, 0.015 | model |
+| nf_plain_cg (dB, plain CG stage at equal current, stretch) | none | 3.95 | 3.78 | 4.15 | 4.26 | plaincg |
+| iip3 and iip3_corners (dBm, two tones at 1 and 1.02 GHz, stretch) | at least -8 | 9.81 | 8.66 | 2.83 | 1.12 | iip3 |
+| iip3_m20 (dBm, from -20 dBm per tone alone, stretch) | a record | 6.74 | 13.32 | 2.64 | 0.21 | iip3 |
 
 | low gain and the modes | limit | tt | slow | fast | fast_low | bench |
 |---|---|---|---|---|---|---|
-| gain_step (dB at 1 GHz, high less low) | 10 to 14 | 12.18 | 11.76 | 12.25 | 10.99 | ac |
-| gain in low gain at 1 GHz (dB) | | 3.81 | 3.14 | 3.90 | 4.77 | ac |
-| s11_low (dB, greatest over the band) | at most -8 | -9.73 | -9.97 | -9.64 | -9.88 | ac |
-| balance_gain_low (dB at 2.5 GHz) | within 1 | -0.06 | -0.82 | 0.74 | 0.30 | ac |
-| balance_phase_low (deg at 2.5 GHz) | 180 +- 8 | 183.8 | 186.6 | 183.3 | 184.4 | ac |
-| nf_low (dB, greatest over the band) | at most 12 | 8.96 | 8.38 | 9.37 | 8.80 | noise |
-| rfin_shift (mV, RFIN's DC level, low less high gain) | within 10 | 0.27 | -2.21 | 7.72 | 3.54 | ac |
-| core_headroom_low (mV, M1 MT M2 MC2) | at least 0 | 108.4 | 89.9 | 134.5 | 87.3 | headroom |
-| wake (us, PD falling to gain within 1 dB) | at most 5 | 0.81 | 1.01 | 0.61 | 0.61 | modes |
-| step_settle (ns, GL edge to gain within 0.5 dB, worse edge) | at most 200 | 64 | 136 | 38 | 38 | modes |
+| gain_step (dB at 1 GHz, high less low) | 10 to 14 | 11.95 | 12.09 | 11.26 | 11.19 | ac |
+| gain in low gain at 1 GHz (dB) | | 4.05 | 2.84 | 4.90 | 4.60 | ac |
+| s11_low (dB, greatest over the band) | at most -8 | -9.84 | -10.00 | -9.72 | -10.08 | ac |
+| balance_gain_low (dB at 2.5 GHz) | within 1 | 0.06 | -0.25 | 0.45 | 0.46 | ac |
+| balance_phase_low (deg at 2.5 GHz) | 180 +- 8 | 184.9 | 186.3 | 184.4 | 184.9 | ac |
+| balance_low_worst (dB, largest over the band, stretch) | within 1 | 0.21 | -0.25 | 0.51 | 0.53 | ac |
+| nf_low (dB, greatest over the band) | at most 12 | 9.14 | 8.71 | 9.34 | 9.15 | noise |
+| rfin_shift (mV, RFIN's DC level, low less high gain) | within 10 | 1.42 | -1.37 | 8.42 | 5.99 | ac |
+| core_headroom_low (mV, M1 MT M2 MC2) | at least 0 | 107.3 | 90.9 | 131.2 | 84.6 | headroom |
+| p1db_low (dBm available, 1 GHz) | at least -4 | 0.52 | -2.21 | | | compression |
+| wake (us, PD falling to gain within 1 dB) | at most 5 | 0.61 | 0.81 | 0.61 | 0.61 | modes |
+| step_settle (ns, GL edge to gain within 0.5 dB, worse edge) | at most 200 | 64 | 136 | 36 | 38 | modes |
 | ready_margin (ns, gain within 1 dB to ready rising) | at least 0 | 256 | 196 | 276 | 276 | modes |
-| off_current (uA, PD high) | at most 1 at tt, 10 at fast | 0.069 | 0.0007 | 2.86 | 2.57 | modes |
+| off_current (uA, PD high) | at most 1 at tt, 10 at fast | 0.113 | | 3.81 | | modes |
 
-The rfin_shift row was added after that run, and its figures come from `signoff sim signoff/lna.toml ac --corner CORNER --samples 0` on the same design. The modes rows come from the modes bench with lna_ctrl driving PD and GL (section Control block), run after the control block was added. The IIP3 rows come from `signoff sim signoff/lna.toml iip3 --corner CORNER` and again from the sign-off run of commit 3a8bda9 (SIGNOFF PASS), both after the two-tone bench took its ladder of levels: six runs from -40 to -15 dBm of available power per tone in 5 dB steps, with the intercept taken from the lower level of the lowest pair whose IM3 slope is 3 +- 0.5 and fundamental slope 1 +- 0.1. That pair is -40 and -35 dBm at every corner, with IM3 slopes of 3.09 (tt), 2.94 (slow), 3.00 (fast) and 3.01 (fast_low). The intercept at fast and fast_low lies 7 to 9 dB under tt's; no run has yet split it between the two paths. The rows held at typical alone, from the same run: power 11.15 mW (at most 16 mW), function_tt 15.92 dB, nf_typical 3.41 dB (stretch, at most 3.5 dB), psrr 30.5 dB as the worst of the 10 fixed-seed mismatch samples (30.5 to 34.0 dB, at least 25 dB). The compression points are input power available from the 50 ohm port where the gain over the pin has fallen 1 dB at 1 GHz, for a continuous tone with the DC block at its steady state: p1db_low -0.9 dBm (at least -4 dBm) and p1db_high -10.2 dBm (stretch, a record), from `signoff sim signoff/lna.toml compression --corner tt` on the extracted core, after that run. A strong tone lifts RFIN's mean (by 114 mV at +2 dBm in low gain), which the DC block follows in about 150 ns; the first 9 ns of a tone, which the bench read before, gave +5.5 dBm in low gain (doc/datasheet.md, section Compression). The ss, 1.08 V, 85 C crossing is held as the project's rows headroom_slow_hot and core_headroom_slow_hot.
+The IIP3 intercepts come from the lower level of the lowest pair in a ladder of -40 to -15 dBm per tone whose IM3 slope is 3 +- 0.5 and fundamental slope 1 +- 0.1. That pair is -40 and -35 dBm at every corner, with IM3 slopes of 3.01 (tt), 2.92 (slow), 2.96 (fast) and 3.01 (fast_low). The intercept at fast and fast_low lies 7 to 9 dB under tt's; no run has yet split it between the two paths. The rows held at typical alone, from the same run: power 11.48 mW (at most 16 mW, of which the shunts' tracking loop takes about 0.35 mW), function_tt 15.94 dB, nf_typical 3.41 dB (stretch, at most 3.5 dB), psrr 32.4 dB as the worst of the 10 fixed-seed mismatch samples (32.4 to 36.9 dB, at least 25 dB), and p1db_high -10.3 dBm (stretch, a record). The compression points are input power available from the 50 ohm port where the gain over the pin has fallen 1 dB at 1 GHz, for a continuous tone with the DC block at its steady state. A strong tone lifts RFIN's mean, which the DC block follows in about 150 ns (doc/datasheet.md, section Compression). The ss, 1.08 V, 85 C crossing is held as the project's rows headroom_slow_hot (56.5 mV, at least 50 mV) and core_headroom_slow_hot (60.4 mV, at least 0).
 
-The gain is held at every sample of a 30-sample fixed-seed mismatch run at slow in the project's row gain_mismatch_slow: the least in-band gain spreads from 13.13 to 13.72 dB (sigma 0.16 dB). The balance is held at every sample of a 10-sample fixed-seed mismatch run at tt and at slow, in the project's rows balance_gain_mismatch and balance_phase_mismatch.
+### Margin over mismatch
 
-| corner | imbalance over the samples (dB) | sigma (dB) | phase over the samples (deg) | sigma (deg) |
+The least in-band gain and the low-gain balance are held over 30 fixed-seed mismatch samples with statistic "3sigma", where they are tightest. The gain is also held at every sample at slow (gain_mismatch_slow), and the high-gain balance at every one of 10 samples at tt and at slow.
+
+| row | limit | corner | mean | sigma | mean less and plus 3 sigma |
+|---|---|---|---|---|---|
+| gain_3sigma_slow (dB, least in band) | mean less 3 sigma at least 13 | slow | 13.55 | 0.116 | 13.20, 13.90 |
+| balance_gain_low_3sigma (dB at 2.5 GHz) | within 1 | slow | -0.32 | 0.204 | -0.93, 0.29 |
+| balance_gain_low_3sigma (dB at 2.5 GHz) | within 1 | fast | 0.41 | 0.140 | -0.01, 0.83 |
+| gain_mismatch_slow (dB, every sample) | at least 13 | slow | | | 13.31 to 13.76 over the samples |
+
+| corner | high-gain imbalance over the samples (dB) | sigma (dB) | phase over the samples (deg) | sigma (deg) |
 |---|---|---|---|---|
-| tt | -0.19 to 0.13 | 0.098 | 182.7 to 183.2 | 0.144 |
-| slow | -0.37 to 0.05 | 0.136 | 181.1 to 182.1 | 0.268 |
+| tt | -0.09 to 0.21 | 0.099 | 182.8 to 183.2 | 0.132 |
+| slow | -0.27 to 0.21 | 0.148 | 181.7 to 182.3 | 0.210 |
 
-The tightest rows are the gain at slow (13.34 dB, and 13.13 dB over the mismatch samples), S11 at fast (-8.62 dB), the phase at fast (186.8 degrees), the low-gain balance at slow (-0.82 dB) and the stack headroom at fast (M1, 7.7 mV). With 150 fF of pad capacitance at RFIN, S11 misses -8 dB at slow and fast (stretch row s11_pad).
+`make mismatch` runs the ac bench at slow over 100 fixed-seed samples, outside CI (`signoff sim signoff/lna.toml ac --corner slow --samples 100 -j 2`, then `benches/post/mismatch.tcl`), and confirms the sigmas of the 30-sample rows. Run on commit bd050a2:
+
+| figure (slow, 100 samples) | mean | sigma | least | greatest | mean less 3 sigma | mean plus 3 sigma |
+|---|---|---|---|---|---|---|
+| gain_db (dB, least in band) | 13.548 | 0.128 | 13.122 | 13.851 | 13.163 | 13.933 |
+| imbalance_db (dB at 2.5 GHz) | -0.148 | 0.157 | -0.609 | 0.237 | -0.621 | 0.324 |
+| imbalance_low_db (dB at 2.5 GHz) | -0.279 | 0.200 | -0.738 | 0.246 | -0.880 | 0.322 |
+| imbalance_worst_db (dB, largest over the band) | | | -0.609 | 0.960 | | |
+| imbalance_low_worst_db (dB, largest over the band) | | | -0.738 | 0.564 | | |
+
+The design aims of a 13.75 dB mean gain at slow and of low-gain means within 0.3 dB at slow and fast are not reached: the gain's mean is 13.55 dB, and the low-gain means are -0.32 dB (slow) and +0.41 dB (fast), 0.7 dB apart because the cascode node lags more at slow. The sensitivities behind the mend and the attempts are in doc/failures.md. The high-gain balance at 0.3 GHz at fast (-1.10 dB) misses the stretch row balance_worst.
+
+The tightest rows are the gain at slow (13.51 dB, and 13.20 dB as mean less 3 sigma), S11 at fast (-8.68 dB), the phase at fast (186.5 degrees), the low-gain balance at slow over mismatch (-0.93 dB as mean less 3 sigma), the low-gain phase at slow (186.3 degrees) and the stack headroom at fast (M1, 7.1 mV). With 150 fF of pad capacitance at RFIN, S11 misses -8 dB at slow and fast (stretch row s11_pad).
 
 At 1 GHz and tt the noise factor splits as follows (part of F - 1): CS devices 0.27, R1 0.24, tail MT 0.23 and its RT 0.14, R2 0.08, bleed sources 0.07, M1 after cancelling 0.015, the other devices under 0.011 each. The noise figure counts every device of the LNA and the mixer load's switches, but not the load's 2 kohm rppd resistors, and the source resistor is held at 290 K. The kit's rppd makes thermal noise in ngspice: `benches/blocks/rppd_noise.sp` gives 4.3747e-17 V^2/Hz for a 2639 ohm rppd at tt against 4.3747e-17 V^2/Hz from 4kTR.
 
-The block benches were also run at the crossings that the specification's ranges allow, on the extracted core. Their commands and figures are kept in doc/design_review.rst, section Crossings. The misses there stand in `signoff/pending`.
+The block benches were also run at the crossings that the specification's ranges allow, on the extracted core. Their commands and figures are kept in doc/design_review.rst, sections Crossings and Margin over mismatch. With the shunts tracking the loads, the gain step lies between 11.31 and 12.36 dB and the low-gain balance between -0.33 and +0.68 dB at every crossing. The misses there stand in `signoff/pending`.
 
 ## Noise against a plain CG stage
 
@@ -213,13 +237,13 @@ model/lna.sv gives the differential gain over the pin voltage in high gain as th
 
 ## Planted faults
 
-Each fault is a patch in tests/faults that signoff applies to a copy of the project. In the sign-off run above each of the first four was caught. logic_ready_early came with the control block, and was caught in the sign-off run of commit 3a8bda9.
+Each fault is a patch in tests/faults that signoff applies to a copy of the project. In the sign-off run above each of them was caught.
 
 | fault | slip | caught by |
 |---|---|---|
 | startup_injector_open | the start-up injector's source is wired to a net of its own | startup: 12 us at tt (the core stays at a few nA, counted as the run's length), and at one more corner |
-| cascode_bias_two_fingers | the cascode bias's triode device is drawn with two fingers | balance_gain: 1.41 dB at fast_low |
-| gain_step_shunt_missing | one of the four OUTN shunt units is left out of the schematic and the layout alike | balance_gain_low: -2.27 dB at slow, and outside 1 dB at two more corners |
+| cascode_bias_two_fingers | the cascode bias's triode device is drawn with two fingers | balance_gain: 1.44 dB at fast_low |
+| gain_step_shunt_missing | one of the five OUTN shunt units is left out of the schematic and the layout alike | balance_gain_low: -1.53 dB at slow, and outside 1 dB at one more corner |
 | layout_r2_open | one R2 unit's OUTN via is left out (signoff/lna_core.toml) | lvs |
 | logic_ready_early | lna_ctrl's settling counter is one bit short, so ready rises 1.88 us after pd falls | logic_failures: 3405 (2728 at 100 MHz, 677 at 26 MHz) |
 
@@ -227,7 +251,7 @@ Each fault is a patch in tests/faults that signoff applies to a copy of the proj
 
 ![lna_core layout](doc/lna_core_layout.png)
 
-lna_core is drawn by `layout/lna_core.tcl`, which places the kit's Magic device generators and wires them by hand. The cell is 148.6 x 165.6 um. M2 is drawn as its parts A and B side by side under MC2, with the cascode node as one Metal2 plate, and M1 sits in the same row with MT below it. R1 and the three R2 units form one row of equal rppd units with a dummy unit at both ends. The four OUTN shunts sit at the left end of the bleed row and the OUTP shunt beside the last dummy. The gain control (the inverter pair and the part B feed switches) is placed at the left edge, and GLB runs from it on Metal4 and GLD on Metal5 over the VDD strap. RB2A and RB2B lie along the CS VSS strap, CCA and CCB form a column at the lower left with their bottom plates on RFIN, and a TopMetal1 bridge joins them to the top plate of CSH beside them. The CG switch sits under CG, and the low-gain trim CTL above CTRIM. `signoff run signoff/lna_core.toml` finds zero DRC errors, an LVS match and a capacitance-only extraction, simulates the gain on the extracted core at the four corners, and catches the planted layout fault (one R2 unit left open). The project's own script `layout/rules.tcl` measures LU.b (farthest N+ point 14.1 um from a substrate tie, 0 violations) and the wide-line spacing rules (0 violations) on the GDS in every CI run. The picture is generated by `layout/plot_layout.py` from build/layout/lna_core.gds.
+lna_core is drawn by `layout/lna_core.tcl`, which places the kit's Magic device generators and wires them by hand. The cell is 148.2 x 165.6 um. M2 is drawn as its parts A and B side by side under MC2, with the cascode node as one Metal2 plate, and M1 sits in the same row with MT below it. R1 and the three R2 units form one row of equal rppd units with a dummy unit at both ends. The five OUTN shunts sit at the left end of the bleed row and the OUTP shunt beside the last dummy. The gain control (the inverter pair, the shunt gate driver and the part B feed switches) is placed at the left edge, and GLS runs from it on Metal4, GLD and GLB on Metal5 over the VDD strap. RB2A and RB2B lie along the CS VSS strap, CCA and CCB form a column at the lower left with their bottom plates on RFIN, and a TopMetal1 bridge joins them to the top plate of CSH beside them. The CG switch sits under CG, and the low-gain trim CTL above CTRIM. `signoff run signoff/lna_core.toml` finds zero DRC errors, an LVS match and a capacitance-only extraction, simulates the gain on the extracted core at the four corners, and catches the planted layout fault (one R2 unit left open). The project's own script `layout/rules.tcl` measures LU.b (farthest N+ point 14.1 um from a substrate tie, 0 violations) and the wide-line spacing rules (0 violations) on the GDS in every CI run. The picture is generated by `layout/plot_layout.py` from build/layout/lna_core.gds.
 
 ## Using it
 
@@ -239,10 +263,11 @@ You need the machine's ngspice 45, Magic, Netgen, KLayout, Icarus Verilog, Yosys
     make iip3   # the two-tone intercept at every corner, with its levels and slopes
     make logic  # the control block's Icarus benches
     make flow   # the control block through the stock OpenROAD flow, into build/flow
+    make mismatch  # the ac bench at slow over 100 mismatch samples, into build/mismatch
     make model-params   # the model bench at every corner, its parameter sets kept in model/params
     make test   # the script tests, the layout and its rules, then signoff run on every configuration
 
-`make CORNER=slow` runs the main benches at another corner. The headroom and noise benches find the core's inner nets and devices by their extracted names, so they need the drawn core. The block benches in `benches/blocks/` run with their corner chosen at run time, for example `signoff sim benches/blocks/blocks.toml bias --corner slow_hot`. That configuration holds the locked corners and the crossings, and it is not run in CI.
+`make CORNER=slow` runs the main benches at another corner. The headroom and noise benches find the core's inner nets and devices by their extracted names, so they need the drawn core. The block benches in `benches/blocks/` run with their corner chosen at run time, for example `signoff sim benches/blocks/blocks.toml bias --corner slow_hot`. That configuration holds the locked corners and the crossings, and it is not run in CI. `signoff sim benches/blocks/track.toml track --corner tt,slow,fast,fast_low,slow_hot,fast_cold` runs the shunts' tracking loop with the bias generator alone and prints VSH, the finger's ratio to the R1 unit (3.72 to 3.78 over those corners), its load-step overshoot and its settling after PD falls and after the shunt gates' charge arrives.
 
 `signoff` is a tool that the project needs. It is installed on the machine and is not part of this repository. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which `make test` prints.
 

@@ -40,31 +40,32 @@ The results below hold at four corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 
 
 ## Results
 
-Every figure in this section comes from one run, `signoff run signoff/lna.toml` on this tree (commit 4172002), in which lna_core is its extracted layout (Magic, capacitance only) and the bias blocks are their schematics with estimated wire loads. The gain is the differential output over the input-pin voltage.
+Every figure in this section comes from one run, `signoff run signoff/lna.toml` on a clean clone of commit bd050a2, in which lna_core is its extracted layout (Magic, capacitance only) and the bias blocks are their schematics with estimated wire loads. The gain is the differential output over the input-pin voltage.
 
 | row | limit | tt | slow | fast | fast_low |
 |---|---|---|---|---|---|
-| gain, least from 0.3 to 2.5 GHz (dB) | at least 13 | 14.79 | 13.34 | 15.29 | 14.80 |
-| gain at 1 GHz (dB) | | 15.99 | 14.90 | 16.15 | 15.76 |
-| NF, greatest from 0.3 to 2.5 GHz (dB) | at most 4.5 | 3.41 | 3.00 | 3.86 | 3.88 |
-| NF at 1 GHz (dB) | | 3.17 | 2.71 | 3.65 | 3.66 |
-| S11, greatest from 0.3 to 2.5 GHz (dB) | at most -8 | -9.34 | -8.87 | -8.62 | -9.00 |
-| input at 2.5 GHz (ohm in parallel with pF) | | 52.8, 0.90 | 64.4, 0.82 | 49.9, 1.02 | 49.7, 0.97 |
-| amplitude balance at 2.5 GHz (dB) | -1 to 1 | -0.09 | -0.26 | -0.74 | -0.04 |
-| phase balance at 2.5 GHz (deg) | 172 to 188 | 183.0 | 181.8 | 186.8 | 185.3 |
-| gain from a 1 GHz transient after power-up (dB) | at least 13 | 15.92 | 14.82 | 16.10 | 15.69 |
-| start-up after a 1 us supply ramp (us) | at most 5 | 2.57 | 3.13 | 2.15 | 2.17 |
-| start-up after a 10 ms supply ramp (us from its start) | at most 10005 | 9903 | 9911 | 9898 | 9898 |
-| least Re(Zin) from 10 MHz to 20 GHz (ohm) | at least 0 | 3.80 | 3.35 | 4.12 | 3.98 |
-| bias blocks, least Vds - Vdsat (mV) | at least 50 | 62.5 | 57.7 | 75.2 | 60.7 |
-| signal stacks, least Vds - Vdsat (mV) | at least 0 | 65.1 | 60.4 | 7.7 | 25.0 |
-| CG noise suppression at 1 GHz (dB) | | 10.5 | 7.6 | 13.5 | 11.2 |
-| S11 with 150 fF at RFIN (dB) | stretch, at most -8 | -8.17 | -7.63 | -7.69 | -8.02 |
+| gain, least from 0.3 to 2.5 GHz (dB) | at least 13 | 14.91 | 13.51 | 15.36 | 14.91 |
+| gain at 1 GHz (dB) | | 16.00 | 14.92 | 16.16 | 15.79 |
+| NF, greatest from 0.3 to 2.5 GHz (dB) | at most 4.5 | 3.41 | 3.00 | 3.87 | 3.89 |
+| NF at 1 GHz (dB) | | 3.18 | 2.71 | 3.66 | 3.67 |
+| S11, greatest from 0.3 to 2.5 GHz (dB) | at most -8 | -9.37 | -8.86 | -8.68 | -9.02 |
+| input at 2.5 GHz (ohm in parallel with pF) | | 53.3, 0.89 | 64.9, 0.81 | 50.4, 1.01 | 50.0, 0.96 |
+| amplitude balance at 2.5 GHz (dB) | -1 to 1 | -0.02 | -0.14 | -0.73 | -0.04 |
+| amplitude balance, largest from 0.3 to 2.5 GHz (dB) | stretch, -1 to 1 | 0.31 | 0.60 | -1.10 | -0.25 |
+| phase balance at 2.5 GHz (deg) | 172 to 188 | 182.9 | 182.0 | 186.5 | 185.2 |
+| gain from a 1 GHz transient after power-up (dB) | at least 13 | 15.94 | 14.85 | 16.11 | 15.73 |
+| start-up after a 1 us supply ramp (us) | at most 5 | 2.56 | 3.13 | 2.14 | 2.17 |
+| start-up after a 10 ms supply ramp (us from its start) | at most 10005 | 9903 | 9912 | 9897 | 9899 |
+| least Re(Zin) from 10 MHz to 20 GHz (ohm) | at least 0 | 3.79 | 3.34 | 4.11 | 3.97 |
+| bias blocks, least Vds - Vdsat (mV) | at least 50 | 61.5 | 58.6 | 72.7 | 60.2 |
+| signal stacks, least Vds - Vdsat (mV) | at least 0 | 64.0 | 61.2 | 7.1 | 21.8 |
+| CG noise suppression at 1 GHz (dB) | | 10.3 | 7.4 | 13.3 | 11.1 |
+| S11 with 150 fF at RFIN (dB) | stretch, at most -8 | -8.19 | -7.62 | -7.74 | -8.03 |
 | VCM at the end of the transient (V) | | 0.293 | 0.241 | 0.339 | 0.278 |
 
-At tt alone the same run gives a supply power of 11.15 mW (at most 16 mW) and a supply rejection at 100 MHz of 30.5 dB, the worst of 10 mismatch samples (30.5 to 34.0 dB, at least 25 dB). At ss, 1.08 V and 85 C with wcs passives the bias blocks and the signal stacks keep their headroom (rows headroom_slow_hot and core_headroom_slow_hot).
+At tt alone the same run gives a supply power of 11.48 mW (at most 16 mW) and a supply rejection at 100 MHz of 32.4 dB, the worst of 10 mismatch samples (32.4 to 36.9 dB, at least 25 dB). At ss, 1.08 V and 85 C with wcs passives the bias blocks and the signal stacks keep their headroom (rows headroom_slow_hot and core_headroom_slow_hot).
 
-The tightest rows are the gain at slow (13.34 dB against 13 dB), S11 at fast (-8.62 dB against -8 dB), the phase balance at fast (186.8 against 188 degrees) and M1's headroom at fast (7.7 mV). Note that with 150 fF of pad and ESD capacitance at RFIN, S11 misses -8 dB at slow and at fast.
+The tightest rows are the gain at slow (13.51 dB against 13 dB, and 13.20 dB as the mean less three sigma over mismatch), S11 at fast (-8.68 dB against -8 dB), the phase balance at fast (186.5 against 188 degrees) and M1's headroom at fast (7.1 mV). Note that with 150 fF of pad and ESD capacitance at RFIN, S11 misses -8 dB at slow and at fast, and that at fast the high-gain balance reaches -1.10 dB at the band's low edge.
 
 The plots below were made by `doc/plot_curves.py` from the ac and noise runs of the same sign-off run, in high gain. The grey band is the specified band, and the dashed lines are the limits.
 
@@ -74,28 +75,29 @@ The plots below were made by `doc/plot_curves.py` from the ac and noise runs of 
 
 ### Low gain and the modes
 
-The ac and noise benches run each analysis a second time with GL high, and the modes bench runs one transient through power-up with PD high, PD falling, and a GL rise and fall, with a 1 GHz tone behind the 50 ohm port and its 1 nF DC block. In the modes bench the control block lna_ctrl drives PD and GL from its clock, reset, en and gain_low (README, section Control block), and its rows below come from `signoff sim signoff/lna.toml modes --corner CORNER` run after the control block was added, not from the sign-off run.
+The ac and noise benches run each analysis a second time with GL high, and the modes bench runs one transient through power-up with PD high, PD falling, and a GL rise and fall, with a 1 GHz tone behind the 50 ohm port and its 1 nF DC block. In the modes bench the control block lna_ctrl drives PD and GL from its clock, reset, en and gain_low (README, section Control block), and its rows below come from the same sign-off run.
 
 | row | limit | tt | slow | fast | fast_low |
 |---|---|---|---|---|---|
-| gain step at 1 GHz, high less low (dB) | 10 to 14 | 12.18 | 11.76 | 12.25 | 10.99 |
-| gain in low gain, least from 0.3 to 2.5 GHz (dB) | | 2.99 | 2.00 | 3.32 | 4.05 |
-| gain in low gain at 1 GHz (dB) | | 3.81 | 3.14 | 3.90 | 4.77 |
-| S11 in low gain, greatest from 0.3 to 2.5 GHz (dB) | at most -8 | -9.73 | -9.97 | -9.64 | -9.88 |
-| amplitude balance in low gain at 2.5 GHz (dB) | -1 to 1 | -0.06 | -0.82 | 0.74 | 0.30 |
-| phase balance in low gain at 2.5 GHz (deg) | 172 to 188 | 183.8 | 186.6 | 183.3 | 184.4 |
-| NF in low gain, greatest from 0.3 to 2.5 GHz (dB) | at most 12 | 8.96 | 8.38 | 9.37 | 8.80 |
-| signal stacks in low gain, least Vds - Vdsat (mV) | at least 0 | 108.4 | 89.9 | 134.5 | 87.3 |
-| supply current with PD high (uA) | at most 1 at tt, 10 at fast | 0.069 | 0.0007 | 2.86 | 2.57 |
-| PD falling to gain within 1 dB (us) | at most 5 | 0.81 | 1.01 | 0.61 | 0.61 |
-| GL edge to gain within 0.5 dB, worse edge (ns) | at most 200 | 64 | 136 | 38 | 38 |
+| gain step at 1 GHz, high less low (dB) | 10 to 14 | 11.95 | 12.09 | 11.26 | 11.19 |
+| gain in low gain, least from 0.3 to 2.5 GHz (dB) | | 3.65 | 2.28 | 4.59 | 4.26 |
+| gain in low gain at 1 GHz (dB) | | 4.05 | 2.84 | 4.90 | 4.60 |
+| S11 in low gain, greatest from 0.3 to 2.5 GHz (dB) | at most -8 | -9.84 | -10.00 | -9.72 | -10.08 |
+| amplitude balance in low gain at 2.5 GHz (dB) | -1 to 1 | 0.06 | -0.25 | 0.45 | 0.46 |
+| amplitude balance in low gain, largest from 0.3 to 2.5 GHz (dB) | stretch, -1 to 1 | 0.21 | -0.25 | 0.51 | 0.53 |
+| phase balance in low gain at 2.5 GHz (deg) | 172 to 188 | 184.9 | 186.3 | 184.4 | 184.9 |
+| NF in low gain, greatest from 0.3 to 2.5 GHz (dB) | at most 12 | 9.14 | 8.71 | 9.34 | 9.15 |
+| signal stacks in low gain, least Vds - Vdsat (mV) | at least 0 | 107.3 | 90.9 | 131.2 | 84.6 |
+| supply current with PD high (uA) | at most 1 at tt, 10 at fast | 0.113 | 0.0012 | 3.81 | 3.46 |
+| PD falling to gain within 1 dB (us) | at most 5 | 0.61 | 0.81 | 0.61 | 0.61 |
+| GL edge to gain within 0.5 dB, worse edge (ns) | at most 200 | 64 | 136 | 36 | 38 |
 | gain within 1 dB to ready rising, least edge (ns) | at least 0 | 256 | 196 | 276 | 276 |
 
-The wake is seen in 10 ns tone bursts every 200 ns, so it reads in steps of 0.2 us. GL rising settles in 6 to 12 ns. GL falling takes longer, because part B of M2 must bring its gate back through its feed and VBCC must recover after the cascode node moves. The low-gain balance spreads over 1.6 dB across the corners, because the PMOS shunts' resistance moves against the rppd loads.
+The wake is seen in 10 ns tone bursts every 200 ns, so it reads in steps of 0.2 us. GL rising settles in 6 to 12 ns. GL falling takes longer, because part B of M2 must bring its gate back through its feed and VBCC must recover after the cascode node moves. The shunts' gate level comes from a loop that holds a shunt finger at 3.75 R1 units at every corner, so the low-gain balance spreads over 0.7 dB across the corners, the cascode node's lag setting the rest.
 
 ### Compression
 
-The compression bench takes the available input power at which the gain over the pin has fallen 1 dB at 1 GHz, at tt, for a continuous tone. Figures from `signoff sim signoff/lna.toml compression --corner tt` (extracted core).
+The compression bench takes the available input power at which the gain over the pin has fallen 1 dB at 1 GHz, for a continuous tone. The sign-off run of commit bd050a2 gives p1db_low +0.5 dBm at tt and -2.2 dBm at slow (at least -4 dBm), and p1db_high -10.3 dBm at tt (a record), with small-signal gains at 1 GHz of 15.97 dB (high) and 4.06 dB (low) at tt. The table and the long runs below were made on the release-2 first cut, before the shunts tracked the loads, with `signoff sim signoff/lna.toml compression --corner tt` (extracted core).
 
 | figure | high gain | low gain |
 |---|---|---|
@@ -117,12 +119,20 @@ In low gain a node slower than the 9 ns window, beside the DC block, leaves the 
 
 ### Mismatch
 
-The ac bench is run with 10 fixed-seed mismatch samples at tt and at slow, and with 30 at slow for the gain. Every sample holds the balance limits, and every one of the 30 samples at slow holds the gain (13.13 to 13.72 dB, sigma 0.16 dB).
+The ac bench is run with 10 fixed-seed mismatch samples at tt and at slow for the high-gain balance, and with 30 at slow for the gain and at slow and fast for the low-gain balance (statistic "3sigma"). Figures from the sign-off run of commit bd050a2:
+
+| figure | corner | mean | sigma | mean less and plus 3 sigma |
+|---|---|---|---|---|
+| least in-band gain (dB) | slow | 13.55 | 0.116 | 13.20, 13.90 |
+| low-gain balance at 2.5 GHz (dB) | slow | -0.32 | 0.204 | -0.93, 0.29 |
+| low-gain balance at 2.5 GHz (dB) | fast | 0.41 | 0.140 | -0.01, 0.83 |
 
 | corner | amplitude balance over the samples (dB) | sigma (dB) | phase balance over the samples (deg) | sigma (deg) |
 |---|---|---|---|---|
-| tt | -0.19 to 0.13 | 0.098 | 182.7 to 183.2 | 0.144 |
-| slow | -0.37 to 0.05 | 0.136 | 181.1 to 182.1 | 0.268 |
+| tt | -0.09 to 0.21 | 0.099 | 182.8 to 183.2 | 0.132 |
+| slow | -0.27 to 0.21 | 0.148 | 181.7 to 182.3 | 0.210 |
+
+`make mismatch` (100 samples at slow, outside CI) gives the least in-band gain a mean of 13.55 dB and a sigma of 0.128 dB, and the low-gain balance at 2.5 GHz a mean of -0.28 dB and a sigma of 0.200 dB (README, section Margin over mismatch).
 
 ### Crossings
 
@@ -212,26 +222,26 @@ The parameter sets in model/params are generated by the model bench (`make model
 | v_outn | V | 0.770 | 0.794 | 0.725 | 0.540 |
 | v_vcm | V | 0.297 | 0.249 | 0.340 | 0.279 |
 
-The model bench runs the model in Icarus with a tone at 0.3, 1 and 2.5 GHz and compares its gain with the whole LNA's transistor gain from its own ac run. It stops if the model's tone gain and its own equations differ by more than 0.05 dB. The model's band edges are the 3 dB points of its pin gain around its peak, searched from 100 kHz to 10 THz. An edge outside that range is reported as missing, not as the range's end. Every figure below is from the model bench of the same sign-off run (commit 4172002).
+The model bench runs the model in Icarus with a tone at 0.3, 1 and 2.5 GHz and compares its gain with the whole LNA's transistor gain from its own ac run. It stops if the model's tone gain and its own equations differ by more than 0.05 dB. The model's band edges are the 3 dB points of its pin gain around its peak, searched from 100 kHz to 10 THz. An edge outside that range is reported as missing, not as the range's end. Every figure below is from the model bench of the same sign-off run (commit bd050a2).
 
 | figure | tt | slow | fast | fast_low |
 |---|---|---|---|---|
-| model gain at 1 GHz (dB) | 15.979 | 14.895 | 16.141 | 15.745 |
-| transistor gain at 1 GHz (dB) | 15.986 | 14.901 | 16.149 | 15.757 |
-| model less transistors at 1 GHz (dB, limit 0.5) | -0.007 | -0.006 | -0.009 | -0.012 |
-| model less transistors at 0.3 GHz (dB) | -0.001 | 0.006 | -0.010 | -0.008 |
-| model less transistors at 2.5 GHz (dB) | -0.001 | -0.011 | 0.002 | 0.009 |
-| CG path gain at 1 GHz (dB) | 10.08 | 9.09 | 9.71 | 9.73 |
-| CS path gain at 1 GHz (dB) | 9.83 | 8.65 | 10.52 | 9.72 |
-| peak gain (dB) | 17.51 | 16.65 | 17.44 | 17.07 |
-| lower 3 dB edge (MHz) | 2.85 | 2.17 | 3.90 | 3.57 |
-| upper 3 dB edge (GHz) | 2.79 | 2.24 | 3.63 | 3.42 |
-| NF (dB) | 3.41 | 3.00 | 3.86 | 3.88 |
+| model gain at 1 GHz (dB) | 15.986 | 14.912 | 16.145 | 15.774 |
+| transistor gain at 1 GHz (dB) | 15.998 | 14.924 | 16.156 | 15.789 |
+| model less transistors at 1 GHz (dB, limit 0.5) | -0.011 | -0.012 | -0.012 | -0.015 |
+| model less transistors at 0.3 GHz (dB) | 0.005 | 0.011 | -0.004 | -0.004 |
+| model less transistors at 2.5 GHz (dB) | 0.007 | 0.001 | 0.006 | 0.015 |
+| CG path gain at 1 GHz (dB) | 10.11 | 9.13 | 9.72 | 9.75 |
+| CS path gain at 1 GHz (dB) | 9.82 | 8.64 | 10.52 | 9.76 |
+| peak gain (dB) | 17.50 | 16.62 | 17.43 | 17.08 |
+| lower 3 dB edge (MHz) | 2.84 | 2.16 | 3.89 | 3.57 |
+| upper 3 dB edge (GHz) | 2.98 | 2.41 | 3.85 | 3.64 |
+| NF (dB) | 3.41 | 3.00 | 3.87 | 3.89 |
 
-The peak gain lies below the band, where the mixer input draws little current, so the upper edge, taken 3 dB under that peak, lies at 2.24 GHz at slow, inside the band, while the least in-band gain there is 13.34 dB. The lower edge is set by CC with RB2 in the CS path. Below it the CS path drops out and the CG path alone is left.
+The peak gain lies below the band, where the mixer input draws little current, so the upper edge, taken 3 dB under that peak, lies at 2.41 GHz at slow, inside the band, while the least in-band gain there is 13.51 dB. The lower edge is set by CC with RB2 in the CS path. Below it the CS path drops out and the CG path alone is left.
 
 ## Layout
 
 ![lna_core layout](lna_core_layout.png)
 
-The CG-CS core (lna_core) is drawn by `layout/lna_core.tcl` with the kit's Magic device generators and is 148.6 x 165.6 um, with the gain step's switches and capacitors. The picture is made by `layout/plot_layout.py` from build/layout/lna_core.gds. `signoff run signoff/lna_core.toml` finds zero DRC errors and an LVS match, extracts its capacitance, and simulates the gain on the extracted core at the four corners. The bias generator, the replica bias and the common-mode network are not drawn yet, so they are simulated from their schematics.
+The CG-CS core (lna_core) is drawn by `layout/lna_core.tcl` with the kit's Magic device generators and is 148.2 x 165.6 um, with the gain step's switches and capacitors. The picture is made by `layout/plot_layout.py` from build/layout/lna_core.gds. `signoff run signoff/lna_core.toml` finds zero DRC errors and an LVS match, extracts its capacitance, and simulates the gain on the extracted core at the four corners. The bias generator, the replica bias and the common-mode network are not drawn yet, so they are simulated from their schematics.
