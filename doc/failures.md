@@ -141,3 +141,15 @@ The least in-band gain at slow spread with a sigma of 0.165 dB over 30 samples, 
 
 ## High gain at slow short of its design aim
 The aim was a mean least in-band gain of 13.75 dB at slow over 30 samples. The first cut gave 13.38 dB. Output capacitance was cut in the runs above: the bleed sources at half their gate length and width (L = 0.25 um, about 50 fF less on OUTN, which also took 2.3 degrees from the phase at fast), and the phase trim from 84 to 44 fF, as the wider trim switch adds about 30 fF at OUTP in high gain. That gave 13.57 dB on the extracted core, and the wider shunts took 0.05 dB back, so the mean is 13.55 dB with a sigma of 0.116 dB, and gain_3sigma_slow is met at 13.20 dB. M2 and MC2 in shared diffusion were not drawn: 150 fF less at the cascode node gave only 0.05 dB and 1.7 degrees in the same runs.
+
+## Tracking loop's fold sources in triode
+The first cascode gate of the tracking loop's folded amplifier hung on 10 kohm and left the fold sources 8 to 31 mV in triode (benches/blocks/track.toml). The cascode-gate resistor is now 20 kohm and the input pair 10/4 um instead of 20/2 um, for more Vgs, and the fold sources keep at least 14 mV (slow).
+
+## Tracking loop's phase margin
+With a 0.25 pF Miller capacitor the loop's load step overshot by 17 to 22 % at fast. It is now 0.4 pF behind 25 kohm, whose zero holds the phase margin above 70 degrees, and the overshoot is at most 2.6 %.
+
+## Block bench measures lost to a failed expression
+In the tracking loop's bench a measure named vsh shadowed the node, so v(VSH) then failed, and a ratio divided by a current that is zero before the supply is up failed at t = 0 and voided every later measure. Every measure now has a name that no node has, and the divisors carry 1 pA.
+
+## Tracking loop's feed after the bleed change
+The loop's feed devices copied the bleed copy xmbr at L = 0.5 um. Once the bleed sources and xmbr went to L = 0.25 um, those copies no longer mirrored it, which a read of the merged netlist found before any run. They are now 1/0.25 and 4/0.25 um, a quarter and one of the xmbr finger, and the block bench gives the finger at 3.72 to 3.78 R1 units.
