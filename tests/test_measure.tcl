@@ -474,6 +474,21 @@ section "noise post script" {
     write_table [file join $directory noise.dat] $noise_header [noise_rows {0.3e9 0.3 0.2 1e9 0.1 0.1 2e9 0.6 0.2}]
     post_fails noise_no_spot noise $directory $noise_options "*2.5e+09 Hz is not in the table*"
 
+    # Take a passive circuit with no bias: a 290 K port into a resistor at 27 C
+    set port_header {frequency onoise_spectrum onoise_r.xport.rport onoise_r.xport.rport_thermal onoise_rload onoise_rload_thermal}
+    set port_load [expr {300.15 / 290.0}]
+    set port_rows [lmap frequency {0.3e9 1e9 2.5e9} {
+        list $frequency [expr {(1.0 + $port_load) * 1e-18}] 1e-18 1e-18 [expr {$port_load * 1e-18}] [expr {$port_load * 1e-18}]
+    }]
+    set directory [case noise_passive]
+    file delete [file join $directory bias.dat]
+    write_table [file join $directory noise.dat] $port_header $port_rows
+    post_figures noise_passive noise $directory {--source onoise_r.xport.rport --bias none} [dict create \
+        nf_db 3.085680 nf_db_1g 3.085680 nf_db_2g5 3.085680]
+    post_fails noise_passive_no_bias noise $directory {--source onoise_r.xport.rport} "*missing file*bias.dat*"
+    post_fails noise_passive_other_bias noise $directory {--source onoise_r.xport.rport --bias bias_other.dat} \
+        "*missing file*bias_other.dat*"
+
     # Low-gain sweep, worst at the top of the band, then worst at the bottom
     set low_bias "name measured design\ncore 5.1e-05 5.0e-05\nsupply 6.5e-03 6.8e-03\n"
     set directory [case noise_low]

@@ -2,8 +2,8 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 measure::run {
-    set options [measure::options $argv {--source {} --cg {} --cg-group {} --netlist {} --subckt {} --instance {} --low {}} \
-        {--exclude --group}]
+    set options [measure::options $argv {--source {} --cg {} --cg-group {} --netlist {} --subckt {} --instance {} --low {} \
+        --bias bias.dat} {--exclude --group}]
     set source_name [dict get $options --source]
     if {$source_name eq ""} {
         measure::fail "option --source is required"
@@ -41,7 +41,14 @@ measure::run {
         set circuit [dict create subckt $subckt instance $instance devices $devices]
         measure::note "netlist $netlist subckt $subckt at $instance, [dict size $devices] devices"
     }
-    measure::check_bias
+
+    # Check the bias, unless the circuit is passive and says so with --bias none
+    set bias [dict get $options --bias]
+    if {$bias eq "none"} {
+        measure::note "bias not checked: --bias none, a passive circuit"
+    } else {
+        measure::check_bias $bias
+    }
 
     # Read the densities
     set table [measure::read_data [measure::input noise.dat]]
