@@ -1,5 +1,6 @@
 lufbalun noise bench
 .include $ROOT/benches/harness.sp
+.include $ROOT/benches/port_t0.sp
 
 vdd VDD 0 {vdd}
 

@@ -7,6 +7,7 @@ lufbalun plain CG noise bench
 * ideal VCM stands in for the LNA's common-mode network, whose noise is common
 * mode at the LNA's output but would reach this single output.
 xport EMF RFIN bench_port
+.include $ROOT/benches/port_t0.sp
 xdut VDD 0 RFIN OUT IREF cg_plain
 xload OUT VCM VDD 0 mixer_load
 vcm VCM 0 0.3

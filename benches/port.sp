@@ -1,12 +1,13 @@
 * lufbalun bench port and mixer load
 
 * 50 ohm port
-* The source resistor is held at 290 K, so NF is referred to T0 at every
-* corner. The 1 nF DC block is off-chip and ideal, and dc_block can be set
-* for a recorded run. VPROBE reads the pin current.
+* The source resistor sits at the circuit temperature, and a noise deck
+* sets it to 290 K with benches/port_t0.sp. The 1 nF DC block is off-chip
+* and ideal, and dc_block can be set for a recorded run. VPROBE reads the
+* pin current.
 .param dc_block=1n
 .subckt bench_port EMF PIN
-rport EMF SRC 50 temp=16.85
+rport EMF SRC 50
 cblock SRC PROBE {dc_block}
 vprobe PROBE PIN 0
 .ends bench_port

@@ -8,6 +8,7 @@ lufbalun port noise reference
 xport EMF RFIN bench_port
 rload RFIN 0 50
 vsrc EMF 0 dc 0 ac 1
+.include $ROOT/benches/port_t0.sp
 
 .control
 * write every contribution as a density in V^2/Hz

@@ -9,6 +9,7 @@ vpd PD 0 dc 0
 vgl GL 0 dc 0
 vsrc EMF 0 dc 0 ac 1
 xport EMF RFIN bench_port
+.include $ROOT/benches/port_t0.sp
 
 .control
 * write every contribution as a density in V^2/Hz
