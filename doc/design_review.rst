@@ -81,8 +81,9 @@ Benches are named as in ``signoff/lna.toml``; a row named there is judged by
      - The tail's share with the real Vdsat is 0.32, M1's grows to 0.12 to
        0.4 at 2.5 GHz, and every share grows by 1.2 at 85 C.
      - serious
-     - The budget carries these shares, the source resistor is held at
-       290 K, and nf at 2.5 GHz and 85 C is named as a tight row.
+     - The budget carries these shares, the port's source resistor is set
+       to 290 K at every corner (N1), and nf at 2.5 GHz and 85 C is named
+       as a tight row.
      - ``noise`` row nf at every corner, with the group shares at 1 and
        2.5 GHz.
    * - R9
@@ -130,8 +131,9 @@ Benches are named as in ``signoff/lna.toml``; a row named there is judged by
      - serious
      - No change was needed. V_RFIN hangs from VDD - 0.12 V rather than
        following I1 R1, and the tail is degenerated, so the tail's share
-       (MT and RT) grows from 0.37 at tt to 0.47 at fast_low rather than by
-       2.2, and nf at fast_low is 3.88 dB on the extracted core.
+       (MT and RT) at 1 GHz grows from 0.41 at tt to 0.52 at fast_low
+       rather than by 2.2, and nf at fast_low is 4.12 dB on the extracted
+       core (noise bench on commit fd2eb8a).
        Capacitive gm-boosting stays the fallback.
      - ``noise`` row nf at fast_low.
    * - S2
@@ -1295,3 +1297,22 @@ and the loop's phase margin between 86.2 and 92.7 degrees in both modes. The
 headroom misses at the crossings are those of signoff/pending
 (crossing_slow_hot_bcs, crossing_sf_hot_bcs and crossing_fs_cold), none of
 them in the loop's devices.
+
+Corrections to the noise reference
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The port resistor's temp=16.85 gave its noise at 317 K in ngspice
+       45, so every NF read about 0.2 dB low.
+     - serious
+     - Its dtemp is set from each run's temperature to hold 290 K.
+     - Rows port_nf_tt, port_nf_slow and port_nf_fast.

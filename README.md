@@ -138,13 +138,13 @@ The control block goes through the kit's stock OpenROAD flow in `$FLOW_HOME` wit
 
 ## Results
 
-Every figure below comes from one run, `signoff run signoff/lna.toml` on a clean clone of commit 554725d (SIGNOFF PASS, every fault caught), in which lna_core is its extracted layout (Magic, capacitance only) and the bias blocks are their schematics. signoff labels these rows "on the schematic" because the bias blocks are not drawn. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives), fast (ff, 1.32 V, 85 C, bcs) and fast_low (ff, 1.08 V, 85 C, bcs). The gain is the differential output over the input-pin voltage.
+Every figure below comes from one run, `signoff run signoff/lna.toml` on a clean clone of commit 554725d (SIGNOFF PASS, every fault caught), in which lna_core is its extracted layout (Magic, capacitance only) and the bias blocks are their schematics. signoff labels these rows "on the schematic" because the bias blocks are not drawn. The noise figures (nf, nf_low, nf_typical, nf_plain_cg and the noise shares) come instead from `signoff sim signoff/lna.toml BENCH --corner tt,slow,fast,fast_low` of the noise and plaincg benches on commit fd2eb8a, in which the port's source resistor is set to 290 K, on the same extracted core and schematic bias blocks. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives), fast (ff, 1.32 V, 85 C, bcs) and fast_low (ff, 1.08 V, 85 C, bcs). The gain is the differential output over the input-pin voltage.
 
 | high gain | limit | tt | slow | fast | fast_low | bench |
 |---|---|---|---|---|---|---|
 | gain (dB, least over the band) | at least 13 | 14.90 | 13.51 | 15.65 | 15.02 | ac |
 | gain at 1 GHz (dB) | | 16.00 | 14.92 | 16.51 | 15.92 | ac |
-| nf (dB, greatest over the band) | at most 4.5 | 3.41 | 3.00 | 3.86 | 3.89 | noise |
+| nf (dB, greatest over the band) | at most 4.5 | 3.63 | 3.19 | 4.09 | 4.12 | noise |
 | s11 (dB, greatest over the band) | at most -8 | -9.41 | -8.86 | -9.21 | -9.23 | ac |
 | balance_gain (dB at 2.5 GHz) | within 1 | -0.03 | -0.14 | -0.15 | 0.17 | ac |
 | balance_phase (deg at 2.5 GHz) | 180 +- 8 | 182.7 | 182.0 | 184.3 | 184.2 | ac |
@@ -162,7 +162,7 @@ Every figure below comes from one run, `signoff run signoff/lna.toml` on a clean
 | VCM (V, end of the function transient) | | 0.293 | 0.241 | 0.339 | 0.278 | function |
 | model_gain (dB, model less transistors at 1 GHz) | within 0.5 | -0.011 | -0.012 | -0.012 | -0.016 | model |
 | model_gain_0g3 and model_gain_2g5 (dB, same at 0.3 and 2.5 GHz) | within 0.5 | 0.005, 0.008 | 0.011, 0.001 | -0.003, 0.010 | -0.003, 0.017 | model |
-| nf_plain_cg (dB, plain CG stage at equal current, stretch) | none | 3.95 | 3.78 | 4.15 | 4.26 | plaincg |
+| nf_plain_cg (dB, plain CG stage at equal current, stretch) | none | 4.19 | 4.01 | 4.40 | 4.51 | plaincg |
 | iip3 and iip3_corners (dBm, two tones at 1 and 1.02 GHz, stretch) | at least -8 | 10.43 | 8.64 | 5.02 | 1.72 | iip3 |
 | iip3_m20 (dBm, from -20 dBm per tone alone, stretch) | a record | 7.37 | 13.33 | 3.69 | 0.51 | iip3 |
 
@@ -174,7 +174,7 @@ Every figure below comes from one run, `signoff run signoff/lna.toml` on a clean
 | balance_gain_low (dB at 2.5 GHz) | within 1 | 0.03 | -0.24 | 0.38 | 0.41 | ac |
 | balance_phase_low (deg at 2.5 GHz) | 180 +- 8 | 184.9 | 186.4 | 184.3 | 184.8 | ac |
 | balance_low_worst (dB, largest over the band, stretch) | within 1 | 0.17 | -0.24 | 0.43 | 0.48 | ac |
-| nf_low (dB, greatest over the band) | at most 12 | 9.16 | 8.74 | 9.36 | 9.17 | noise |
+| nf_low (dB, greatest over the band) | at most 12 | 9.50 | 9.07 | 9.70 | 9.51 | noise |
 | rfin_shift (mV, RFIN's DC level, low less high gain) | within 10 | 0.04 | -3.45 | 5.95 | 3.81 | ac |
 | core_headroom_low (mV, M1 MT M2 MC2) | at least 0 | 107.3 | 90.9 | 131.2 | 60.6 | headroom |
 | p1db_low (dBm available, 1 GHz) | at least -4 | 0.41 | -2.30 | | | compression |
@@ -183,7 +183,7 @@ Every figure below comes from one run, `signoff run signoff/lna.toml` on a clean
 | ready_margin (ns, gain within 1 dB to ready rising) | at least 0 | 258 | 198 | 276 | 276 | modes |
 | off_current (uA, PD high) | at most 1 at tt, 10 at fast | 0.115 | | 3.84 | | modes |
 
-The IIP3 intercepts come from the lower level of the lowest pair in a ladder of -40 to -15 dBm per tone whose IM3 slope is 3 +- 0.5 and fundamental slope 1 +- 0.1. That pair is -40 and -35 dBm at every corner, with IM3 slopes of 3.00 (tt), 2.92 (slow), 3.03 (fast) and 3.02 (fast_low). The intercept at fast and fast_low lies 5 to 9 dB under tt's; no run has yet split it between the two paths. The rows held at typical alone, from the same run: power 11.46 mW (at most 16 mW, of which the shunts' tracking loop takes 0.32 mW: 267 uA from its block bench), function_tt 15.94 dB, nf_typical 3.41 dB (stretch, at most 3.5 dB), psrr 32.0 dB as the worst of the 10 fixed-seed mismatch samples (32.0 to 35.2 dB, at least 25 dB), and p1db_high -10.0 dBm (stretch, a record). The compression points are input power available from the 50 ohm port where the gain over the pin has fallen 1 dB at 1 GHz, for a continuous tone with the DC block at its steady state. A strong tone lifts RFIN's mean, which the DC block follows in about 150 ns (doc/datasheet.md, section Compression). The ss, 1.08 V, 85 C crossing is held as the project's rows headroom_slow_hot (56.5 mV, at least 50 mV) and core_headroom_slow_hot (60.4 mV, at least 0).
+The IIP3 intercepts come from the lower level of the lowest pair in a ladder of -40 to -15 dBm per tone whose IM3 slope is 3 +- 0.5 and fundamental slope 1 +- 0.1. That pair is -40 and -35 dBm at every corner, with IM3 slopes of 3.00 (tt), 2.92 (slow), 3.03 (fast) and 3.02 (fast_low). The intercept at fast and fast_low lies 5 to 9 dB under tt's; no run has yet split it between the two paths. The rows held at typical alone, from the same run: power 11.46 mW (at most 16 mW, of which the shunts' tracking loop takes 0.32 mW: 267 uA from its block bench), function_tt 15.94 dB, psrr 32.0 dB as the worst of the 10 fixed-seed mismatch samples (32.0 to 35.2 dB, at least 25 dB), and p1db_high -10.0 dBm (stretch, a record). The stretch row nf_typical (at most 3.5 dB) is missed: the noise run of commit fd2eb8a gives 3.63 dB at tt. The compression points are input power available from the 50 ohm port where the gain over the pin has fallen 1 dB at 1 GHz, for a continuous tone with the DC block at its steady state. A strong tone lifts RFIN's mean, which the DC block follows in about 150 ns (doc/datasheet.md, section Compression). The ss, 1.08 V, 85 C crossing is held as the project's rows headroom_slow_hot (56.5 mV, at least 50 mV) and core_headroom_slow_hot (60.4 mV, at least 0).
 
 ### Margin over mismatch
 
@@ -214,9 +214,9 @@ The least in-band gain and the low-gain balance are held over 30 fixed-seed mism
 
 The high-gain imbalance at fast has a mean of -0.13 dB over the 30 samples of the low-gain row's run (sigma 0.096 dB, -0.28 to +0.07 dB, mean less 3 sigma -0.41 dB), inside the design aim of 0.3 dB. The design aims of a 13.75 dB mean gain at slow and of low-gain means within 0.3 dB at slow and fast are not all reached: the gain's mean is 13.51 dB, and the low-gain means are -0.23 dB (slow, met) and +0.40 dB (fast, missed), 0.6 dB apart because the cascode node lags more at slow. The sensitivities behind the mends and the attempts are in doc/failures.md, sections High-gain balance at the fast corner and Low-gain balance spread over the corners. Over the same 30 samples at slow the high-gain balance reaches 0.99 dB at 0.3 GHz in one sample, and over the 100 samples of `make mismatch` 1.24 dB (the stretch row balance_worst is held at the nominal corners alone, where it is met).
 
-The tightest rows are the gain at slow (13.51 dB, and 13.15 dB as mean less 3 sigma), S11 at slow (-8.86 dB), the low-gain balance at slow over mismatch (-0.89 dB as mean less 3 sigma), the low-gain phase at slow (186.4 degrees), the bias blocks' headroom at slow (the loop's fold source xrep.xmtfa, 56.2 mV) and the stack headroom at fast_low (46.7 mV). With 150 fF of pad capacitance at RFIN, S11 misses -8 dB at slow (stretch row s11_pad).
+The tightest rows are the gain at slow (13.51 dB, and 13.15 dB as mean less 3 sigma), S11 at slow (-8.86 dB), the low-gain balance at slow over mismatch (-0.89 dB as mean less 3 sigma), the low-gain phase at slow (186.4 degrees), the bias blocks' headroom at slow (the loop's fold source xrep.xmtfa, 56.2 mV), the stack headroom at fast_low (46.7 mV) and the NF at fast_low (4.12 dB against 4.5 dB). With 150 fF of pad capacitance at RFIN, S11 misses -8 dB at slow (stretch row s11_pad).
 
-At 1 GHz and tt the noise factor splits as follows (part of F - 1): CS devices 0.27, R1 0.24, tail MT 0.23 and its RT 0.14, R2 0.08, bleed sources 0.07, M1 after cancelling 0.016, the other devices under 0.011 each. The noise figure counts every device of the LNA and the mixer load's switches, but not the load's 2 kohm rppd resistors, and the source resistor is held at 290 K. The kit's rppd makes thermal noise in ngspice: `benches/blocks/rppd_noise.sp` gives 4.3747e-17 V^2/Hz for a 2639 ohm rppd at tt against 4.3747e-17 V^2/Hz from 4kTR.
+At 1 GHz and tt the noise factor splits as follows (part of F - 1): CS devices 0.30, R1 0.26, tail MT 0.25 and its RT 0.15, R2 0.08, bleed sources 0.08, M1 after cancelling 0.018, the other devices under 0.012 each. The noise figure counts every device of the LNA and the mixer load's switches, but not the load's 2 kohm rppd resistors. Every noise deck sets the port's source resistor to 290 K with benches/port_t0.sp, which gives it a dtemp of 290 K less the run's temperature, because ngspice 45 gives a resistor with an instance temp= the noise of another temperature. The port_noise bench runs the port into a plain 50 ohm resistor at the circuit temperature, whose NF is 10 log(1 + T/290), and the project's rows port_nf_tt, port_nf_slow and port_nf_fast hold it within 0.01 dB of 3.086, 2.562 and 3.493 dB (3.086, 2.563 and 3.493 dB in the run of commit fd2eb8a). The kit's rppd makes thermal noise in ngspice: `benches/blocks/rppd_noise.sp` gives 4.3747e-17 V^2/Hz for a 2639 ohm rppd at tt against 4.3747e-17 V^2/Hz from 4kTR.
 
 The block benches were also run at the crossings that the specification's ranges allow, on the extracted core. Their commands and figures are kept in doc/design_review.rst, sections Crossings, Margin over mismatch and Review of the margin work and the tracking loop. With the tracking loop of commit 7a221d4 and the supply sink on VBCG, the gain step lies between 11.34 and 12.38 dB and the low-gain balance between -0.34 and +0.60 dB at every crossing, and the loop's phase margin between 86.2 and 92.7 degrees in both modes. The misses there stand in `signoff/pending`.
 
@@ -226,12 +226,12 @@ design/cg_plain.sp is a plain CG stage at the CG-CS core's supply current (I1 + 
 
 | corner | LNA NF (dB) | plain CG NF (dB) | CG share of F - 1 at 1 GHz, LNA | same, plain CG | plain CG current (mA) | LNA I1 + I2 (mA) |
 |---|---|---|---|---|---|---|
-| tt | 3.41 | 3.95 | 0.015 | 0.51 | 8.01 | 8.0 |
-| slow | 3.00 | 3.77 | 0.033 | 0.56 | 4.90 | 4.8 |
-| fast | 3.86 | 4.16 | 0.006 | 0.46 | 12.10 | 12.2 |
-| fast_low | 3.88 | 4.27 | 0.013 | 0.51 | 10.81 | 11.0 |
+| tt | 3.63 | 4.19 | 0.018 | 0.56 | 8.00 | 8.0 |
+| slow | 3.19 | 4.01 | 0.038 | 0.61 | 4.89 | 4.8 |
+| fast | 4.09 | 4.40 | 0.008 | 0.50 | 12.12 | 12.2 |
+| fast_low | 4.12 | 4.51 | 0.015 | 0.55 | 10.94 | 11.0 |
 
-The cancelling removes nearly all of the CG device's share, and the LNA's NF lies 0.3 to 0.8 dB under the plain stage's. These figures come from the same sign-off run, the LNA's NF on its extracted core and the plain stage's on its schematic. The LNA's I1 + I2 comes from an ac run of the same tree (`signoff sim signoff/lna.toml ac --samples 0`) after the load unit's copy in the harness was given the unit's new length.
+The cancelling removes nearly all of the CG device's share, and the LNA's NF lies 0.3 to 0.8 dB under the plain stage's. These figures come from the noise and plaincg runs of commit fd2eb8a, the LNA's NF on its extracted core and the plain stage's on its schematic. The LNA's I1 + I2 comes from an ac run of the same tree (`signoff sim signoff/lna.toml ac --samples 0`) after the load unit's copy in the harness was given the unit's new length.
 
 ## Real-number model
 

@@ -40,14 +40,14 @@ The results below hold at four corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 
 
 ## Results
 
-Every figure in this section comes from one run, `signoff run signoff/lna.toml` on a clean clone of commit 554725d (SIGNOFF PASS), in which lna_core is its extracted layout (Magic, capacitance only) and the bias blocks are their schematics with estimated wire loads. The gain is the differential output over the input-pin voltage.
+Every figure in this section comes from one run, `signoff run signoff/lna.toml` on a clean clone of commit 554725d (SIGNOFF PASS), in which lna_core is its extracted layout (Magic, capacitance only) and the bias blocks are their schematics with estimated wire loads, except the noise figures. Those come from `signoff sim signoff/lna.toml BENCH --corner tt,slow,fast,fast_low` of the noise, plaincg and model benches on commit fd2eb8a, on the same extracted core and schematic bias blocks, with the port's 50 ohm source resistor set to 290 K. The gain is the differential output over the input-pin voltage.
 
 | row | limit | tt | slow | fast | fast_low |
 |---|---|---|---|---|---|
 | gain, least from 0.3 to 2.5 GHz (dB) | at least 13 | 14.90 | 13.51 | 15.65 | 15.02 |
 | gain at 1 GHz (dB) | | 16.00 | 14.92 | 16.51 | 15.92 |
-| NF, greatest from 0.3 to 2.5 GHz (dB) | at most 4.5 | 3.41 | 3.00 | 3.86 | 3.89 |
-| NF at 1 GHz (dB) | | 3.18 | 2.71 | 3.65 | 3.68 |
+| NF, greatest from 0.3 to 2.5 GHz (dB) | at most 4.5 | 3.63 | 3.19 | 4.09 | 4.12 |
+| NF at 1 GHz (dB) | | 3.38 | 2.89 | 3.88 | 3.90 |
 | S11, greatest from 0.3 to 2.5 GHz (dB) | at most -8 | -9.41 | -8.86 | -9.21 | -9.23 |
 | input at 2.5 GHz (ohm in parallel with pF) | | 53.3, 0.88 | 64.9, 0.81 | 47.1, 0.97 | 48.7, 0.95 |
 | amplitude balance at 2.5 GHz (dB) | -1 to 1 | -0.03 | -0.14 | -0.15 | 0.17 |
@@ -64,11 +64,11 @@ Every figure in this section comes from one run, `signoff run signoff/lna.toml` 
 | S11 with 150 fF at RFIN (dB) | stretch, at most -8 | -8.22 | -7.62 | -8.22 | -8.22 |
 | VCM at the end of the transient (V) | | 0.293 | 0.241 | 0.339 | 0.278 |
 
-At tt alone the same run gives a supply power of 11.46 mW (at most 16 mW) and a supply rejection at 100 MHz of 32.0 dB, the worst of 10 mismatch samples (32.0 to 35.2 dB, at least 25 dB). At ss, 1.08 V and 85 C with wcs passives the bias blocks and the signal stacks keep their headroom (rows headroom_slow_hot and core_headroom_slow_hot).
+At tt alone the same run gives a supply power of 11.46 mW (at most 16 mW) and a supply rejection at 100 MHz of 32.0 dB, the worst of 10 mismatch samples (32.0 to 35.2 dB, at least 25 dB). The NF at tt is 3.63 dB, which misses the specification's stretch aim of at most 3.5 dB at typical. At ss, 1.08 V and 85 C with wcs passives the bias blocks and the signal stacks keep their headroom (rows headroom_slow_hot and core_headroom_slow_hot).
 
-The tightest rows are the gain at slow (13.51 dB against 13 dB, and 13.15 dB as the mean less three sigma over mismatch), S11 at slow (-8.86 dB against -8 dB), the low-gain phase balance at slow (186.4 against 188 degrees), the bias blocks' headroom at slow (56.2 mV, the shunt-gate tracking loop's fold source) and the signal stacks' headroom at fast_low (46.7 mV). Note that with 150 fF of pad and ESD capacitance at RFIN, S11 misses -8 dB at slow.
+The tightest rows are the gain at slow (13.51 dB against 13 dB, and 13.15 dB as the mean less three sigma over mismatch), S11 at slow (-8.86 dB against -8 dB), the low-gain phase balance at slow (186.4 against 188 degrees), the bias blocks' headroom at slow (56.2 mV, the shunt-gate tracking loop's fold source), the signal stacks' headroom at fast_low (46.7 mV) and the NF at fast_low (4.12 dB against 4.5 dB). Note that with 150 fF of pad and ESD capacitance at RFIN, S11 misses -8 dB at slow.
 
-The plots below were made by `doc/plot_curves.py` from the ac and noise runs of the same sign-off run, in high gain. The grey band is the specified band, and the dashed lines are the limits.
+The plots below were made by `doc/plot_curves.py` from the ac and noise benches run with `signoff sim` on commit fd2eb8a (the ac figures there equal the sign-off run's), in high gain. The grey band is the specified band, and the dashed lines are the limits.
 
 ![gain, NF and S11 at the corners](gain_nf_s11.png)
 
@@ -76,7 +76,7 @@ The plots below were made by `doc/plot_curves.py` from the ac and noise runs of 
 
 ### Low gain and the modes
 
-The ac and noise benches run each analysis a second time with GL high, and the modes bench runs one transient through power-up with PD high, PD falling, and a GL rise and fall, with a 1 GHz tone behind the 50 ohm port and its 1 nF DC block. In the modes bench the control block lna_ctrl drives PD and GL from its clock, reset, en and gain_low (README, section Control block), and its rows below come from the same sign-off run.
+The ac and noise benches run each analysis a second time with GL high, and the modes bench runs one transient through power-up with PD high, PD falling, and a GL rise and fall, with a 1 GHz tone behind the 50 ohm port and its 1 nF DC block. In the modes bench the control block lna_ctrl drives PD and GL from its clock, reset, en and gain_low (README, section Control block), and its rows below come from the same sign-off run, the NF in low gain from the noise run of commit fd2eb8a.
 
 | row | limit | tt | slow | fast | fast_low |
 |---|---|---|---|---|---|
@@ -87,7 +87,7 @@ The ac and noise benches run each analysis a second time with GL high, and the m
 | amplitude balance in low gain at 2.5 GHz (dB) | -1 to 1 | 0.03 | -0.24 | 0.38 | 0.41 |
 | amplitude balance in low gain, largest from 0.3 to 2.5 GHz (dB) | stretch, -1 to 1 | 0.17 | -0.24 | 0.43 | 0.48 |
 | phase balance in low gain at 2.5 GHz (deg) | 172 to 188 | 184.9 | 186.4 | 184.3 | 184.8 |
-| NF in low gain, greatest from 0.3 to 2.5 GHz (dB) | at most 12 | 9.16 | 8.74 | 9.36 | 9.17 |
+| NF in low gain, greatest from 0.3 to 2.5 GHz (dB) | at most 12 | 9.50 | 9.07 | 9.70 | 9.51 |
 | signal stacks in low gain, least Vds - Vdsat (mV) | at least 0 | 107.3 | 90.9 | 131.2 | 60.6 |
 | supply current with PD high (uA) | at most 1 at tt, 10 at fast | 0.115 | 0.0013 | 3.84 | 3.49 |
 | PD falling to gain within 1 dB (us) | at most 5 | 0.61 | 0.81 | 0.61 | 0.61 |
@@ -143,16 +143,16 @@ The block benches were also run at the crossings of the specification's ranges, 
 
 ## Noise against a plain CG stage
 
-A plain CG stage (design/cg_plain.sp) at the same supply current shows what the noise cancelling buys. It is matched to 50 ohm, loaded by the same mixer input, and biased from the LNA's own bias block, so its current follows the same constant-gm law. Because the match fixes its transconductance, M1 and its tail carry the LNA's I1 (1.5 mA at tt) into a 265 ohm load, and a sink beside the signal path draws the rest of the LNA's current. This gives the plain stage its best NF at equal current: the whole current through M1 needs a Vdsat of 0.5 V, and a PMOS bleed beside a larger load adds more noise than the load saves. Its NF is taken at its single output with the same .noise method, source at 290 K and the mixer's load resistors left out.
+A plain CG stage (design/cg_plain.sp) at the same supply current shows what the noise cancelling buys. It is matched to 50 ohm, loaded by the same mixer input, and biased from the LNA's own bias block, so its current follows the same constant-gm law. Because the match fixes its transconductance, M1 and its tail carry the LNA's I1 (1.5 mA at tt) into a 265 ohm load, and a sink beside the signal path draws the rest of the LNA's current. This gives the plain stage its best NF at equal current: the whole current through M1 needs a Vdsat of 0.5 V, and a PMOS bleed beside a larger load adds more noise than the load saves. Its NF is taken at its single output with the same .noise method, the port's source resistor set to 290 K and the mixer's load resistors left out.
 
 | corner | LNA NF (dB) | plain CG NF (dB) | CG device's share of F - 1 at 1 GHz, LNA | same, plain CG | plain CG stage current (mA) | LNA I1 + I2 (mA) | plain CG S11 (dB) | plain CG gain at 1 GHz (dB) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3.41 | 3.95 | 0.015 | 0.51 | 8.01 | 8.0 | -12.5 | 10.9 |
-| slow | 3.00 | 3.77 | 0.033 | 0.56 | 4.90 | 4.8 | -12.8 | 10.5 |
-| fast | 3.86 | 4.16 | 0.006 | 0.46 | 12.10 | 12.2 | -11.4 | 10.8 |
-| fast_low | 3.88 | 4.27 | 0.013 | 0.51 | 10.81 | 11.0 | -11.8 | 10.7 |
+| tt | 3.63 | 4.19 | 0.018 | 0.56 | 8.00 | 8.0 | -12.5 | 10.9 |
+| slow | 3.19 | 4.01 | 0.038 | 0.61 | 4.89 | 4.8 | -12.8 | 10.5 |
+| fast | 4.09 | 4.40 | 0.008 | 0.50 | 12.12 | 12.2 | -11.4 | 10.8 |
+| fast_low | 4.12 | 4.51 | 0.015 | 0.55 | 10.94 | 11.0 | -11.7 | 10.7 |
 
-The cancelling removes nearly all of the CG device's noise (its share of F - 1 falls from about 0.5 to 0.01), and the LNA's NF is 0.3 to 0.8 dB under the plain stage's at equal current. The gain in this table is at the plain stage's single output, and the LNA's is differential (16.0 dB at 1 GHz at tt). The LNA's I1 + I2 is taken from the drops across R1 and R2 in an ac run of the same tree (`signoff sim signoff/lna.toml ac --samples 0`). The plain stage's figures come from its schematic.
+The cancelling removes nearly all of the CG device's noise (its share of F - 1 falls from about 0.55 to 0.02), and the LNA's NF is 0.3 to 0.8 dB under the plain stage's at equal current. The gain in this table is at the plain stage's single output, and the LNA's is differential (16.0 dB at 1 GHz at tt). The LNA's I1 + I2 is taken from the drops across R1 and R2 in an ac run of the same tree (`signoff sim signoff/lna.toml ac --samples 0`). The plain stage's figures come from its schematic, in the plaincg run of commit fd2eb8a.
 
 ## Linearity
 
@@ -219,13 +219,13 @@ The parameter sets in model/params are generated by the model bench (`make model
 | f_hp | MHz | 4.08 | 3.18 | 5.21 | 4.99 |
 | g_in | mS | 17.65 | 14.65 | 19.84 | 19.19 |
 | c_in | fF | 915 | 833 | 1005 | 986 |
-| noise_factor |  | 2.195 | 1.994 | 2.433 | 2.450 |
+| noise_factor |  | 2.306 | 2.086 | 2.567 | 2.585 |
 | f_noise | GHz | 2.5 | 2.5 | 0.3 | 2.5 |
 | v_outp | V | 0.829 | 0.844 | 0.795 | 0.613 |
 | v_outn | V | 0.769 | 0.792 | 0.722 | 0.532 |
 | v_vcm | V | 0.297 | 0.249 | 0.340 | 0.279 |
 
-The model bench runs the model in Icarus with a tone at 0.3, 1 and 2.5 GHz and compares its gain with the whole LNA's transistor gain from its own ac run. It stops if the model's tone gain and its own equations differ by more than 0.05 dB. The model's band edges are the 3 dB points of its pin gain around its peak, searched from 100 kHz to 10 THz. An edge outside that range is reported as missing, not as the range's end. Every figure below is from the model bench of the same sign-off run (commit 554725d), whose parameter sets are those in model/params.
+The model bench runs the model in Icarus with a tone at 0.3, 1 and 2.5 GHz and compares its gain with the whole LNA's transistor gain from its own ac run. It stops if the model's tone gain and its own equations differ by more than 0.05 dB. The model's band edges are the 3 dB points of its pin gain around its peak, searched from 100 kHz to 10 THz. An edge outside that range is reported as missing, not as the range's end. Every figure below is from the model bench run with `signoff sim signoff/lna.toml model --corner tt,slow,fast,fast_low` on commit fd2eb8a, whose parameter sets are those in model/params. Its gain figures equal those of the sign-off run of commit 554725d.
 
 | figure | tt | slow | fast | fast_low |
 |---|---|---|---|---|
@@ -239,7 +239,7 @@ The model bench runs the model in Icarus with a tone at 0.3, 1 and 2.5 GHz and c
 | peak gain (dB) | 17.51 | 16.62 | 17.82 | 17.24 |
 | lower 3 dB edge (MHz) | 2.84 | 2.16 | 3.73 | 3.51 |
 | upper 3 dB edge (GHz) | 2.96 | 2.41 | 3.65 | 3.56 |
-| NF (dB) | 3.41 | 3.00 | 3.86 | 3.89 |
+| NF (dB) | 3.63 | 3.19 | 4.09 | 4.12 |
 
 The peak gain lies below the band, where the mixer input draws little current, so the upper edge, taken 3 dB under that peak, lies at 2.41 GHz at slow, inside the band, while the least in-band gain there is 13.51 dB. The lower edge is set by CC with RB2 in the CS path. Below it the CS path drops out and the CG path alone is left.
 
