@@ -1298,8 +1298,8 @@ headroom misses at the crossings are those of signoff/pending
 (crossing_slow_hot_bcs, crossing_sf_hot_bcs and crossing_fs_cold), none of
 them in the loop's devices.
 
-Corrections to the noise reference
-----------------------------------
+Corrections to the noise reference and the operating conditions
+---------------------------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -1316,3 +1316,9 @@ Corrections to the noise reference
      - serious
      - Its dtemp is set from each run's temperature to hold 290 K.
      - Rows port_nf_tt, port_nf_slow and port_nf_fast.
+   * - N2
+     - A 100 nF DC block let ready rise before the gain settled, and above
+       0 dBm the input shunt switch passed its 1.6 V rating.
+     - minor
+     - The datasheet allows 1 nF and 0 dBm.
+     - Datasheet, Operating conditions.

@@ -44,7 +44,7 @@ lufbalun is an inductorless wideband balun LNA for the shared receiver of a mult
 | pin | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| RFIN | input | 50 ohm RF input, through an off-chip DC block (the pin sits near 0.5 V) |
+| RFIN | input | 50 ohm RF input, through a 1 nF off-chip DC block (the pin sits near 0.5 V) |
 | OUTP, OUTN | output | differential output into the mixer, OUTP in phase with RFIN |
 | VCM | output | common-mode level for the mixer's load resistors |
 | PD | input | 1.2 V logic, high turns the LNA off |

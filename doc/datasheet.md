@@ -31,7 +31,8 @@ The supply currents come from the sign-off run of commit 554725d: off from the m
 |---|---|
 | supply | 1.08 to 1.32 V |
 | temperature | -40 to 85 C |
-| source | 50 ohm, through an off-chip DC block of 1 nF or more |
+| source | 50 ohm, through an off-chip DC block of 1 nF. With a much larger block (100 nF), ready rises before the gain has settled, because the block charges only after PD falls. |
+| input level | at most 0 dBm available from the 50 ohm source |
 | load on OUTP and on OUTN | one passive-mixer input: 0.5 pF in series with two 8/0.13 um switches held on, each into 2 kohm to VCM |
 | load on VCM | the mixer's load resistors only (no DC current out of VCM) |
 | bias | none from outside. The block starts by itself on a supply ramp of 1 us to 10 ms. |
@@ -98,7 +99,7 @@ The wake is seen in 10 ns tone bursts every 200 ns, so it reads in steps of 0.2 
 
 ### Compression
 
-The compression bench takes the available input power at which the gain over the pin has fallen 1 dB at 1 GHz, for a continuous tone. The sign-off run of commit 554725d gives p1db_low +0.4 dBm at tt and -2.3 dBm at slow (at least -4 dBm), and p1db_high -10.0 dBm at tt (a record), with small-signal gains at 1 GHz of 15.98 dB (high) and 4.03 dB (low) at tt. The table and the long runs below were made on the release-2 first cut, before the shunts tracked the loads, with `signoff sim signoff/lna.toml compression --corner tt` (extracted core).
+The compression bench takes the available input power at which the gain over the pin has fallen 1 dB at 1 GHz, for a continuous tone. The sign-off run of commit 554725d gives p1db_low +0.4 dBm at tt and -2.3 dBm at slow (at least -4 dBm), and p1db_high -10.0 dBm at tt (a record), with small-signal gains at 1 GHz of 15.98 dB (high) and 4.03 dB (low) at tt. Above 0 dBm, the input shunt switch can see more than the kit's 1.6 V rating (at +2 dBm in low gain at the fast corner it does). The table and the long runs below were made on the release-2 first cut, before the shunts tracked the loads, with `signoff sim signoff/lna.toml compression --corner tt` (extracted core).
 
 | figure | high gain | low gain |
 |---|---|---|
