@@ -83,6 +83,12 @@ proc case {name} {
     return $directory
 }
 
+# Give the input-referred density that puts a 50 ohm source at 290 K, from
+# the output density and the source's share of it
+proc t0_input {output source {kelvin 290.0}} {
+    return [expr {$output * 4 * 1.380649e-23 * $kelvin * 50 / $source}]
+}
+
 # Replace the first match of a pattern in a file
 proc garble {path pattern replacement} {
     set channel [open $path r]

@@ -417,10 +417,44 @@ section "ac post script" {
     post_fails ac_low_garbled ac $directory {--low ac_low.dat} "*not a number*"
 }
 
+section "source temperature" {
+    set directory [file join $scratch source_temperature]
+    file mkdir $directory
+    set path [file join $directory noise.dat]
+    set header {frequency onoise_spectrum onoise_rport onoise_rdut inoise_spectrum}
+
+    # Put the source at 317 K at the first row and 290 K at the second
+    write_table $path $header [list [list 1e9 3e-18 1e-18 2e-18 [t0_input 3e-18 1e-18 317.0]] \
+        [list 2e9 5e-18 2e-18 3e-18 [t0_input 5e-18 2e-18]]]
+    set table [measure::read_data $path]
+    set temperatures [measure::source_temperature $table onoise_rport 50]
+    near source_temperature_317 {lindex $temperatures 0} 317.0 1e-6
+    near source_temperature_290 {lindex $temperatures 1} 290.0 1e-6
+    near source_temperature_100_ohm {lindex [measure::source_temperature $table onoise_rport 100] 1} 145.0 1e-6
+    fails source_temperature_317_fails {measure::check_source_temperature $table onoise_rport 50} "*317.00 K at 1e+09 Hz, not 290 K*"
+
+    # Put it at 290 K, then at 263 K, in the other order
+    write_table $path $header [list [list 1e9 3e-18 1e-18 2e-18 [t0_input 3e-18 1e-18]] \
+        [list 2e9 5e-18 2e-18 3e-18 [t0_input 5e-18 2e-18 263.0]]]
+    set table [measure::read_data $path]
+    passes source_temperature_first_ok {measure::source_temperature $table onoise_rport 50}
+    fails source_temperature_263_fails {measure::check_source_temperature $table onoise_rport 50} "*263.00 K at 2e+09 Hz*"
+    write_table $path $header [list [list 1e9 3e-18 1e-18 2e-18 [t0_input 3e-18 1e-18]]]
+    passes source_temperature_290_passes {measure::check_source_temperature [measure::read_data $path] onoise_rport 50}
+
+    # Leave out the input-referred column, then give no output noise
+    write_table $path {frequency onoise_spectrum onoise_rport onoise_rdut} {{1e9 3e-18 1e-18 2e-18}}
+    fails source_temperature_no_input {measure::check_source_temperature [measure::read_data $path] onoise_rport 50} \
+        "*no column inoise_spectrum*"
+    write_table $path $header {{1e9 0 1e-18 2e-18 1e-18}}
+    fails source_temperature_no_output {measure::check_source_temperature [measure::read_data $path] onoise_rport 50} \
+        "*source temperature*"
+}
+
 section "noise post script" {
     set noise_header {frequency onoise_spectrum onoise_rport onoise_rport_thermal onoise_r.xdut.rload onoise_r.xdut.rload_thermal
         onoise_n.xdut.xcg.nsg13_lv_nmos onoise_n.xdut.xcg.nsg13_lv_nmos_idid onoise_n.xdut.xcg.nsg13_lv_nmos_flicker
-        onoise_n.xdut.xcg.nsg13_lv_nmos_flicker onoise_n.xdut.xrb.nr1 onoise_n.xdut.xrb.nr1_body thermal noise}
+        onoise_n.xdut.xcg.nsg13_lv_nmos_flicker onoise_n.xdut.xrb.nr1 onoise_n.xdut.xrb.nr1_body thermal noise inoise_spectrum}
 
     # Write densities in units of 1e-18 V^2/Hz from the CG and rppd shares
     proc noise_rows {shares} {
@@ -430,7 +464,8 @@ section "noise post script" {
             set load 2.0
             set densities [list [expr {$source + $load + $cg + $rb}] $source $source $load $load \
                 $cg [expr {0.75 * $cg}] [expr {0.125 * $cg}] [expr {0.125 * $cg}] $rb $rb]
-            lappend rows [list $frequency {*}[lmap value $densities {expr {$value * 1e-18}}]]
+            set densities [lmap value $densities {expr {$value * 1e-18}}]
+            lappend rows [list $frequency {*}$densities [t0_input [lindex $densities 0] [lindex $densities 1]]]
         }
         return $rows
     }
@@ -475,10 +510,12 @@ section "noise post script" {
     post_fails noise_no_spot noise $directory $noise_options "*2.5e+09 Hz is not in the table*"
 
     # Take a passive circuit with no bias: a 290 K port into a resistor at 27 C
-    set port_header {frequency onoise_spectrum onoise_r.xport.rport onoise_r.xport.rport_thermal onoise_rload onoise_rload_thermal}
+    set port_header {frequency onoise_spectrum onoise_r.xport.rport onoise_r.xport.rport_thermal onoise_rload onoise_rload_thermal
+        inoise_spectrum}
     set port_load [expr {300.15 / 290.0}]
     set port_rows [lmap frequency {0.3e9 1e9 2.5e9} {
-        list $frequency [expr {(1.0 + $port_load) * 1e-18}] 1e-18 1e-18 [expr {$port_load * 1e-18}] [expr {$port_load * 1e-18}]
+        set total [expr {(1.0 + $port_load) * 1e-18}]
+        list $frequency $total 1e-18 1e-18 [expr {$port_load * 1e-18}] [expr {$port_load * 1e-18}] [t0_input $total 1e-18]
     }]
     set directory [case noise_passive]
     file delete [file join $directory bias.dat]
@@ -488,6 +525,17 @@ section "noise post script" {
     post_fails noise_passive_no_bias noise $directory {--source onoise_r.xport.rport} "*missing file*bias.dat*"
     post_fails noise_passive_other_bias noise $directory {--source onoise_r.xport.rport --bias bias_other.dat} \
         "*missing file*bias_other.dat*"
+    post_fails noise_passive_100_ohm noise $directory {--source onoise_r.xport.rport --bias none --source-ohms 100} \
+        "*145.00 K*not 290 K*"
+
+    # Hold the port at 317 K, as an instance temp=16.85 does in ngspice 45
+    set port_rows [lmap frequency {0.3e9 1e9 2.5e9} {
+        set total [expr {(317.0 / 290.0 + $port_load) * 1e-18}]
+        set source [expr {317.0 / 290.0 * 1e-18}]
+        list $frequency $total $source $source [expr {$port_load * 1e-18}] [expr {$port_load * 1e-18}] [t0_input $total $source 317.0]
+    }]
+    write_table [file join $directory noise.dat] $port_header $port_rows
+    post_fails noise_passive_317 noise $directory {--source onoise_r.xport.rport --bias none} "*317.00 K*not 290 K*"
 
     # Low-gain sweep, worst at the top of the band, then worst at the bottom
     set low_bias "name measured design\ncore 5.1e-05 5.0e-05\nsupply 6.5e-03 6.8e-03\n"
@@ -505,6 +553,11 @@ section "noise post script" {
     write_file [file join $directory bias_low.dat] $low_bias
     file delete [file join $directory noise_low.dat]
     post_fails noise_low_missing noise $directory [list {*}$noise_options --low noise_low.dat] "*missing file*noise_low.dat*"
+    set warm [lmap row [noise_rows {0.3e9 10 1 1e9 2 1 2.5e9 7 2}] {
+        lreplace $row end end [expr {[lindex $row end] * 317.0 / 290.0}]
+    }]
+    write_table [file join $directory noise_low.dat] $noise_header $warm
+    post_fails noise_low_317 noise $directory [list {*}$noise_options --low noise_low.dat] "*317.00 K*not 290 K*"
 }
 
 section "noise groups post script" {
@@ -515,7 +568,7 @@ section "noise groups post script" {
         onoise_n.xdut.xcore.x4.nr1 onoise_n.xdut.xcore.x4.nr1_body thermal noise
         onoise_n.xdut.xcore.x5.nr1 onoise_n.xdut.xcore.x5.nr1_body thermal noise
         onoise_r.xdut.xcore.x6.r1 onoise_r.xdut.xcore.x6.r1_thermal onoise_r.xdut.xcore.rfloat0 onoise_r.xdut.xcore.rfloat0_thermal
-        onoise_n.xdut.xload.x1.nr1 onoise_n.xdut.xload.x1.nr1_body thermal noise}
+        onoise_n.xdut.xload.x1.nr1 onoise_n.xdut.xload.x1.nr1_body thermal noise inoise_spectrum}
 
     # Write densities in units of 1e-18 V^2/Hz over a source of 1 and a load of 2
     proc group_rows {densities} {
@@ -524,7 +577,8 @@ section "noise groups post script" {
             set total [expr {3.0 + $x1 + $x2 + $x10 + $x4 + $x5 + $x6 + $load}]
             set values [list $total 1 1 2 2 $x1 [expr {0.75 * $x1}] [expr {0.25 * $x1}] $x2 [expr {0.75 * $x2}] \
                 [expr {0.25 * $x2}] $x10 $x10 $x4 $x4 $x5 $x5 $x6 $x6 0 0 $load $load]
-            lappend rows [list $frequency {*}[lmap value $values {expr {$value * 1e-18}}]]
+            set values [lmap value $values {expr {$value * 1e-18}}]
+            lappend rows [list $frequency {*}$values [t0_input [lindex $values 0] 1e-18]]
         }
         return $rows
     }

@@ -136,12 +136,21 @@ section "CS transconductance" {
 section "noise factor" {
     set directory [file join $::scratch noise]
     file mkdir $directory
-    set header {frequency onoise_spectrum onoise_r.xport.rport onoise_n.xloadp.xrload1.nr1 onoise_n.xdut.m1}
+    set header {frequency onoise_spectrum onoise_r.xport.rport onoise_n.xloadp.xrload1.nr1 onoise_n.xdut.m1 inoise_spectrum}
     set path [file join $directory noise.dat]
-    write_table $path $header {{0.3e9 5.5 1.0 2.0 2.5} {1e9 4.5 1.0 2.0 1.5} {2.5e9 5.0 1.0 2.0 2.0}}
+
+    # Add the input-referred column that puts the source at a temperature
+    proc at_kelvin {rows {kelvin 290.0}} {
+        return [lmap row $rows {list {*}$row [t0_input [lindex $row 1] [lindex $row 2] $kelvin]}]
+    }
+    write_table $path $header [at_kelvin {{0.3e9 5.5 1.0 2.0 2.5} {1e9 4.5 1.0 2.0 1.5} {2.5e9 5.0 1.0 2.0 2.0}}]
     same noise_worst_first {extract::noise_factor [measure::read_data $path] onoise_r.xport.rport {onoise_n.xloadp.xrload?.nr1}} {3.5 300000000.0}
-    write_table $path $header {{0.3e9 4.5 1.0 2.0 1.5} {1e9 5.0 1.0 2.0 2.0} {2.5e9 5.5 1.0 2.0 2.5}}
+    write_table $path $header [at_kelvin {{0.3e9 4.5 1.0 2.0 1.5} {1e9 5.0 1.0 2.0 2.0} {2.5e9 5.5 1.0 2.0 2.5}}]
     same noise_worst_last {extract::noise_factor [measure::read_data $path] onoise_r.xport.rport {onoise_n.xloadp.xrload?.nr1}} {3.5 2500000000.0}
+    write_table $path $header [at_kelvin {{0.3e9 4.5 1.0 2.0 1.5} {1e9 5.0 1.0 2.0 2.0} {2.5e9 5.5 1.0 2.0 2.5}} 317.0]
+    fails noise_source_317 {extract::noise_factor [measure::read_data $path] onoise_r.xport.rport {onoise_n.xloadp.xrload?.nr1}} \
+        "*317.00 K*not 290 K*"
+    write_table $path $header [at_kelvin {{0.3e9 4.5 1.0 2.0 1.5} {1e9 5.0 1.0 2.0 2.0} {2.5e9 5.5 1.0 2.0 2.5}}]
     fails noise_no_source {extract::noise_factor [measure::read_data $path] onoise_rsrc {onoise_n.xloadp.xrload?.nr1}} "*no column onoise_rsrc*"
     fails noise_missing {measure::read_data [file join $directory none.dat]} "*missing file*"
 }

@@ -214,8 +214,9 @@ proc extract::input {frequencies admittances} {
 }
 
 # Give the greatest noise factor over the band and its frequency, the
-# excluded devices left out
+# excluded devices left out, from a 50 ohm source at 290 K
 proc extract::noise_factor {table source_name patterns} {
+    measure::check_source_temperature $table $source_name 50
     set frequencies [measure::scale $table frequency]
     set names [dict get $table names]
     set totals [measure::noise_totals $names]

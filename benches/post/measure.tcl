@@ -510,6 +510,29 @@ proc measure::noise_factor {total excluded source} {
     return [ratio [expr {$total - $excluded}] $source "noise factor"]
 }
 
+# Give the source resistor's noise temperature at every row. The source
+# sits in series with the input, so its column over 4kR is T times the gain
+# from the input, onoise_spectrum over inoise_spectrum.
+proc measure::source_temperature {table source_name ohms} {
+    set source [column $table $source_name]
+    set output [column $table onoise_spectrum]
+    set input [column $table inoise_spectrum]
+    return [lmap density $source out $output in $input {
+        ratio [expr {$density * $in}] [expr {4 * 1.380649e-23 * $ohms * $out}] "source temperature"
+    }]
+}
+
+# Stop unless the source resistor is at T0, against which every noise
+# factor is taken
+proc measure::check_source_temperature {table source_name ohms} {
+    foreach temperature [source_temperature $table $source_name $ohms] frequency [scale $table frequency] {
+        if {abs($temperature - 290.0) > 0.5} {
+            fail "source $source_name is at [format %.2f $temperature] K at [format %g $frequency] Hz, not 290 K"
+        }
+    }
+    note "source $source_name at 290 K"
+}
+
 proc measure::clean_name {name} {
     return [regsub -all {[^a-z0-9_.]} [string tolower $name] _]
 }

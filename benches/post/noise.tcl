@@ -3,11 +3,12 @@ source [file join [file dirname [info script]] measure.tcl]
 
 measure::run {
     set options [measure::options $argv {--source {} --cg {} --cg-group {} --netlist {} --subckt {} --instance {} --low {} \
-        --bias bias.dat} {--exclude --group}]
+        --bias bias.dat --source-ohms 50} {--exclude --group}]
     set source_name [dict get $options --source]
     if {$source_name eq ""} {
         measure::fail "option --source is required"
     }
+    set source_ohms [measure::option_number $options --source-ohms]
 
     # Collect the groups, adding the sets of a group given twice
     set groups {}
@@ -52,6 +53,7 @@ measure::run {
 
     # Read the densities
     set table [measure::read_data [measure::input noise.dat]]
+    measure::check_source_temperature $table $source_name $source_ohms
     set frequencies [measure::scale $table frequency]
     set names [dict get $table names]
     set totals [measure::noise_totals $names]
@@ -117,6 +119,7 @@ measure::run {
     if {$low_name ne ""} {
         measure::check_bias bias_low.dat
         set low_table [measure::read_data [measure::input $low_name]]
+        measure::check_source_temperature $low_table $source_name $source_ohms
         set low_frequencies [measure::scale $low_table frequency]
         set low_names [dict get $low_table names]
         set low_totals [measure::noise_totals $low_names]
