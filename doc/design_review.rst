@@ -1315,7 +1315,8 @@ Corrections to the noise reference and the operating conditions
        45, so every NF read about 0.2 dB low.
      - serious
      - Its dtemp is set from each run's temperature to hold 290 K.
-     - Rows port_nf_tt, port_nf_slow and port_nf_fast.
+     - Rows port_nf_tt, port_nf_slow and port_nf_fast, and the noise post
+       script's check of the source at 290 K.
    * - N2
      - A 100 nF DC block let ready rise before the gain settled, and above
        0 dBm the input shunt switch passed its 1.6 V rating.

@@ -216,7 +216,7 @@ The high-gain imbalance at fast has a mean of -0.13 dB over the 30 samples of th
 
 The tightest rows are the gain at slow (13.51 dB, and 13.15 dB as mean less 3 sigma), S11 at slow (-8.86 dB), the low-gain balance at slow over mismatch (-0.89 dB as mean less 3 sigma), the low-gain phase at slow (186.4 degrees), the bias blocks' headroom at slow (the loop's fold source xrep.xmtfa, 56.2 mV), the stack headroom at fast_low (46.7 mV) and the NF at fast_low (4.12 dB against 4.5 dB). With 150 fF of pad capacitance at RFIN, S11 misses -8 dB at slow (stretch row s11_pad).
 
-At 1 GHz and tt the noise factor splits as follows (part of F - 1): CS devices 0.30, R1 0.26, tail MT 0.25 and its RT 0.15, R2 0.08, bleed sources 0.08, M1 after cancelling 0.018, the other devices under 0.012 each. The noise figure counts every device of the LNA and the mixer load's switches, but not the load's 2 kohm rppd resistors. Every noise deck sets the port's source resistor to 290 K with benches/port_t0.sp, which gives it a dtemp of 290 K less the run's temperature, because ngspice 45 gives a resistor with an instance temp= the noise of another temperature. The port_noise bench runs the port into a plain 50 ohm resistor at the circuit temperature, whose NF is 10 log(1 + T/290), and the project's rows port_nf_tt, port_nf_slow and port_nf_fast hold it within 0.01 dB of 3.086, 2.562 and 3.493 dB (3.086, 2.563 and 3.493 dB in the run of commit fd2eb8a). The kit's rppd makes thermal noise in ngspice: `benches/blocks/rppd_noise.sp` gives 4.3747e-17 V^2/Hz for a 2639 ohm rppd at tt against 4.3747e-17 V^2/Hz from 4kTR.
+At 1 GHz and tt the noise factor splits as follows (part of F - 1): CS devices 0.30, R1 0.26, tail MT 0.25 and its RT 0.15, R2 0.08, bleed sources 0.08, M1 after cancelling 0.018, the other devices under 0.012 each. The noise figure counts every device of the LNA and the mixer load's switches, but not the load's 2 kohm rppd resistors. Every noise deck sets the port's source resistor to 290 K with benches/port_t0.sp, which gives it a dtemp of 290 K less the run's temperature, because ngspice 45 gives a resistor with an instance temp= the noise of another temperature. The port_noise bench runs the port into a plain 50 ohm resistor at the circuit temperature, whose NF is 10 log(1 + T/290), and the project's rows port_nf_tt, port_nf_slow and port_nf_fast hold it within 0.01 dB of 3.086, 2.562 and 3.493 dB (3.086, 2.563 and 3.493 dB in the run of commit fd2eb8a). The noise post script and the model's noise extraction also stop unless the source's noise temperature, its column over 4kR times inoise_spectrum over onoise_spectrum, lies within 0.5 K of 290 K at every frequency. The kit's rppd makes thermal noise in ngspice: `benches/blocks/rppd_noise.sp` gives 4.3747e-17 V^2/Hz for a 2639 ohm rppd at tt against 4.3747e-17 V^2/Hz from 4kTR.
 
 The block benches were also run at the crossings that the specification's ranges allow, on the extracted core. Their commands and figures are kept in doc/design_review.rst, sections Crossings, Margin over mismatch and Review of the margin work and the tracking loop. With the tracking loop of commit 7a221d4 and the supply sink on VBCG, the gain step lies between 11.34 and 12.38 dB and the low-gain balance between -0.34 and +0.60 dB at every crossing, and the loop's phase margin between 86.2 and 92.7 degrees in both modes. The misses there stand in `signoff/pending`.
 

@@ -209,4 +209,4 @@ A sign-off run from a clone in a folder named with capitals gave no modes figure
 ## Port resistor's noise at 317 K
 The port's source resistor carried temp=16.85 to hold it at 290 K. In ngspice 45 an instance temp= on a resistor gives its noise at 300.15 K plus the given value, whatever the circuit temperature, so the port made its noise at 317.0 K at every corner. A lone 50 ohm resistor with temp=16.85 in a .noise deck gave 4kTR at 317.0 K at 27, -40 and 85 C, with temp=0 it gave 300.15 K, and with dtemp it followed the circuit. The reference in F = (total - load)/source was therefore 9.3 % too large, F - 1 read 290/317 of its value, and every NF of the LNA, of the plain CG stage and of the model read 0.19 to 0.23 dB low (nf at tt 3.41 dB against 3.63 dB). The measurement's tests checked the rppd's thermal noise at the circuit temperature but never the port's noise temperature.
 
-The port_noise bench now runs the port into a plain 50 ohm resistor at the circuit temperature, whose NF against a 290 K source is 10 log(1 + T/290). On the old port it read 2.894, 2.394 and 3.284 dB at tt, slow and fast, against 3.086, 2.562 and 3.493 dB. A dtemp written as an expression of temper was tried first and gave no noise from the resistor at all, because ngspice then makes it a behavioural resistor. The port's resistor now sits at the circuit temperature, and every noise deck includes benches/port_t0.sp, which sets its dtemp to 290 K less the run's temperature before the analysis. The rows port_nf_tt, port_nf_slow and port_nf_fast read 3.0859, 2.5625 and 3.4931 dB (`signoff sim signoff/lna.toml port_noise --corner tt,slow,fast`). The noise, plaincg and model benches were run again and the model's parameter sets regenerated (`make model-params`). The binding nf row holds at every corner (4.12 dB at fast_low), and the stretch row nf_typical is missed (3.63 dB against 3.5 dB).
+The port_noise bench now runs the port into a plain 50 ohm resistor at the circuit temperature, whose NF against a 290 K source is 10 log(1 + T/290). On the old port it read 2.894, 2.394 and 3.284 dB at tt, slow and fast, against 3.086, 2.562 and 3.493 dB. A dtemp written as an expression of temper was tried first and gave no noise from the resistor at all, because ngspice then makes it a behavioural resistor. The port's resistor now sits at the circuit temperature, and every noise deck includes benches/port_t0.sp, which sets its dtemp to 290 K less the run's temperature before the analysis. The rows port_nf_tt, port_nf_slow and port_nf_fast read 3.0859, 2.5625 and 3.4931 dB (`signoff sim signoff/lna.toml port_noise --corner tt,slow,fast`). The noise post script and the model's noise extraction now also take the source's temperature from its column, inoise_spectrum and onoise_spectrum in every run and stop unless it is 290 K, so a noise deck without the include fails. On the old port that check stops the noise bench at tt with 317.00 K. The noise, plaincg and model benches were run again and the model's parameter sets regenerated (`make model-params`). The binding nf row holds at every corner (4.12 dB at fast_low), and the stretch row nf_typical is missed (3.63 dB against 3.5 dB).
